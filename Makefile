@@ -1,0 +1,36 @@
+ROOT := $(abspath .)
+BUILD := $(ROOT)/build
+
+.PHONY: all rtl arrays gmid test signoff read clean
+
+all: rtl
+
+rtl: $(BUILD)/rtl/tp_sequencer_cosim.so
+
+# ngspice's vlnggen names the library after the first .v source
+$(BUILD)/rtl/tp_sequencer_cosim.so: benches/tp_sequencer_cosim.v rtl/tp_sequencer.sv
+	rm -rf $(BUILD)/rtl && mkdir -p $(BUILD)/rtl
+	cd $(BUILD)/rtl && ngspice vlnggen -- --sv -Wno-fatal $(ROOT)/benches/tp_sequencer_cosim.v $(ROOT)/rtl/tp_sequencer.sv > vlnggen.log 2>&1 \
+		|| { tail -n 40 vlnggen.log; exit 1; }
+	test -f $@
+
+arrays:
+	python3 tools/make_arrays.py
+
+gmid:
+	python3 tools/gmid.py doc/gmid
+
+read: rtl
+	signoff sim signoff/tattlepair.toml read --corner tt --samples 0
+
+test: rtl
+	python3 -m pytest -q tests
+
+signoff: rtl
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)

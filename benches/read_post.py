@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""Judge a read: each cell's bit against the sign of its branch-current difference."""
+import os
+import sys
+
+# readout offset sigma that the read is judged against, as a current
+OFFSET_SIGMA_NA = 1.0
+JUDGED_SIGMAS = 3.0
+COLUMNS = 16
+
+# a selected cell below this carries no bias: a failed operating point or a stuck enable
+LEAST_CURRENT_A = 1e-10
+
+
+class ReadError(Exception):
+    pass
+
+
+def _fields(line, tag, count):
+    fields = line.split()
+    if len(fields) != count or fields[0] != tag:
+        raise ReadError(f"unparsed line: {line!r}")
+    try:
+        return [float(field) for field in fields[1:]]
+    except ValueError:
+        raise ReadError(f"unparsed line: {line!r}") from None
+
+
+def _column(value, line):
+    if value != int(value) or not 0 <= value < COLUMNS:
+        raise ReadError(f"bad column: {line!r}")
+    return int(value)
+
+
+def parse_cells(text):
+    """Branch currents and input drops by column, from the operating points."""
+    cells = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        column, current_a, current_b, drop_a, drop_b = _fields(line, "cell", 6)
+        column = _column(column, line)
+        if column in cells:
+            raise ReadError(f"column {column} given twice")
+        if min(current_a, current_b) < LEAST_CURRENT_A:
+            raise ReadError(f"column {column} is not biased: {current_a:.3g} A, {current_b:.3g} A")
+        cells[column] = (current_a, current_b, max(drop_a, drop_b))
+    if len(cells) != COLUMNS:
+        raise ReadError(f"{len(cells)} of {COLUMNS} operating points")
+    return cells
+
+
+def parse_bits(text):
+    """Response bits by column, from the shifted output levels."""
+    levels = {}
+    supply = None
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        if line.startswith("supply"):
+            (supply,) = _fields(line, "supply", 2)
+            continue
+        column, level = _fields(line, "bit", 3)
+        column = _column(column, line)
+        if column in levels:
+            raise ReadError(f"bit {column} given twice")
+        levels[column] = level
+    if supply is None or supply <= 0:
+        raise ReadError("no supply level")
+    if len(levels) != COLUMNS:
+        raise ReadError(f"{len(levels)} of {COLUMNS} bits")
+    bits = {}
+    for column, level in levels.items():
+        if level < 0.2 * supply:
+            bits[column] = 0
+        elif level > 0.8 * supply:
+            bits[column] = 1
+        else:
+            raise ReadError(f"bit {column} at {level:.3f} V is neither level")
+    return bits
+
+
+def judge(cells, bits, sigma_na):
+    """Cells beyond the judged offset, and those of them read with the wrong sign."""
+    threshold = JUDGED_SIGMAS * sigma_na * 1e-9
+    judged = wrong = 0
+    for column, (current_a, current_b, _) in cells.items():
+        difference = current_a - current_b
+        if abs(difference) <= threshold:
+            continue
+        judged += 1
+        if bits[column] != (1 if difference > 0 else 0):
+            wrong += 1
+    return judged, wrong
+
+
+def response(bits):
+    return sum(bit << column for column, bit in bits.items())
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        with open(os.path.join(folder, "read_cells.txt")) as handle:
+            cells = parse_cells(handle.read())
+        with open(os.path.join(folder, "read_bits.txt")) as handle:
+            bits = parse_bits(handle.read())
+    except (OSError, ReadError) as error:
+        print(f"read_post: {error}", file=sys.stderr)
+        return 1
+    judged, wrong = judge(cells, bits, OFFSET_SIGMA_NA)
+    print(f"judged_bits = {judged}")
+    print(f"wrong_bits = {wrong}")
+    print(f"offset_sigma_na = {OFFSET_SIGMA_NA}")
+    print(f"max_drop_mv = {max(drop for _, _, drop in cells.values()) * 1e3:.2f}")
+    print(f"response = {response(bits)}")
+    print("response bits, column 0 first: " + "".join(str(bits[column]) for column in range(COLUMNS)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

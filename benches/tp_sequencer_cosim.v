@@ -1,0 +1,29 @@
+// vlnggen reorders ports, so every pin travels in one input and one output vector.
+// the slice holds only the challenged row, so its select is the decoder's output for that row.
+module tp_sequencer_cosim (
+    input  wire [7:0]  pins_in,
+    output wire [22:0] pins_out
+);
+
+    wire [15:0] row_sel;
+    wire [3:0]  challenge = pins_in[6:3];
+
+    tp_sequencer sequencer (
+        .clk        (pins_in[0]),
+        .rst_n      (pins_in[1]),
+        .wake       (pins_in[2]),
+        .challenge  (challenge),
+        .q          (pins_in[7]),
+        .en         (pins_out[0]),
+        .eq         (pins_out[1]),
+        .latch_clk  (pins_out[2]),
+        .row_sel    (row_sel),
+        .col_sel_n  (pins_out[18:3]),
+        .dout       (pins_out[19]),
+        .dout_valid (pins_out[20]),
+        .busy       (pins_out[21])
+    );
+
+    assign pins_out[22] = row_sel[challenge];
+
+endmodule
