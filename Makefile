@@ -1,7 +1,7 @@
 ROOT := $(abspath .)
 BUILD := $(ROOT)/build
 
-.PHONY: all rtl arrays gmid test signoff read clean
+.PHONY: all rtl arrays gmid test signoff check read clean
 
 all: rtl
 
@@ -20,8 +20,10 @@ arrays:
 gmid:
 	python3 tools/gmid.py doc/gmid
 
+# one mismatch sample, so that the cells differ as on a chip
 read: rtl
-	signoff sim signoff/tattlepair.toml read --corner tt --samples 0
+	signoff sim signoff/tattlepair.toml read --corner tt --samples 1
+	@grep -h "response bits" $(BUILD)/signoff/tattlepair.sim.read/spec/read/tt_sample_1/post.log
 
 test: rtl
 	python3 -m pytest -q tests
@@ -31,6 +33,8 @@ signoff: rtl
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
 	done
+
+check: test signoff
 
 clean:
 	rm -rf $(BUILD)

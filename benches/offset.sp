@@ -21,6 +21,7 @@ xreplica icell icell 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.974
 * selected cells, 10 nA plus and minus half the step
 * 3 gohm output resistance and 100 fF of column line are estimates
 .param di=0
+.csparam supply = {vdd}
 ia ina 0 {10n + di/2}
 ib inb 0 {10n - di/2}
 ra ina 0 3g
@@ -33,35 +34,50 @@ xota vdda 0 en iota inb ina outp outn tp_ota
 xlatch vdda 0 clk outp outn q qb tp_latch
 
 .control
-save q vdda
+save q
+
+* clock edge with a breakpoint every 50 ps for 3 ns
+* the short steps are needed while the latch resolves, since longer ones can resolve it to the wrong side
+setplot const
+let edge = vector(122)
+let k = 0
+while k < 61
+  let edge[2*k] = 13e-6 + 50e-12*k
+  let edge[2*k + 1] = supply*min(k/20, 1)
+  let k = k + 1
+end
+
+* the bracket must hold the decision threshold
 set lo = -8e-9
 set hi = 8e-9
 set ends = 0
-
-* the bracket must hold the decision threshold
 alterparam di = $lo
 reset
-tran 20n 13.5u
+alter @vclk[pwl] = edge
+tran 20n 13.1u
 let qlo = v(q)[length(v(q)) - 1]
-if qlo < v(vdda)[0]/2
+if qlo < supply/2
   alterparam di = $hi
   reset
-  tran 20n 13.5u
+  alter @vclk[pwl] = edge
+  tran 20n 13.1u
   let qhi = v(q)[length(v(q)) - 1]
-  if qhi > v(vdda)[0]/2
+  if qhi > supply/2
     set ends = 1
   end
 end
 
+* bisection, q is high when the ina current is the larger
 if $ends = 1
   repeat 10
     let mid = ($lo + $hi)/2
     set mid = $&mid
     alterparam di = $mid
     reset
-    tran 20n 13.5u
+    alter @vclk[pwl] = edge
+    tran 20n 13.1u
     let qend = v(q)[length(v(q)) - 1]
-    if qend > v(vdda)[0]/2
+    if qend > supply/2
       set hi = $mid
     else
       set lo = $mid

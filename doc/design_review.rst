@@ -1,0 +1,113 @@
+Design review
+=============
+
+The architecture was read against the specification before any design work,
+by reviewers who had no part in the plan and worked cases by hand from the
+kit's model cards. Each finding below gives the failing case, its severity,
+the fix now in the design and the test or run that covers it. Where the cover
+is not built yet, the entry says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - A weak-inversion PMOS pseudo-resistor saturates near the cell current
+       (10.5 nA at 8 MOhm), so in 2 to 20% of cells both inputs collapse and
+       the bit follows the readout's own mismatch.
+     - blocking
+     - Long pfet_01v8_lvt strings in strong-inversion triode, gates on a
+       same-size diode replica at 2 to 5 times the cell current, so each
+       pseudo-resistor saturates at the tune current and R = Vov/(2 Itune).
+     - The read bench prints ``max_drop_mv``, the largest drop of ``ina`` or
+       ``inb`` below ``vdda`` over its 16 cells. The offset bench at 3 and
+       30 nA common mode has not been run yet.
+   * - R2
+     - At W 0.42 L 0.15 sigma ln(IA/IB) is about 2.1, and at W 1 L 0.5 it is
+       0.28, both outside 0.5 to 0.8.
+     - major
+     - Entropy devices W 0.42 L 0.45 (sigma ln(IA/IB) 0.54 over the 256 cells
+       of the full array, 0.59 over 400 pairs).
+     - ``cells`` bench at tt in CI. It was also run at ss_cold and ff_hot
+       outside CI (design notes).
+   * - R3
+     - pfet_01v8 has a threshold near 1.06 V, so a shared ``vpr`` device and
+       PMOS switches had no headroom at ss_cold.
+     - major
+     - No ``vpr``. The pseudo-resistors hang from ``vdda`` through one enable
+       switch, the readout's PMOS are pfet_01v8_lvt and the column multiplexer
+       gates swing to ``vss`` against lines near ``vdda``.
+     - ``ota`` and ``offset`` benches at ss_cold in CI.
+   * - R4
+     - With the select gates at ``vccd`` the cell drain followed the column
+       line while the replica drain sat at its own Vgs, and the bias bench
+       left the array unloaded.
+     - major
+     - The selected row's select line is driven to a cascode level made by
+       MSA copies stacked on the replica. The bias bench loads the slice with
+       the pseudo-resistors and reads an entropy device.
+     - ``cell_bias`` at every corner.
+   * - R5
+     - ``eq`` fell at cycle 8 and bit 0 had 11 us to settle.
+     - major
+     - ``eq`` falls at cycle 5 and the reference start-up budget is 4 us.
+     - ``read_corners`` at ss_cold. The crossing run at ss_cold with the
+       highest resistance has not been run yet.
+   * - R6
+     - A large written offset sigma judged no cell, so an inverted read or a
+       stuck ``en`` passed.
+     - major
+     - Goals bound the written sigma against the measured one, ``read_judged``
+       needs four judged cells, an operating point that does not converge
+       stops the run (the transient fallback is switched off), the read
+       rejects an unbiased cell and ``wake_us`` comes from the latch's
+       decision.
+     - The rows and goals in every CI run, and ``tests/test_read_post.py``.
+   * - R7
+     - Only the reduced array existed, so row drivers, their leakage and the
+       row decode were never simulated.
+     - major
+     - ``tp_array`` is the full 16 x 16 netlist and ``tp_array_slice`` the
+       reduction, both written by one generator from the same leaves.
+     - ``cells`` bench on two rows of the full array, ``powerdown`` bench on
+       the full array.
+   * - R8
+     - Noise at 2% and leakage mismatch at 70 C gave a 1.33% error rate,
+       over the 1% budget.
+     - major
+     - Noise and leakage each held to 1% of the cell sigma, with the input
+       capacitor sized against noise and settling.
+     - The model rows. The model is not built yet.
+   * - R9
+     - Re-reading at single conditions misses the temperature and supply
+       combinations.
+     - major
+     - The model re-reads at the four combinations too, with a cross term
+       from a 70 C, 1.62 V block run.
+     - The ``ber`` row. The model is not built yet.
+   * - R10
+     - A short ``wake`` pulse was missed, a ``wake`` held through reset
+       started a read, and a late ``challenge`` change mixed rows.
+     - minor
+     - ``wake`` must stay high two clock periods, the edge detector is armed
+       only after ``wake`` was low since reset, a wake during ``busy`` is
+       ignored and ``challenge`` is sampled once at the start.
+     - The cocotb bench and the Icarus reset test, which are not built yet.
+       The read bench exercises the normal sequence.
+   * - R11
+     - A fault aimed at a read row reruns six read transients and breaks the
+       CI time.
+     - major
+     - The planted circuit fault aims at the ``ota`` bench.
+     - CI time and the ss_cold read transient's CPU time, recorded in the
+       design notes.
+   * - N1
+     - Kind-analog configurations were thought to need a locked limits file.
+     - not a fault
+     - None needed.
+     - None.
