@@ -36,12 +36,12 @@ xlatch vdda 0 clk outp outn q qb tp_latch
 .control
 save q
 
-* clock edge with a breakpoint every 50 ps for 3 ns
+* clock edge with a breakpoint every 50 ps for 4 ns
 * the short steps are needed while the latch resolves, since longer ones can resolve it to the wrong side
 setplot const
-let edge = vector(122)
+let edge = vector(162)
 let k = 0
-while k < 61
+while k < 81
   let edge[2*k] = 13e-6 + 50e-12*k
   let edge[2*k + 1] = supply*min(k/20, 1)
   let k = k + 1

@@ -17,7 +17,8 @@ rclk clk_src clk 1k
 xref vdda 0 en icell itune iota tp_reference
 xreplica icell icell 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1
 
-* selected cells, 10 nA each with their output resistance and column capacitance
+* selected cells, 10 nA each
+* 3 gohm output resistance and 100 fF of column line are estimates
 ia ina 0 dc 10n ac 0.5n
 ib inb 0 dc 10n ac -0.5n
 ra ina 0 3g
@@ -41,8 +42,9 @@ ac lin 1 1k 1k
 let gain = db((v(outp) - v(outn))/(v(inb) - v(ina)))
 echo "gain_db = $&gain"
 
-* common-mode loop gain by current injection at the feedback node
-* the closed loop is compared with a run whose outputs are shorted to ground for ac, which opens the loop
+* common-mode loop gain by current injection at the feedback node y
+* the ratio of its voltage with the outputs shorted for ac (loop open, dc kept) to its voltage
+* in the closed loop is one plus the loop gain
 alter iloop ac = 1
 alter ia ac = 0
 alter ib ac = 0

@@ -3,8 +3,9 @@
 import os
 import sys
 
-# readout offset sigma that the read is judged against, as a current
-OFFSET_SIGMA_NA = 1.0
+# readout offset sigma that the read is judged against, as a current: 1.1 to 1.2 times
+# the sigma of the offset bench over 24 samples at each corner (0.30 to 0.33 nA)
+OFFSET_SIGMA_NA = 0.36
 JUDGED_SIGMAS = 3.0
 COLUMNS = 16
 

@@ -77,6 +77,52 @@ Cell current late with ``eq`` low
    late. The bias bench follows the wake sequence, with ``eq`` high for the
    first 5 us.
 
+Readout
+-------
+
+Common-mode loop margin
+   The common-mode loop had 50 deg of phase margin, because its second pole
+   at the differential-difference pair's output sat near the unity crossing.
+   130 fF of MIM on each OTA output gives 71 to 80 deg over the corners.
+
+Offset read through unsettled inputs
+   The first input pair (W 20 L 4) added about 860 fF to each input through
+   its gate capacitance and the overlap Miller effect, so the input time
+   constant was about 6 us and the bisected offset came out 1.7 times the DC
+   offset. A W 4 L 4 pair brings the time constant to 3.1 us at tune code 11,
+   and the loads moved to L 8 to keep gain and offset.
+
+Latch resolved to the wrong side
+   With ordinary time steps through the 1 ns clock edge, ngspice resolved the
+   StrongARM to the wrong side even with 300 mV at its inputs. With steps of
+   5 ps or less it is always right. The offset bench places a breakpoint every
+   50 ps for 3 ns at the clock edge, and is then right down to 0.3 mV at
+   every corner. The read bench takes its edges from the sequencer and kit
+   buffers, whose event breakpoints keep the steps short there; its bits
+   disagreed with the sign of IA - IB only for cells within 0.14 nA of zero
+   (``signoff sim signoff/tattlepair.toml read --corner tt --samples 4``).
+
+First decision followed the SR state
+   The NAND SR latch loaded the two StrongARM outputs unequally, so the first
+   decision depended on the latch's previous state. Inverters now buffer both
+   outputs.
+
+Metastable SR latch
+   A metastable SR latch drew 30 to 90 uA. A wider pull-down on ``q`` makes a
+   supply ramp settle with ``q`` low. A DC operating point can still land on
+   the metastable point until the first clock.
+
+Latch leakage
+   The L 0.15 pfets of the static gates leaked 83 nA at ff_hot when powered
+   down. At L 0.5 the latch leaks 0.08 nA.
+
+Input settling at the highest resistance (open)
+   Each input carries about 650 fF, a third of it the MIM. The time constant
+   is 3.1 us at tune code 11, 6.6 us at code 00 at tt and 8.1 us at code 00 at
+   ss_cold, so code 00 cannot settle to 10% of three offset sigmas within the
+   12 us budget at ss_cold. The read bench runs at code 11. The crossing run
+   at ss_cold with code 00 stands in ``signoff/pending``.
+
 Run times
 ---------
 

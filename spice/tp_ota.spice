@@ -7,7 +7,7 @@ xoffn ibias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 xoffp vbp en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xoffy y en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
-* bias diode and mirror units, 500 nA each
+* bias diode and mirrors, 500 nA for w 10
 * 50 nA/um, gm/id 22, nfet_01v8 L 4 table
 xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 xtail1 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
@@ -24,7 +24,7 @@ xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 xinn outp inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * fixed loads, 400 nA each
-* 12.5 nA/um, gm/id 16, gm/gds 185, pfet_01v8_lvt swept at L 8 and 0.25 v
+* 12.5 nA/um, gm/id 16, pfet_01v8_lvt L 8 table
 xbp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
 xloadp outp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1
 xloadn outn vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1
@@ -50,7 +50,7 @@ xdx x x vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps
 xdy y y vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 
 * compensation, 130 fF on each output
-* the common-mode loop has its second pole near 3 MHz at y, so the outputs are slowed to keep 70 deg
+* the outputs are slowed so that the common-mode loop crosses unity well below its pole at y
 xcop outp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcon outn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 

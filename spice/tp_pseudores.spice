@@ -48,8 +48,8 @@ xb3 b3 vg b2 vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=15 ad=0.145 as=0.145 pd=1.
 xb4 b4 vg b3 vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 xb5 inb vg b4 vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 
-* input capacitors
-* 200 fF with r near 6.5 mohm gives a 1.3 us time constant
+* input capacitors, 200 fF
+* about a third of the input capacitance, the rest being the column, the channels and the ota input
 xca ina vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb inb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

@@ -15,7 +15,7 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech
 # device, polarity, lengths in um
 SWEEPS = [
     ("sky130_fd_pr__nfet_01v8", 1, [0.15, 0.5, 1.0, 2.0, 4.0]),
-    ("sky130_fd_pr__pfet_01v8_lvt", -1, [0.35, 0.5, 1.0, 2.0, 4.0, 18.75]),
+    ("sky130_fd_pr__pfet_01v8_lvt", -1, [0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 15.0, 18.75]),
     ("sky130_fd_pr__pfet_01v8", -1, [0.5, 1.0, 2.0]),
 ]
 VDS = 0.3

@@ -1,0 +1,162 @@
+tattlepair datasheet
+====================
+
+tattlepair is a 256-bit weak PUF macro for SKY130. The entropy source is the
+threshold mismatch of two nfet_01v8 in each cell, biased in weak inversion
+near 10 nA, so each response bit is the sign of the difference of two
+subthreshold currents. A rising edge on ``wake`` starts one read of the 16
+cells of the row named by ``challenge[3:0]``. The analog section is powered
+only for the read, and the bits are shifted out after it is powered down
+again.
+
+Operation
+---------
+
+The sequencer synchronises ``wake`` to ``clk`` (1 MHz) and, on its rising
+edge, latches ``challenge``, raises ``en`` and ``eq`` and selects the row and
+column 0. Each column then has 20 clock cycles: ``eq`` ties both readout
+inputs to ``vdda`` for the first cycles (five for column 0, two for the
+others), the selected cell's branch currents develop voltages across the
+pseudo-resistors, and ``latch_clk`` fires in the last cycle. The StrongARM
+latch resolves the amplified difference and the bit is taken from ``q`` as
+``latch_clk`` falls. After the sixteenth column ``en`` and every select fall,
+and the 16 bits leave on ``dout``, column 0 first, while ``dout_valid`` is
+high.
+
+A bit is 1 when the current of device A exceeds that of device B. The larger
+current pulls its pseudo-resistor input lower, so the OTA takes ``inb`` on its
+positive input.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``vdda``
+     - supply
+     - analog supply, 1.62 to 1.98 V
+   * - ``vccd``
+     - supply
+     - logic supply, equal to ``vdda``
+   * - ``vss``
+     - ground
+     - common ground
+   * - ``clk``
+     - input
+     - sequencer clock, 1 MHz
+   * - ``rst_n``
+     - input
+     - asynchronous reset, active low, powers the analog section down at once
+   * - ``wake``
+     - input
+     - a rising edge starts one read; held high for at least two clock periods
+   * - ``challenge[3:0]``
+     - input
+     - row address, held from the ``wake`` edge until ``busy`` rises
+   * - ``tune[1:0]``
+     - input
+     - pseudo-resistor current, 2 to 5 times the cell current
+   * - ``dout``
+     - output
+     - response bits, column 0 first
+   * - ``dout_valid``
+     - output
+     - high while ``dout`` carries a bit
+   * - ``busy``
+     - output
+     - high from the synchronised ``wake`` until the last bit is shifted out
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle after the synchronised ``wake`` edge
+     - Action
+   * - 0
+     - ``en``, ``eq`` and the row select rise, column 0 is selected
+   * - 5
+     - ``eq`` falls
+   * - 19
+     - ``latch_clk`` is high for one cycle, bit 0 is taken as it falls
+   * - 20k
+     - column k is selected and ``eq`` is high for two cycles
+   * - 20k + 19
+     - bit k is latched
+   * - 320
+     - ``en`` and every select fall
+   * - 321 to 336
+     - ``dout_valid`` is high and ``dout`` carries bits 0 to 15
+
+The synchroniser adds one to two cycles, so the first decision comes 21 to
+22 us after the pin. A ``wake`` held high through reset starts nothing, and a
+``wake`` edge during ``busy`` is ignored. ``clk`` must run until ``busy``
+falls.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Netlist
+     - Design
+   * - cell
+     - ``spice/tp_cell.spice``
+     - entropy pair nfet_01v8 W 0.42 L 0.45, select and cascode pair W 1 L 0.5
+   * - row bias
+     - ``spice/tp_rowbias.spice``
+     - switches the selected row's bias line to the replica gate and its
+       select line to the cascode level, holds the other rows at ``vss``
+   * - column multiplexer
+     - ``spice/tp_colmux.spice``
+     - pfet_01v8 pass pair, gates to ``vss`` when selected
+   * - array
+     - ``spice/tp_array.spice``, ``spice/tp_array_slice.spice``
+     - full 16 x 16 array and the simulated slice, with a replica of eight
+       entropy units under eight cascode units fed 80 nA
+   * - pseudo-resistors
+     - ``spice/tp_pseudores.spice``
+     - pfet_01v8_lvt strings W 0.5 L 5 x 15 in triode, gates on a diode
+       replica at the tune current, 200 fF MIM on each input, equalise
+       switches
+   * - OTA
+     - ``spice/tp_ota.spice``
+     - single-stage fully differential, NMOS input pair, PMOS loads,
+       continuous-time common-mode feedback from a differential-difference
+       pair
+   * - latch
+     - ``spice/tp_latch.spice``
+     - StrongARM with NMOS input pair and a NAND SR latch
+   * - reference
+     - ``spice/tp_reference.spice``
+     - beta multiplier (K = 8, res_high_po) with start-up, mirrors for 80 nA
+       (array), 10 nA (tune) and 500 nA (OTA)
+   * - sequencer
+     - ``rtl/tp_sequencer.sv``
+     - synthesisable SystemVerilog
+
+Characteristics
+---------------
+
+CHARACTERISTICS_TABLE
+
+Temperature drift
+-----------------
+
+Each cell's two currents follow exp((Vgs - Vth)/(n UT)), so the ratio of the
+branch currents, which holds the bit, goes as exp(dVth/(n UT)). The thermal
+voltage grows by 26% from 0 C to 70 C, so the logarithmic spread of the cells
+shrinks by about a fifth at the hot end, and threshold mismatch that has a
+temperature coefficient of its own can change the sign of a cell that sits
+close to zero. This is what weak-inversion mismatch costs against a tunneling
+source. The cell current itself is held near 10 nA at every corner by the
+replica, whose current comes from the reference (7.7 to 12.3 nA over the
+corners). The error rate across 0 C, 70 C, 1.62 V and 1.98 V is a figure of
+the model, which is not built yet.
