@@ -123,6 +123,55 @@ Input settling at the highest resistance (open)
    12 us budget at ss_cold. The read bench runs at code 11. The crossing run
    at ss_cold with code 00 stands in ``signoff/pending``.
 
+Crossing runs
+-------------
+
+Each block's shortest bench was run outside CI at some of the crossings of
+the specification's ranges, with ``signoff sim ... --corner C --at ...`` or a
+copy of the run deck with other resistor and capacitor includes. No block
+failed where it was run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Result
+   * - ``bias``
+     - ff, 1.62 V, 70 C
+     - startup 1.03 us, cell 11.86 nA
+   * - ``bias``
+     - ss, 1.98 V, 70 C
+     - startup 1.23 us, cell 9.71 nA
+   * - ``bias``
+     - tt, high passives, 0 C, 1.62 V
+     - startup 1.34 us, cell 7.46 nA
+   * - ``bias``
+     - tt, low passives, 70 C, 1.98 V
+     - startup 0.97 us, cell 12.65 nA
+   * - ``ota``
+     - ff, 1.62 V, 70 C
+     - 40.2 dB, 72.3 deg
+   * - ``ota``
+     - ss, 1.98 V, 70 C
+     - 41.7 dB, 77.7 deg
+   * - ``ota``
+     - tt, high passives
+     - 40.7 dB, 77.4 deg
+   * - ``ota``
+     - tt, low passives
+     - 40.4 dB, 74.9 deg
+   * - array slice (operating point)
+     - ff, 1.62 V, 70 C
+     - cell 11.9 nA
+   * - array slice (operating point)
+     - ss, 1.98 V, 70 C
+     - cell 9.7 nA
+
+Not run at the crossings: ``offset``, ``cells``, ``powerdown``, ``read``, and
+the pseudo-resistors at tune code 00 at ss_cold, which is expected to miss
+the settling budget. These stand in ``signoff/pending``.
+
 Run times
 ---------
 

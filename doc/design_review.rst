@@ -25,8 +25,9 @@ is not built yet, the entry says so and the item stands in ``signoff/pending``.
        same-size diode replica at 2 to 5 times the cell current, so each
        pseudo-resistor saturates at the tune current and R = Vov/(2 Itune).
      - The read bench prints ``max_drop_mv``, the largest drop of ``ina`` or
-       ``inb`` below ``vdda`` over its 16 cells. The offset bench at 3 and
-       30 nA common mode has not been run yet.
+       ``inb`` below ``vdda`` over its 16 cells. The offset bench was run
+       outside CI at 3 and 30 nA common mode (tt, 8 samples): sigma 0.35 and
+       0.30 nA against 0.32 nA at 10 nA.
    * - R2
      - At W 0.42 L 0.15 sigma ln(IA/IB) is about 2.1, and at W 1 L 0.5 it is
        0.28, both outside 0.5 to 0.8.
@@ -56,8 +57,9 @@ is not built yet, the entry says so and the item stands in ``signoff/pending``.
      - ``eq`` fell at cycle 8 and bit 0 had 11 us to settle.
      - major
      - ``eq`` falls at cycle 5 and the reference start-up budget is 4 us.
-     - ``read_corners`` at ss_cold. The crossing run at ss_cold with the
-       highest resistance has not been run yet.
+     - ``read_corners`` at ss_cold, at tune code 11. The input time constant
+       at code 00 is 8.1 us at ss_cold, too slow for the 12 us budget, and
+       the crossing run at ss_cold with code 00 is still open.
    * - R6
      - A large written offset sigma judged no cell, so an inverted read or a
        stuck ``en`` passed.
