@@ -1,7 +1,7 @@
 ROOT := $(abspath .)
 BUILD := $(ROOT)/build
 
-.PHONY: all rtl arrays gmid test signoff check read clean
+.PHONY: all rtl arrays gmid test signoff check read plots clean
 
 all: rtl
 
@@ -20,10 +20,19 @@ arrays:
 gmid:
 	python3 tools/gmid.py doc/gmid
 
-# one mismatch sample, so that the cells differ as on a chip
+# two mismatch samples, two chips whose cells differ as on silicon
 read: rtl
-	signoff sim signoff/tattlepair.toml read --corner tt --samples 1
-	@grep -h "response bits" $(BUILD)/signoff/tattlepair.sim.read/spec/read/tt_sample_1/post.log
+	signoff sim signoff/tattlepair.toml read --corner tt --samples 2 -j 2
+	@for sample in 1 2; do \
+		printf 'sample %s, ' $$sample; \
+		grep -h "response bits" $(BUILD)/signoff/tattlepair.sim.read/spec/read/tt_sample_$$sample/post.log; \
+	done
+
+# needs matplotlib (tools/requirements-plot.txt) and the runs of make read
+plots:
+	python3 tools/plot_read.py $(BUILD)/signoff/tattlepair.sim.read/spec/read/tt_sample_1 \
+		$(BUILD)/signoff/tattlepair.sim.read/spec/read/tt_sample_2 \
+		--title "read at tt, two mismatch samples (make read)" --output doc/read_tt.png
 
 test: rtl
 	python3 -m pytest -q tests

@@ -145,7 +145,98 @@ Blocks
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+Schematic figures from the CI run of commit 6ddc46a (``.ci/run`` on a clean
+clone), with the kit's transistor models and estimated wire loads. The
+pseudo-resistance comes from operating points of ``tp_pseudores`` alone at tt
+on the same netlist, run outside CI and outside ``signoff``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ (tt)
+     - Max
+     - Limit
+   * - wake to first decision
+     - every corner
+     - 21.30 us
+     - 21.30 us
+     - 21.30 us
+     - at most 25 us
+   * - supply power during a read
+     - tt, 4 samples
+     - 5.23 uW
+     -
+     - 6.28 uW
+     - at most 25 uW
+   * - powered-down supply current
+     - 70 C, every corner
+     - 0.54 nA
+     - 1.29 nA
+     - 5.69 nA
+     - at most 100 nA
+   * - entropy-device current
+     - every corner, no mismatch
+     - 7.69 nA
+     - 9.45 nA
+     - 12.26 nA
+     - 5 to 20 nA
+   * - reference start-up
+     - every corner
+     - 0.98 us
+     - 1.15 us
+     - 1.34 us
+     - at most 5 us
+   * - cell current difference, rms
+     - tt, 8 samples of 32 cells
+     -
+     - 5.53 nA
+     -
+     -
+   * - readout offset sigma, as a current
+     - tt, 24 samples
+     -
+     - 0.318 nA
+     -
+     - at most 0.2 of the cell figure
+   * - OTA differential gain, 1 kHz
+     - every corner
+     - 40.3 dB
+     - 40.6 dB
+     - 41.0 dB
+     - at least 30 dB
+   * - common-mode loop phase margin
+     - every corner
+     - 71.4 deg
+     - 76.2 deg
+     - 80.2 deg
+     - at least 60 deg
+   * - pseudo-resistance at 10 nA
+     - tt, tune 00 to 11
+     - 5.1 MOhm
+     -
+     - 11.7 MOhm
+     -
+   * - judged cells read wrong
+     - every corner, 2 to 4 samples
+     -
+     - 0
+     -
+     - 0
+
+A cell is judged when its current difference exceeds three times 0.36 nA,
+the readout offset sigma that the read is held to (1.13 times the measured
+0.318 nA). Between 12 and 14 of the 16 cells of a read were judged, and every
+one of them was read with the sign of its current difference.
+
+.. figure:: read_tt.png
+
+   Branch-current difference of each cell and the bit read, for two mismatch
+   samples at tt (``make read``, then ``make plots``, which runs
+   ``tools/plot_read.py``). The grey band holds the cells within three
+   readout-offset sigmas, which the read is not held to.
 
 Temperature drift
 -----------------

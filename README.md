@@ -30,9 +30,27 @@ Each cell holds two small nfet_01v8 (W 0.42 um, L 0.45 um) biased in weak invers
 
 ## Results
 
-Schematic figures from transistor-level runs of the kit's models (typical corner tt 1.8 V 27 C, ss_cold ss 1.62 V 0 C with high resistors and capacitors, ff_hot ff 1.98 V 70 C with low ones). Each figure names its run.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). All figures below come from the CI run of commit 6ddc46a (`.ci/run` on a clean clone, `signoff run signoff/tattlepair.toml`), on the schematic. Mismatch rows use the seeds that `signoff` fixes for each sample.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| wake pin to the first decision | at most 25 us | 21.302 us | 21.303 us | 21.302 us | met |
+| judged cells read with the wrong sign, tt (4 samples) | 0 | 0 | | | met |
+| judged cells read with the wrong sign, every corner (2 samples) | 0 | 0 | 0 | 0 | met |
+| cells judged in a 16-cell read (beyond 3 x 0.36 nA) | at least 4 | 12 to 14 | 12 | 12 to 14 | met |
+| supply power during a read (4 samples) | at most 25 uW | 5.23 to 6.28 uW | | | met |
+| powered-down supply current at 70 C | at most 100 nA | 1.29 nA | 0.54 nA | 5.69 nA | met |
+| readout offset sigma as a current (24 samples) | | 0.318 nA | | | measured |
+| cell current difference, rms of 32 cells (8 samples) | | 5.53 nA | | | measured |
+| readout offset over cell sigma | at most 0.2 | 0.058 | | | met |
+| entropy-device current, no mismatch | 5 to 20 nA | 9.45 nA | 7.69 nA | 12.26 nA | met |
+| reference start-up | at most 5 us | 1.15 us | 1.34 us | 0.98 us | met |
+| OTA differential gain at 1 kHz, latch load | at least 30 dB | 40.6 dB | 40.3 dB | 41.0 dB | met |
+| common-mode loop phase margin | at least 60 deg | 76.2 deg | 80.2 deg | 71.4 deg | met |
+| inter-chip FHD, bit error rate, entropy, model agreement | | | | | model not built |
+| sequencer bench, reset test, slack, routing | | | | | not built |
+
+The planted fault (the OTA's loads drawn at L 0.5) was caught by the same run: the gain fell to 18.7 to 25.5 dB.
 
 The model (FHD, error rate, entropy), the sequencer's own bench, reset test and flow, and the layout are not built yet. They stand in `signoff/pending` with every other open item.
 
