@@ -14,12 +14,18 @@ module tp_sequencer (
     output logic        busy
 );
 
-    localparam int BIT_CYCLES = 20;
-    localparam int FIRST_EQ_CYCLES = 5;
-    localparam int NEXT_EQ_CYCLES = 2;
-    localparam int LATCH_CYCLE = 19;
-    localparam int POWER_DOWN = 16 * BIT_CYCLES;
-    localparam int LAST_CYCLE = POWER_DOWN + 16;
+    localparam logic [4:0] LATCH_PHASE = 5'd19;
+    localparam logic [4:0] FIRST_EQ_CYCLES = 5'd5;
+    localparam logic [4:0] NEXT_EQ_CYCLES = 5'd2;
+    localparam logic [3:0] LAST_COLUMN = 4'd15;
+
+    typedef enum logic [1:0] {IDLE, READ, POWER_DOWN, SHIFT} state_t;
+
+    state_t      state, next_state;
+    logic [4:0]  phase, next_phase;
+    logic [3:0]  column, next_column;
+    logic [3:0]  row, next_row;
+    logic [15:0] bits;
 
     // wake synchroniser and edge detector
     logic wake_meta, wake_sync, wake_last, armed;
@@ -40,39 +46,66 @@ module tp_sequencer (
         end
     end
 
-    assign start = armed && wake_sync && !wake_last && !busy;
+    assign start = armed && wake_sync && !wake_last && state == IDLE;
 
-    // cycle count of one read
-    logic [8:0]  cycle;
-    logic [3:0]  row;
-    logic [15:0] bits;
+    // read sequence: 20 cycles a column, one cycle powered down, 16 cycles of shifting
+    always_comb begin
+        next_state  = state;
+        next_phase  = phase;
+        next_column = column;
+        next_row    = start ? challenge : row;
+
+        case (state)
+            IDLE:
+                if (start) begin
+                    next_state  = READ;
+                    next_phase  = '0;
+                    next_column = '0;
+                end
+            READ:
+                if (phase == LATCH_PHASE) begin
+                    next_phase = '0;
+                    if (column == LAST_COLUMN)
+                        next_state = POWER_DOWN;
+                    else
+                        next_column = column + 4'd1;
+                end else begin
+                    next_phase = phase + 5'd1;
+                end
+            POWER_DOWN: begin
+                next_state  = SHIFT;
+                next_column = '0;
+            end
+            SHIFT:
+                if (column == LAST_COLUMN)
+                    next_state = IDLE;
+                else
+                    next_column = column + 4'd1;
+            default:
+                next_state = IDLE;
+        endcase
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            busy  <= 1'b0;
-            cycle <= '0;
-            row   <= '0;
-        end else if (start) begin
-            busy  <= 1'b1;
-            cycle <= '0;
-            row   <= challenge;
-        end else if (busy) begin
-            if (cycle == LAST_CYCLE[8:0])
-                busy <= 1'b0;
-            cycle <= cycle + 9'd1;
+            state  <= IDLE;
+            phase  <= '0;
+            column <= '0;
+            row    <= '0;
+        end else begin
+            state  <= next_state;
+            phase  <= next_phase;
+            column <= next_column;
+            row    <= next_row;
         end
     end
 
-    // analog controls, registered from the next cycle
-    logic [8:0] next_cycle;
-    logic       next_active;
-    logic [4:0] next_phase;
-    logic [3:0] next_column;
+    assign busy = state != IDLE;
 
-    assign next_cycle  = start ? 9'd0 : cycle + 9'd1;
-    assign next_active = (start || (busy && cycle != LAST_CYCLE[8:0])) && next_cycle < POWER_DOWN[8:0];
-    assign next_phase  = 5'(next_cycle % 9'(BIT_CYCLES));
-    assign next_column = 4'(next_cycle / 9'(BIT_CYCLES));
+    // analog controls, registered from the next state so that no line glitches
+    logic reading;
+
+    assign reading = next_state == READ;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -82,20 +115,15 @@ module tp_sequencer (
             row_sel   <= '0;
             col_sel_n <= '1;
         end else begin
-            en        <= next_active;
-            eq        <= next_active && (next_column == 4'd0 ? next_phase < 5'(FIRST_EQ_CYCLES)
-                                                             : next_phase < 5'(NEXT_EQ_CYCLES));
-            latch_clk <= next_active && next_phase == LATCH_CYCLE[4:0];
-            row_sel   <= next_active ? 16'(1) << (start ? challenge : row) : '0;
-            col_sel_n <= next_active ? ~(16'(1) << next_column) : '1;
+            en        <= reading;
+            eq        <= reading && next_phase < (next_column == '0 ? FIRST_EQ_CYCLES : NEXT_EQ_CYCLES);
+            latch_clk <= reading && next_phase == LATCH_PHASE;
+            row_sel   <= reading ? 16'(1) << next_row : '0;
+            col_sel_n <= reading ? ~(16'(1) << next_column) : '1;
         end
     end
 
-    // response capture and shift-out
-    logic [3:0] shift_index;
-
-    assign shift_index = 4'(cycle - 9'(POWER_DOWN));
-
+    // response capture as latch_clk falls, then shift-out
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             bits       <= '0;
@@ -105,15 +133,10 @@ module tp_sequencer (
             if (start)
                 bits <= '0;
             else if (latch_clk)
-                bits[4'(cycle / 9'(BIT_CYCLES))] <= q;
+                bits[column] <= q;
 
-            if (busy && cycle >= POWER_DOWN[8:0] && cycle < LAST_CYCLE[8:0]) begin
-                dout_valid <= 1'b1;
-                dout       <= bits[shift_index];
-            end else begin
-                dout_valid <= 1'b0;
-                dout       <= 1'b0;
-            end
+            dout_valid <= next_state == SHIFT;
+            dout       <= next_state == SHIFT && bits[next_column];
         end
     end
 
