@@ -145,7 +145,7 @@ Blocks
 Characteristics
 ---------------
 
-Schematic figures from the CI run of commit 6ddc46a (``.ci/run`` on a clean
+Schematic figures from the CI run of commit 285eea2 (``.ci/run`` on a clean
 clone), with the kit's transistor models and estimated wire loads. The
 pseudo-resistance comes from operating points of ``tp_pseudores`` alone at tt
 on the same netlist, run outside CI and outside ``signoff``.

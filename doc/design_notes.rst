@@ -179,5 +179,6 @@ One read transient (16 operating points, then 346 us from reset to the last
 shifted bit) took about 100 s of CPU at ss_cold and 75 s at tt on the
 schematic (``signoff sim signoff/tattlepair.toml read --corner ss_cold
 --samples 2``), against a budget of 4 minutes. The whole of ``.ci/run`` on a
-clean clone of commit 6ddc46a took 3 min 12 s on 8 cores (21 min of CPU),
-with the planted fault, against a budget of 25 minutes.
+clean clone took 3 min 12 s on 8 cores (21 min of CPU) at commit 6ddc46a and
+3 min 36 s (24 min of CPU) at commit 285eea2, with the planted fault, against
+a budget of 25 minutes.

@@ -30,7 +30,7 @@ Each cell holds two small nfet_01v8 (W 0.42 um, L 0.45 um) biased in weak invers
 
 ## Results
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). All figures below come from the CI run of commit 6ddc46a (`.ci/run` on a clean clone, `signoff run signoff/tattlepair.toml`), on the schematic. Mismatch rows use the seeds that `signoff` fixes for each sample.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). All figures below come from the CI run of commit 285eea2 (`.ci/run` on a clean clone, `signoff run signoff/tattlepair.toml`), on the schematic. Mismatch rows use the seeds that `signoff` fixes for each sample.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
