@@ -99,13 +99,19 @@ def response(bits):
     return sum(bit << column for column, bit in bits.items())
 
 
+def load(folder):
+    """Cells and bits of one read run folder."""
+    with open(os.path.join(folder, "read_cells.txt")) as handle:
+        cells = parse_cells(handle.read())
+    with open(os.path.join(folder, "read_bits.txt")) as handle:
+        bits = parse_bits(handle.read())
+    return cells, bits
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        with open(os.path.join(folder, "read_cells.txt")) as handle:
-            cells = parse_cells(handle.read())
-        with open(os.path.join(folder, "read_bits.txt")) as handle:
-            bits = parse_bits(handle.read())
+        cells, bits = load(folder)
     except (OSError, ReadError) as error:
         print(f"read_post: {error}", file=sys.stderr)
         return 1

@@ -13,14 +13,6 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import read_post  # noqa: E402
 
 
-def load(folder):
-    with open(os.path.join(folder, "read_cells.txt")) as handle:
-        cells = read_post.parse_cells(handle.read())
-    with open(os.path.join(folder, "read_bits.txt")) as handle:
-        bits = read_post.parse_bits(handle.read())
-    return cells, bits
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folders", nargs="+", help="read run folders holding read_cells.txt and read_bits.txt")
@@ -32,7 +24,7 @@ def main():
     figure, axes = plt.subplots(len(args.folders), 1, figsize=(6.4, 1.9 * len(args.folders) + 0.6),
                                 sharex=True, squeeze=False)
     for axis, folder in zip(axes[:, 0], args.folders):
-        cells, bits = load(folder)
+        cells, bits = read_post.load(folder)
         columns = sorted(cells)
         difference = [(cells[column][0] - cells[column][1]) * 1e9 for column in columns]
         colours = ["tab:red" if bits[column] else "tab:blue" for column in columns]
