@@ -1,7 +1,7 @@
 ROOT := $(abspath .)
 BUILD := $(ROOT)/build
 
-.PHONY: all rtl arrays gmid test signoff check read plots clean
+.PHONY: all rtl arrays gmid layout test signoff check read plots clean
 
 all: rtl
 
@@ -19,6 +19,10 @@ arrays:
 
 gmid:
 	python3 tools/gmid.py doc/gmid
+
+# readout core, one GDS a cell, never committed
+layout:
+	python3 tools/draw_readout.py $(BUILD)/gds
 
 # two mismatch samples, two chips whose cells differ as on silicon
 read: rtl

@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Draw the readout core's cells, one GDS file a cell."""
+import argparse
+import importlib
+import os
+import sys
+
+import gdstk
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+BLOCKS = {
+    "tp_pseudores": "layout.pseudores",
+    "tp_ota": "layout.ota",
+    "tp_latch": "layout.latch",
+}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("output", help="folder for CELL.gds")
+    parser.add_argument("cells", nargs="*", default=list(BLOCKS), help="cells to draw (default: all)")
+    args = parser.parse_args()
+
+    os.makedirs(args.output, exist_ok=True)
+    for name in args.cells:
+        if name not in BLOCKS:
+            parser.error(f"unknown cell {name}")
+        module = importlib.import_module(BLOCKS[name])
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        top = module.draw(library)
+        if top.name != name:
+            sys.exit(f"{BLOCKS[name]}.draw gave cell {top.name}, not {name}")
+        path = os.path.join(args.output, f"{name}.gds")
+        library.write_gds(path)
+        print(f"{path}: {top.bounding_box()}")
+
+
+if __name__ == "__main__":
+    main()
