@@ -1,7 +1,7 @@
 ROOT := $(abspath .)
 BUILD := $(ROOT)/build
 
-.PHONY: all rtl arrays gmid layout test signoff check read plots clean
+.PHONY: all rtl arrays gmid layout layout_plots test signoff check read plots crossings clean
 
 all: rtl
 
@@ -24,6 +24,10 @@ gmid:
 layout:
 	python3 tools/draw_readout.py $(BUILD)/gds
 
+# needs the klayout module, which $(PYTHON_EXE) has
+layout_plots: layout
+	$(PYTHON_EXE) tools/plot_layout.py $(BUILD)/gds doc --width 600
+
 # two mismatch samples, two chips whose cells differ as on silicon
 read: rtl
 	signoff sim signoff/tattlepair.toml read --corner tt --samples 2 -j 2
@@ -38,10 +42,20 @@ plots:
 		$(BUILD)/signoff/tattlepair.sim.read/spec/read/tt_sample_2 \
 		--title "read at tt, two mismatch samples (make read)" --output doc/read_tt.png
 
+# each block's bench once at the crossings of the ranges, outside CI; results in build/crossings
+CROSSINGS := ss_cold,ss_1v62_70c,ss_1v98_70c,ff_1v62_70c,ff_1v98_0c,sf_0c,sf_70c,fs_0c,fs_70c,tt_passives_high,tt_passives_low,split_low_analog,split_high_analog
+
+crossings: rtl layout
+	signoff sim benches/crossings.toml bias ota ota_block pseudores latch drift cells powerdown \
+		--corner $(CROSSINGS) --samples 2 --out $(BUILD)/crossings/blocks -j 6 > $(BUILD)/crossings-blocks.log 2>&1 \
+		|| { tail -n 20 $(BUILD)/crossings-blocks.log; exit 1; }
+	signoff sim benches/crossings.toml read --corner $(CROSSINGS) --samples 2 --out $(BUILD)/crossings/read -j 6 \
+		> $(BUILD)/crossings-read.log 2>&1 || { tail -n 20 $(BUILD)/crossings-read.log; exit 1; }
+
 test: rtl
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \

@@ -74,10 +74,13 @@ if ifin_ramp lt 1n or ifin_cold lt 1n or ifin_toggle lt 1n
   let t_cold = 1m
 end
 
-* startup_us is the slower of the two en edges
+* startup_us is the slowest of the supply ramp and the two en edges
 let startup = t_cold
-if t_toggle gt t_cold
+if t_toggle gt startup
   let startup = t_toggle
+end
+if t_ramp gt startup
+  let startup = t_ramp
 end
 
 let startup_us = startup*1e6

@@ -5,6 +5,10 @@ tattlepair read bench: one wake, a 16-cell read and power-down
 .param challenge0=1 challenge1=0 challenge2=1 challenge3=0
 .param tune0=1 tune1=1
 .param t_wake=5.2u
+.csparam wake_time = {t_wake}
+.csparam tune_low = {tune0}
+.csparam tune_high = {tune1}
+.csparam supply = {vccd}
 
 * supplies
 vvdda vdda 0 {vdd}
@@ -27,6 +31,7 @@ rtune1 tune1_pin tune1_in 1k
 * forced state for the operating points
 vforce force 0 dc {vccd}
 vforce_n force_n 0 dc 0
+vforce_eq force_eq 0 dc {vccd}
 vpick0 pick_n0 0 dc {vccd}
 vpick1 pick_n1 0 dc {vccd}
 vpick2 pick_n2 0 dc {vccd}
@@ -46,8 +51,8 @@ vpick15 pick_n15 0 dc {vccd}
 
 * sequencer
 apins [q_out challenge3 challenge2 challenge1 challenge0 wake rst_n clk] [d_q d_challenge3 d_challenge2 d_challenge1 d_challenge0 d_wake d_rst_n d_clk] to_logic
-apick [force force_n pick_n0 pick_n1 pick_n2 pick_n3 pick_n4 pick_n5 pick_n6 pick_n7 pick_n8 pick_n9 pick_n10 pick_n11 pick_n12 pick_n13 pick_n14 pick_n15]
-+ [d_force d_force_n d_pick_n0 d_pick_n1 d_pick_n2 d_pick_n3 d_pick_n4 d_pick_n5 d_pick_n6 d_pick_n7 d_pick_n8 d_pick_n9 d_pick_n10 d_pick_n11 d_pick_n12 d_pick_n13 d_pick_n14 d_pick_n15] to_logic
+apick [force force_n force_eq pick_n0 pick_n1 pick_n2 pick_n3 pick_n4 pick_n5 pick_n6 pick_n7 pick_n8 pick_n9 pick_n10 pick_n11 pick_n12 pick_n13 pick_n14 pick_n15]
++ [d_force d_force_n d_force_eq d_pick_n0 d_pick_n1 d_pick_n2 d_pick_n3 d_pick_n4 d_pick_n5 d_pick_n6 d_pick_n7 d_pick_n8 d_pick_n9 d_pick_n10 d_pick_n11 d_pick_n12 d_pick_n13 d_pick_n14 d_pick_n15] to_logic
 .model to_logic adc_bridge in_low={0.5*vccd} in_high={0.5*vccd} rise_delay=1e-10 fall_delay=1e-10
 asequencer [d_q d_challenge3 d_challenge2 d_challenge1 d_challenge0 d_wake d_rst_n d_clk]
 + [seq_row d_busy d_dout_valid d_dout
@@ -59,7 +64,8 @@ aen_seq [seq_en d_force_n] en_seq and2
 aen [en_seq d_force] d_en or2
 arow_seq [seq_row d_force_n] row_seq and2
 arow [row_seq d_force] d_row_sel or2
-aeq [seq_eq d_force_n] d_eq and2
+aeq_seq [seq_eq d_force_n] eq_seq and2
+aeq [eq_seq d_force_eq] d_eq or2
 alatch [seq_latch_clk d_force_n] d_latch_clk and2
 acol_seq0 [seq_col0 d_force_n] col_seq0 and2
 acol0 [col_seq0 d_pick_n0] d_col0 or2
@@ -120,6 +126,10 @@ rcol13 col_src13 col_in13 1k
 rcol14 col_src14 col_in14 1k
 rcol15 col_src15 col_in15 1k
 
+* breakpoint marker, unconnected: the strongarm needs short steps across each latch clock edge
+vmark mark 0 pwl(0 0 1 0)
+rmark mark 0 1meg
+
 * macro, challenge row 5
 xdut vdda vccd 0 en_in eq_in latch_clk_in row_sel_in
 + col_in0 col_in1 col_in2 col_in3 col_in4 col_in5 col_in6 col_in7 col_in8 col_in9 col_in10 col_in11 col_in12 col_in13 col_in14 col_in15
@@ -131,24 +141,44 @@ set noaskquit
 * a failed operating point must stop the run, never fall back to a transient
 optran 1 1 1 0 1u 0
 
-* branch currents with each column forced, same sample
+* branch currents with each column forced and eq high, so that no pseudo-resistor clamps them,
+* then the settled input drops with eq low, same sample
 * alter keeps the circuit, so the mismatch sample and the verilated sequencer survive
+* each analysis makes a new plot, so values cross it as variables
+set numdgt = 9
 let k = 0
 while k < 16
   set col = $&k
   alter vpick{$col} dc = 0
+  alter vforce_eq dc = $&supply
   op
-  let supply = v(vccd)
   set device_a = "@m.xdut.xarray.xc{$col}.xma.msky130_fd_pr__nfet_01v8[id]"
   set device_b = "@m.xdut.xarray.xc{$col}.xmb.msky130_fd_pr__nfet_01v8[id]"
   let ia = $device_a
   let ib = $device_b
+  set ia = $&ia
+  set ib = $&ib
+  alter vforce_eq dc = 0
+  op
   let drop_a = v(vdda) - v(xdut.ina)
   let drop_b = v(vdda) - v(xdut.inb)
-  echo "cell $&k $&ia $&ib $&drop_a $&drop_b" >> read_cells.txt
+  echo "cell $&k $ia $ib $&drop_a $&drop_b" >> read_cells.txt
   alter vpick{$col} dc = $&supply
   let k = k + 1
 end
+
+* saturation current of the pseudo-resistors: the tune units that the code selects, each a copy of
+* the reference's tune output
+let unit = abs(@m.xdut.xreference.xtune2.msky130_fd_pr__pfet_01v8[id])
+let isat = unit * (4 + tune_low + 2 * tune_high)
+echo "saturation $&isat" >> read_checks.txt
+
+* settled input difference of column 0
+alter vpick0 dc = 0
+op
+let settled = v(xdut.inb) - v(xdut.ina)
+set settled = $&settled
+alter vpick0 dc = $&supply
 
 * the read, driven by the sequencer
 alter vforce dc = 0
@@ -159,9 +189,51 @@ while k < 16
   alter vpick{$col} dc = 0
   let k = k + 1
 end
-save v(vdda) v(vccd) v(wake) v(en_in) v(dout) v(dout_valid) v(xdut.latch_clk) v(xdut.xlatch.xp) v(xdut.xlatch.xn) i(vvdda) i(vvccd)
+
+* breakpoints every 200 ps from 1 ns to 9 ns after each clock edge that raises latch_clk
+* wake is sampled on the first clock rise after it, and the bit is latched 21 cycles later
+setplot const
+let windows = vector(16)
+let first = (ceil(wake_time/1u - 0.5) + 0.5 + 21)*1u + 1n
+let marks = vector(16*41*2 + 2)
+let m = 0
+let k = 0
+while k < 16
+  let windows[k] = first + k*20u
+  let j = 0
+  while j < 41
+    let marks[m] = windows[k] + j*200p
+    let marks[m + 1] = 1e-3*(j - 2*floor(j/2))
+    let m = m + 2
+    let j = j + 1
+  end
+  let k = k + 1
+end
+let marks[m] = 400u
+let marks[m + 1] = 0
+alter @vmark[pwl] = marks
+
+save v(vdda) v(vccd) v(wake) v(en_in) v(dout) v(dout_valid) v(xdut.latch_clk) v(xdut.xlatch.xp) v(xdut.xlatch.xn) v(xdut.ina) v(xdut.inb) i(vvdda) i(vvccd)
 tran 50n 346u
 let half = v(vccd)[0] / 2
+
+* every latch clock edge must come early enough in its window to leave 4 ns of short steps
+let k = 0
+while k < 16
+  let rise = k + 1
+  meas tran t_latch when v(xdut.latch_clk)=$&half rise=$&rise
+  let start = const.windows[k]
+  let stop = const.windows[k] + 4n
+  echo "clock $&k $&t_latch $&start $&stop" >> read_checks.txt
+  let k = k + 1
+end
+
+* bit 0's input difference just before its latch clock, against the settled value
+meas tran t_first when v(xdut.latch_clk)=$&half rise=1
+let t_before = t_first - 10n
+let input_difference = v(xdut.inb) - v(xdut.ina)
+meas tran difference find input_difference at=$&t_before
+echo "settle $&difference $settled" >> read_checks.txt
 
 * first decision of the strongarm after the pin
 meas tran t_pin when v(wake)=$&half rise=1
@@ -178,6 +250,8 @@ meas tran i_analog avg i(vvdda) from=$&t_on to=$&t_off
 meas tran i_logic avg i(vvccd) from=$&t_on to=$&t_off
 let power_uw = -(i_analog * v(vdda)[0] + i_logic * v(vccd)[0]) * 1e6
 echo "power_uw = $&power_uw"
+let logic_na = -i_logic*1e9
+echo "logic_current_na = $&logic_na"
 
 * shifted response, sampled mid-bit
 meas tran t_valid when v(dout_valid)=$&half rise=1

@@ -3,14 +3,18 @@
 import os
 import sys
 
-# readout offset sigma that the read is judged against, as a current: 1.1 to 1.2 times
-# the sigma of the offset bench over 24 samples at each corner (0.30 to 0.33 nA)
-OFFSET_SIGMA_NA = 0.36
+# readout offset sigma that the read is judged against, as a current: about 1.1 times
+# the sigma of the offset bench over 24 samples at tt on the extracted readout (0.469 nA)
+OFFSET_SIGMA_NA = 0.52
 JUDGED_SIGMAS = 3.0
 COLUMNS = 16
 
 # a selected cell below this carries no bias: a failed operating point or a stuck enable
 LEAST_CURRENT_A = 1e-10
+
+# bit 0's input difference at its latch clock is held within this share of the settled difference,
+# or of three offset sigmas across the pseudo-resistor for a cell whose difference is smaller
+SETTLING_SHARE = 0.1
 
 
 class ReadError(Exception):
@@ -95,23 +99,68 @@ def judge(cells, bits, sigma_na):
     return judged, wrong
 
 
+def parse_checks(text):
+    """Saturation current, latch clock edges against their breakpoint windows, bit 0's settling."""
+    saturation = None
+    clocks = {}
+    settle = None
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        tag = line.split()[0]
+        if tag == "saturation" and saturation is None:
+            (saturation,) = _fields(line, "saturation", 2)
+        elif tag == "clock":
+            column, rise, start, stop = _fields(line, "clock", 5)
+            column = _column(column, line)
+            if column in clocks:
+                raise ReadError(f"clock {column} given twice")
+            clocks[column] = (rise, start, stop)
+        elif tag == "settle" and settle is None:
+            settle = tuple(_fields(line, "settle", 3))
+        else:
+            raise ReadError(f"unparsed line: {line!r}")
+    if saturation is None or saturation <= 0:
+        raise ReadError("no saturation current")
+    if len(clocks) != COLUMNS:
+        raise ReadError(f"{len(clocks)} of {COLUMNS} latch clock edges")
+    for column, (rise, start, stop) in sorted(clocks.items()):
+        if not start <= rise <= stop:
+            raise ReadError(f"latch clock {column} at {rise:.9g} s is outside its breakpoint window "
+                            f"({start:.9g} to {stop:.9g} s)")
+    if settle is None:
+        raise ReadError("no settling of bit 0")
+    return saturation, settle
+
+
+def settling_error(cells, settle, sigma_na):
+    """Bit 0's input difference at its latch clock against the settled one, as a share."""
+    at_clock, settled = settle
+    current_a, current_b, _ = cells[0]
+    resistance = cells[0][2] / max(current_a, current_b)
+    floor = JUDGED_SIGMAS * sigma_na * 1e-9 * resistance
+    return abs(at_clock - settled) / max(abs(settled), floor)
+
+
 def response(bits):
     return sum(bit << column for column, bit in bits.items())
 
 
 def load(folder):
-    """Cells and bits of one read run folder."""
+    """Cells, bits and checks of one read run folder."""
     with open(os.path.join(folder, "read_cells.txt")) as handle:
         cells = parse_cells(handle.read())
     with open(os.path.join(folder, "read_bits.txt")) as handle:
         bits = parse_bits(handle.read())
-    return cells, bits
+    with open(os.path.join(folder, "read_checks.txt")) as handle:
+        checks = parse_checks(handle.read())
+    return cells, bits, checks
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        cells, bits = load(folder)
+        cells, bits, (saturation, settle) = load(folder)
     except (OSError, ReadError) as error:
         print(f"read_post: {error}", file=sys.stderr)
         return 1
@@ -120,6 +169,11 @@ def main():
     print(f"wrong_bits = {wrong}")
     print(f"offset_sigma_na = {OFFSET_SIGMA_NA}")
     print(f"max_drop_mv = {max(drop for _, _, drop in cells.values()) * 1e3:.2f}")
+    largest = max(max(current_a, current_b) for current_a, current_b, _ in cells.values())
+    print(f"largest_branch_na = {largest * 1e9:.3f}")
+    print(f"saturation_na = {saturation * 1e9:.3f}")
+    print(f"saturation_ratio = {saturation / largest:.3f}")
+    print(f"bit0_settling = {settling_error(cells, settle, OFFSET_SIGMA_NA):.4f}")
     print(f"response = {response(bits)}")
     print("response bits, column 0 first: " + "".join(str(bits[column]) for column in range(COLUMNS)))
     return 0

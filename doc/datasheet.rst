@@ -59,7 +59,7 @@ Pins
      - row address, held from the ``wake`` edge until ``busy`` rises
    * - ``tune[1:0]``
      - input
-     - pseudo-resistor current, 2 to 5 times the cell current
+     - pseudo-resistor saturation current, 4 to 7 times the cell current
    * - ``dout``
      - output
      - response bits, column 0 first
@@ -69,6 +69,11 @@ Pins
    * - ``busy``
      - output
      - high from the synchronised ``wake`` until the last bit is shifted out
+
+``vccd`` must be the same supply as ``vdda``. The kit buffer that carries
+``q`` into the logic takes its input from the ``vdda`` domain, so with
+``vccd`` 0.36 V above ``vdda`` its input stage conducts and draws about
+40 nA at ff and 70 C. The macro has no level shifter.
 
 Timing
 ------
@@ -124,8 +129,8 @@ Blocks
    * - pseudo-resistors
      - ``spice/tp_pseudores.spice``
      - pfet_01v8_lvt strings W 0.5 L 5 x 15 in triode, gates on a diode
-       replica at the tune current, 200 fF MIM on each input, equalise
-       switches
+       replica at the tune current (held at ``vss`` while powered down),
+       200 fF MIM on each input, equalise switches at L 0.5
    * - OTA
      - ``spice/tp_ota.spice``
      - single-stage fully differential, NMOS input pair, PMOS loads,

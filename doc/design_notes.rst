@@ -116,12 +116,84 @@ Latch leakage
    The L 0.15 pfets of the static gates leaked 83 nA at ff_hot when powered
    down. At L 0.5 the latch leaks 0.08 nA.
 
-Input settling at the highest resistance (open)
-   Each input carries about 650 fF, a third of it the MIM. The time constant
-   is 3.1 us at tune code 11, 6.6 us at code 00 at tt and 8.1 us at code 00 at
-   ss_cold, so code 00 cannot settle to 10% of three offset sigmas within the
-   12 us budget at ss_cold. The read bench runs at code 11. The crossing run
-   at ss_cold with code 00 stands in ``signoff/pending``.
+Input settling at the highest resistance
+   Each input carries about 650 fF, a third of it the MIM. With the first
+   tune range (2 to 5 units) the time constant was 3.1 us at code 11 and
+   8.1 us at code 00 at ss_cold, so code 00 could not settle within the
+   12 us budget. The range is now 4 to 7 units (below), which brings the
+   highest resistance down to about that of the old code 11.
+
+Tune code 00 clamped the largest cells
+   At code 00 the first pseudo-resistors saturated at 20 nA, twice the cell
+   current, so a cell with both branches above that had no settled input
+   and its bit was arbitrary. The read bench did not show it, because its
+   operating points were taken with the cells loaded and the clamped
+   currents looked equal. The tune range now starts at four units (four
+   fixed tune mirrors and 1 + 2 switched), and the read bench takes the
+   branch currents with ``eq`` high.
+
+Pseudo-resistor gate late at wake
+   Power-down left ``vg`` at ``vdda`` and only the tune current pulled it
+   down, so at code 00 and ss_cold ``vg`` was 1.28 V at the release of
+   ``eq`` against 0.70 V settled, and bit 0 was latched on moving inputs.
+   ``vg`` is now held at ``vss`` while powered down. At wake the replica
+   charges it from below, overshoots by about 0.16 V while the reference
+   starts, and then settles with a time constant near 3.3 us, so at code 00
+   and ss_cold it is 0.09 V high when ``eq`` falls and within 2 mV at the
+   latch clock. These figures come from a short transient of the reference
+   and the pseudo-resistors alone (a scratch deck, not kept, with
+   ``signoff sim`` at ss_cold on the schematic). The read bench now prints
+   ``bit0_settling``.
+
+Equalise switches leaked when hot
+   At L 0.15 the three equalise switches leaked into the inputs at ff_hot
+   with ``eq`` low. The drift bench (operating points at 27 C and 70 C on
+   the same sample, ff process) gave a drift sigma of 0.035 nA over 6
+   samples with L 0.15 and 0.018 nA with L 0.5. What remains is the OTA's
+   offset voltage over the pseudo-resistance, which changes with
+   temperature (``signoff sim signoff/tattlepair.toml drift --corner ff_hot
+   --samples 12`` on the schematic: 0.016 nA).
+
+Split supplies
+   With ``vdda`` at 1.62 V and ``vccd`` at 1.98 V the kit buffer that
+   carries ``q`` into the logic sees an input high 0.36 V below its own
+   supply, and its input stage draws about 40 nA at ff and 70 C (operating
+   point of one buf_2). ``vccd`` must equal ``vdda``.
+
+Layout
+------
+
+Layer map
+   The kit's GDS layer map names only the routing layers, so the drawing
+   reads the others (diffusion, poly, implants, wells, LVTN, the resistor
+   markers) from the kit's KLayout layer properties.
+
+Latch clock coupled into one output
+   The first latch drawing ran the clock track beside ``xp`` only, which
+   coupled 1.06 fF of clock into ``xp`` against 0.55 fF into ``xn``, and the
+   extracted latch made two wrong decisions at every corner in the latch
+   bench. The clock now crosses the pmos gates, where it meets both outputs
+   alike, and ``vss`` and ``vdda`` shield the ``xp`` and ``xn`` tracks, which
+   now carry 5.484 fF and 5.485 fF of wiring. The extracted latch resolves
+   about 1.7 times slower than the schematic.
+
+Dummies kept by LVS
+   netgen drops a dummy only when all its terminals are on one rail. A
+   dummy finger on a device's own gate strip stayed in the netlist and
+   failed the match, so every dummy is a separate device with its gate on
+   its own rail.
+
+Read bench breakpoints
+   Breakpoints every 50 ps for 6 ns at each latch clock edge made a read
+   transient about 45% slower (about 290 s against 200 s of CPU for one
+   read at tt on the schematic, scratch runs with and without them),
+   because each breakpoint restarts the time step. The latch bench on the
+   extracted latch decided 0.3 mV correctly at every corner with
+   breakpoints every 200 ps for 8 ns (0.1 mV once wrong at tt, against the
+   latch's own offset of about 0.1 mV), and a judged cell puts hundreds of
+   millivolts on the latch, so the read bench uses that spacing. One read
+   at tt on the extracted core still takes about 3.6 min of CPU on an idle
+   machine and 8 to 9 min with every core busy.
 
 Crossing runs
 -------------

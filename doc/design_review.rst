@@ -57,9 +57,8 @@ is not built yet, the entry says so and the item stands in ``signoff/pending``.
      - ``eq`` fell at cycle 8 and bit 0 had 11 us to settle.
      - major
      - ``eq`` falls at cycle 5 and the reference start-up budget is 4 us.
-     - ``read_corners`` at ss_cold, at tune code 11. The input time constant
-       at code 00 is 8.1 us at ss_cold, too slow for the 12 us budget, and
-       the crossing run at ss_cold with code 00 is still open.
+     - ``read_corners`` at ss_cold at tune code 11, and the ``bit0_settling``
+       rows at ss_cold at every tune code (see R15).
    * - R6
      - A large written offset sigma judged no cell, so an inverted read or a
        stuck ``en`` passed.
@@ -113,3 +112,111 @@ is not built yet, the entry says so and the item stands in ``signoff/pending``.
      - not a fault
      - None needed.
      - None.
+
+Second review of the plan
+-------------------------
+
+Two cases were worked through the plan by hand after the first circuit
+landed, and both held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - P1
+     - At tune code 00 the pseudo-resistors saturated at twice the cell
+       current (20 nA). About one cell in 400 has both branches above that,
+       so both inputs slide towards ``vss``, the OTA cuts off and the bit is
+       arbitrary. The read bench hid it, because its loaded operating points
+       clamped both currents near 20 nA and the cell left the judged set.
+     - major
+     - The tune range is 4, 5, 6 and 7 times the cell current (four fixed
+       units and 1 + 2 switched). The read bench takes the branch currents
+       with ``eq`` high, so that the pseudo-resistors load nothing, and prints
+       the largest branch current, the saturation current of the code in use
+       and their ratio.
+     - ``pseudores_saturation`` on the drawn pair alone (saturation at code
+       00 over the 10 nA unit, at least 3.5), and the ``read_saturation`` and
+       ``read_tune_*`` rows at ss_cold and ff_hot at every tune code.
+   * - P2
+     - The pseudo-resistor gate ``vg`` was left at ``vdda`` by power-down and
+       only the tune current pulled it down, so at low codes bit 0 was
+       latched while ``vg`` and the inputs were still moving (see R15).
+     - major
+     - ``vg`` is held at ``vss`` while powered down. At wake the replica
+       charges it from below with its full overdrive, and only the last
+       tenths of a volt settle with the replica's own time constant.
+     - The ``bit0_settling`` rows at ss_cold at every tune code.
+
+Review of the first circuit
+---------------------------
+
+The landed netlists and benches were read, and short runs of the landed
+benches were made at the three corners, at crossings, at the sf and fs
+corners, at other mismatch seeds and at every tune code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R12
+     - The equalise switches (pfet_01v8, L 0.15) leaked 0.06 to 0.42 nA into
+       the inputs at ff_hot with ``eq`` low, which is drift between
+       enrolment at 27 C and a read at 70 C.
+     - major
+     - The three switches are drawn at L 0.5. The drift bench, run on 12
+       samples at ff_hot, gives the offset's drift from 27 C to 70 C.
+     - ``readout_offset_drift`` (sigma over 12 samples at ff_hot, at most
+       0.055 nA, which is 1% of the cell sigma).
+   * - R13
+     - The latch alone decided wrongly at 1 mV with a 20 ns largest step,
+       and the read bench was right only because digital events happened to
+       place breakpoints across the latch clock edge.
+     - minor
+     - The read bench places breakpoints every 100 ps from 1 ns to 9 ns
+       after each clock edge that raises ``latch_clk``, and its
+       post-processing fails the run when a ``latch_clk`` rise does not come
+       within the first 4 ns of its window.
+     - ``latch_decisions`` on the drawn latch alone (a 1 mV input decided
+       from the opposite state five times at every corner), and every read
+       run.
+   * - R14
+     - The bias bench judged start-up on the two ``en`` edges only, so a
+       reference that needed 9 us after a supply ramp passed.
+     - minor
+     - ``startup_us`` is the slowest of the supply ramp and the two ``en``
+       edges.
+     - ``reference_startup`` at every corner.
+   * - R15
+     - At ss_cold and tune code 00, ``vg`` was still tens of millivolts
+       above its final level at the first latch clock, and bit 0's input
+       difference was 1.6 to 2.0 times its settled value. ``wake_us`` cannot
+       show this, because it is the sequencer's fixed count.
+     - major
+     - The fix of P2. The read bench also prints ``bit0_settling``: bit 0's
+       input difference 10 ns before its latch clock against the settled
+       difference from an operating point of the same sample, as a share of
+       that difference or of three offset sigmas across the pseudo-resistor,
+       whichever is larger.
+     - ``bit0_settling``, ``bit0_settling_tune`` and
+       ``bit0_settling_tune_10`` at ss_cold, at most 0.1.
+   * - R16
+     - With ``vdda`` at 1.62 V and ``vccd`` at 1.98 V the logic supply
+       current during a read rose from about 5 nA to 19 to 34 nA.
+     - minor
+     - The path is the kit buffer that carries ``q`` into the logic: its
+       input high is ``vdda``, 0.36 V below its own supply, so its input
+       stage conducts (40 nA for one buf_2 at ff and 70 C from an operating
+       point). No level shifter is added. The datasheet requires ``vccd``
+       to equal ``vdda`` and says why.
+     - Both split-supply cases are in the crossing runs (design notes).

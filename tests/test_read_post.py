@@ -21,6 +21,16 @@ def bits_text(bits, supply=1.8):
     return "".join(lines) + f"supply {supply}\n"
 
 
+def checks_text(saturation=40e-9, settle=(0.0095, 0.010), late=None):
+    lines = [f"saturation {saturation:.6e}\n"]
+    for column in range(16):
+        start = 26.5e-6 + column * 20e-6
+        rise = start + 2.9e-9 if column != late else start + 7e-9
+        lines.append(f"clock {column} {rise:.9e} {start:.9e} {start + 6e-9:.9e}\n")
+    lines.append(f"settle {settle[0]} {settle[1]}\n")
+    return "".join(lines)
+
+
 NOMINAL = [(10e-9, 10e-9)] * 16
 
 
@@ -102,6 +112,44 @@ def test_bad_bits_fail(text):
         read_post.parse_bits(text)
 
 
+def test_checks_known():
+    saturation, settle = read_post.parse_checks(checks_text(saturation=4.2e-8))
+    assert saturation == pytest.approx(4.2e-8)
+    assert settle == (0.0095, 0.010)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    checks_text(late=9),
+    checks_text().replace("saturation 4.000000e-08\n", ""),
+    checks_text().replace("saturation 4.000000e-08", "saturation -4.000000e-08"),
+    checks_text().replace("settle 0.0095 0.01\n", ""),
+    checks_text().replace("settle 0.0095 0.01", "settle 0.0095"),
+    "".join(line for line in checks_text().splitlines(keepends=True) if not line.startswith("clock 15 ")),
+    checks_text() + "clock 3 1e-5 1e-5 1e-5\n",
+    checks_text().replace("clock 4 ", "clock four "),
+    checks_text() + "drop 0.1\n",
+])
+def test_bad_checks_fail(text):
+    with pytest.raises(read_post.ReadError):
+        read_post.parse_checks(text)
+
+
+def test_settling_share_of_the_settled_difference():
+    # 50 mV over 10 nA gives 5 Mohm, so three sigmas of 0.4 nA are 6 mV
+    cells = read_post.parse_cells(cells_text([(10e-9, 8e-9)] + NOMINAL[1:], drop=0.05))
+    assert read_post.settling_error(cells, (0.018, 0.020), 0.4) == pytest.approx(0.1)
+    assert read_post.settling_error(cells, (0.022, 0.020), 0.4) == pytest.approx(0.1)
+    assert read_post.settling_error(cells, (-0.020, -0.020), 0.4) == pytest.approx(0.0)
+
+
+def test_settling_floor_of_three_offset_sigmas():
+    cells = read_post.parse_cells(cells_text([(10e-9, 10e-9)] + NOMINAL[1:], drop=0.05))
+    assert read_post.settling_error(cells, (0.0006, 0.0), 0.4) == pytest.approx(0.1)
+    assert read_post.settling_error(cells, (0.0, 0.0006), 0.4) == pytest.approx(0.1)
+    assert read_post.settling_error(cells, (0.0006, 0.0), 0.8) == pytest.approx(0.05)
+
+
 def test_command_fails_without_files(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     script = os.path.join(HERE, "..", "benches", "read_post.py")
@@ -109,6 +157,9 @@ def test_command_fails_without_files(tmp_path):
     assert result.returncode != 0
     (tmp_path / "read_cells.txt").write_text(cells_text(NOMINAL))
     (tmp_path / "read_bits.txt").write_text(bits_text([0] * 16)[:40])
+    result = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    (tmp_path / "read_bits.txt").write_text(bits_text([0] * 16))
     result = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
     assert result.returncode != 0
 
@@ -119,9 +170,13 @@ def test_command_prints_figures(tmp_path):
     currents[0] = (20e-9, 10e-9)
     (tmp_path / "read_cells.txt").write_text(cells_text(currents))
     (tmp_path / "read_bits.txt").write_text(bits_text([1] + [0] * 15))
+    (tmp_path / "read_checks.txt").write_text(checks_text(saturation=50e-9))
     script = os.path.join(HERE, "..", "benches", "read_post.py")
     result = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
     assert result.returncode == 0
     assert "judged_bits = 1" in result.stdout
     assert "wrong_bits = 0" in result.stdout
     assert "response = 1" in result.stdout
+    assert "largest_branch_na = 20.000" in result.stdout
+    assert "saturation_na = 50.000" in result.stdout
+    assert "saturation_ratio = 2.500" in result.stdout

@@ -24,7 +24,7 @@ def main():
     figure, axes = plt.subplots(len(args.folders), 1, figsize=(6.4, 1.9 * len(args.folders) + 0.6),
                                 sharex=True, squeeze=False)
     for axis, folder in zip(axes[:, 0], args.folders):
-        cells, bits = read_post.load(folder)
+        cells, bits, _ = read_post.load(folder)
         columns = sorted(cells)
         difference = [(cells[column][0] - cells[column][1]) * 1e9 for column in columns]
         colours = ["tab:red" if bits[column] else "tab:blue" for column in columns]
