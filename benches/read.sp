@@ -167,8 +167,8 @@ while k < 16
   let k = k + 1
 end
 
-* saturation current of the pseudo-resistors: the tune units that the code selects, each a copy of
-* the reference's tune output
+* nominal saturation current of the pseudo-resistors: the code's tune units, each a copy of the
+* reference's tune output; the drawn pair's own saturation at every code is held by its block bench
 let unit = abs(@m.xdut.xreference.xtune2.msky130_fd_pr__pfet_01v8[id])
 let isat = unit * (4 + tune_low + 2 * tune_high)
 echo "saturation $&isat" >> read_checks.txt

@@ -243,6 +243,52 @@ one of them was read with the sign of its current difference.
    ``tools/plot_read.py``). The grey band holds the cells within three
    readout-offset sigmas, which the read is not held to.
 
+Readout core layout
+-------------------
+
+The pseudo-resistor pair, the OTA and the latch are drawn by
+``tools/draw_readout.py`` (``make layout``) as three top cells on the kit's
+layers and checked by the analog configuration ``signoff/tattlepair_readout.toml``
+with Magic's full rules, the kit's KLayout deck, LVS in netgen and a
+capacitance-only extraction. Every bench of the models configuration
+simulates the extracted cells. The reference, the array and the kit buffers
+are simulated from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Matching
+     - Area
+   * - ``tp_pseudores``
+     - the two strings and the replica interdigitated segment by segment
+       (A R B, then B R A, row by row) with a dummy at both ends of each row,
+       the two MIMs mirrored about the middle
+     - @PR@
+   * - ``tp_ota``
+     - input pair common-centroid (A B B A fingers of W 2) with dummies, loads
+       in a cross-quad over two rows, CMFB pair in A B B A
+     - @OTA@
+   * - ``tp_latch``
+     - input pair, cross-coupled pairs and precharge devices mirrored about
+       one axis, ``xp`` and ``xn`` tracks shielded and equally loaded
+     - @LATCH@
+   * - readout core
+     -
+     - @CORE@
+
+.. figure:: layout_tp_pseudores.png
+
+   ``tp_pseudores`` (``make layout_plots``, which runs ``tools/plot_layout.py``).
+
+.. figure:: layout_tp_ota.png
+
+   ``tp_ota``.
+
+.. figure:: layout_tp_latch.png
+
+   ``tp_latch``.
+
 Temperature drift
 -----------------
 

@@ -195,6 +195,13 @@ Read bench breakpoints
    at tt on the extracted core still takes about 3.6 min of CPU on an idle
    machine and 8 to 9 min with every core busy.
 
+Pseudo-resistor bench under mismatch
+   The first pseudo-resistor bench took the resistance from two copies of
+   the pair, one loaded with 10 nA and one with 11 nA, so under mismatch
+   the copies' own offset entered it (3.8 to 6.9 MOhm over two samples at
+   ss_cold at the crossings). It now steps the load of one copy between two
+   operating points (5.74 to 5.95 MOhm on the same samples).
+
 Crossing runs
 -------------
 

@@ -220,3 +220,92 @@ corners, at other mismatch seeds and at every tune code.
        point). No level shifter is added. The datasheet requires ``vccd``
        to equal ``vdda`` and says why.
      - Both split-supply cases are in the crossing runs (design notes).
+
+Review of the changed plan
+--------------------------
+
+The plan with the changes above (tune range 4 to 7 units, gate held at
+``vss`` while powered down, equalise switches at L 0.5, the new read figures
+and rows, the drift bench and the drawn readout core) was read against the
+specification alone by a reviewer who had no part in it. Cases were worked
+by hand from the kit's model cards and with short decks of the reviewer's
+own (ideal current sources for the cells).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - C1
+     - The plan fixed only W/L (1/150) of the pseudo-resistors. At W 1 um
+       the gate node's time constant is about 20 us and ``bit0_settling``
+       is 0.35 at ss_cold and code 00. At 0.42 x 63 um the error is 0.9%.
+     - blocking (plan text)
+     - The strings are W 0.5 um, L 5 x 15 um, as the datasheet's block table
+       gives.
+     - ``bit0_settling`` rows at ss_cold at every tune code.
+   * - C2
+     - A diode replica with its gate held at ``vss`` and its source on
+       ``vdda`` draws 547 nA at ff, 1.98 V, 70 C.
+     - blocking (plan text)
+     - The replica's source is on the same enable switch as the strings, as
+       in the netlist, so nothing conducts while powered down.
+     - ``powerdown_current`` at every corner and at the crossings.
+   * - C3
+     - The spread of ln I grows as 1/T, so the three-sigma branch current
+       is 3.5 (kit) to 4.05 (plan's 0.6 spread) nominal currents at 0 C,
+       against 4 units at code 00.
+     - major
+     - The range stays at 4 to 7 units. The array's own spread at ss_cold
+       (``cells`` bench at the crossings, ln-ratio rms 0.52 to 0.62 over
+       two samples) puts the three-sigma branch at 3.0 to 3.7 units. The
+       block row is raised from 3.5 to 3.7 units. Six to nine units would
+       lower the resistance by a fifth and raise the offset and noise as
+       currents (C5), so it was not taken.
+     - ``pseudores_saturation`` (at least 3.7 units at code 00) and the
+       ``read_saturation`` rows.
+   * - C4
+     - The read bench's saturation figure is the code's unit count times
+       the reference's tune output, so a broken string or a stuck tune
+       switch would pass it.
+     - major
+     - The pseudo-resistor bench now holds both inputs in saturation at
+       every code and compares each code's current with its unit count.
+       The read figure is described as nominal.
+     - ``pseudores_tune_codes`` (within 10% at every code).
+   * - C5
+     - .noise of the pair at ff, 70 C, code 11 gives 43 pA rms across
+       4.54 MOhm, and the entropy devices' shot noise adds 44 pA, which
+       together make 1.13% of the cell sigma against the 1% budget, an
+       error rate near 0.5% from noise alone.
+     - major
+     - No change yet. The error rate is a figure of the model, which is not
+       built. The model must add the entropy devices' shot noise to the
+       .noise estimate. About 330 fF on each input would restore the
+       budget at a code-00 time constant near 1.6 us at ss_cold.
+     - The model's ``ber`` row, pending.
+   * - C6
+     - The plan named no tune code for the ``offset`` and ``drift`` benches.
+       The offset as a current scales as 1/R, which is 1.5 times larger at
+       code 11 than at code 00.
+     - minor
+     - Both benches run at code 11, the lowest resistance, so every code's
+       read is judged against the largest offset sigma.
+     - ``readout_offset_sigma`` and ``readout_offset_drift``.
+   * - C7
+     - The drawn areas were thought to add up to 6821 um2.
+     - not a fault
+     - None. signoff's own sum of 2047.6, 4584 and 188.56 um2 is 6820.1 um2.
+     - ``readout_core_area_um2``.
+
+The reviewer's cases that held: the strings saturate at exactly the tune
+current (40.0 nA at ss_cold and ff_hot), the tune mirror units keep 0.38 V
+at code 11 at ss, 1.62 V and 0 C, a column step is settled within 0.1% by
+the next latch clock, the equalise switch leaks 0.35 pA at ff and 70 C, a
+three-sigma branch at code 00 and ss_cold drops about 270 mV and the OTA
+input pair keeps its headroom, and ``judged_bits`` falls under 4 with a
+probability under 0.1%.
