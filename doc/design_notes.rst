@@ -195,6 +195,13 @@ Read bench breakpoints
    at tt on the extracted core still takes about 3.6 min of CPU on an idle
    machine and 8 to 9 min with every core busy.
 
+Digital clock in the read bench
+   A digital oscillator in place of the read bench's analog clock source
+   cut the time points of a read by about a sixth, but the logic supply
+   current averaged over the read came out at -15.9 nA at ss_cold (against
+   4.3 nA with the analog clock), because the buffers' switching spikes
+   were integrated over coarser steps. The analog clock source was kept.
+
 Pseudo-resistor bench under mismatch
    The first pseudo-resistor bench took the resistance from two copies of
    the pair, one loaded with 10 nA and one with 11 nA, so under mismatch
@@ -205,51 +212,263 @@ Pseudo-resistor bench under mismatch
 Crossing runs
 -------------
 
-Each block's shortest bench was run outside CI at some of the crossings of
-the specification's ranges, with ``signoff sim ... --corner C --at ...`` or a
-copy of the run deck with other resistor and capacitor includes. No block
-failed where it was run.
+Each block's bench was run once outside CI at the crossings of the
+specification's ranges, with the circuits and benches of commit 2b05acf and
+the readout core extracted, by ``make crossings`` (``benches/crossings.toml``
+holds the crossings as extra corners). The latch, OTA-alone and pseudo-resistor benches were run
+without mismatch by ``signoff sim benches/crossings.toml latch ota_block
+pseudores --corner ... --samples 0``. Two mismatch samples were drawn for the
+cells, drift and read benches. The power-down row is held at 70 C at every
+crossing. ``split_low_analog`` is ff at 70 C with ``vdda`` 1.62 V and
+``vccd`` 1.98 V, and ``split_high_analog`` the reverse. Passives are typical
+except in the two ``tt_passives`` cases, and the sf and fs cases are at
+1.8 V.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Crossing
-     - Result
-   * - ``bias``
-     - ff, 1.62 V, 70 C
-     - startup 1.03 us, cell 11.86 nA
-   * - ``bias``
-     - ss, 1.98 V, 70 C
-     - startup 1.23 us, cell 9.71 nA
-   * - ``bias``
-     - tt, high passives, 0 C, 1.62 V
-     - startup 1.34 us, cell 7.46 nA
-   * - ``bias``
-     - tt, low passives, 70 C, 1.98 V
-     - startup 0.97 us, cell 12.65 nA
-   * - ``ota``
-     - ff, 1.62 V, 70 C
-     - 40.2 dB, 72.3 deg
-   * - ``ota``
-     - ss, 1.98 V, 70 C
-     - 41.7 dB, 77.7 deg
-   * - ``ota``
-     - tt, high passives
-     - 40.7 dB, 77.4 deg
-   * - ``ota``
-     - tt, low passives
-     - 40.4 dB, 74.9 deg
-   * - array slice (operating point)
-     - ff, 1.62 V, 70 C
-     - cell 11.9 nA
-   * - array slice (operating point)
-     - ss, 1.98 V, 70 C
-     - cell 9.7 nA
+   * - Crossing
+     - bias: start-up, cell
+     - ota: gain, margin
+     - ota_block: gain, margin
+     - pseudores: saturation, code error, R
+     - latch: wrong, resolve
+     - powerdown at 70 C
+     - cells: ln-ratio rms (2 samples)
+     - drift sigma (2 samples)
+   * - ``ss_cold``
+     - 1.33 us, 7.69 nA
+     - 39.9 dB, 80.1 deg
+     - 42 dB, 78.4 deg
+     - 4 units, 0.017, 5.83 MOhm
+     - 0, 3.06 ns
+     - 0.672 nA
+     - 0.519 to 0.616
+     - 0.0015 nA
+   * - ``ss_1v62_70c``
+     - 1.17 us, 10.7 nA
+     - 40.8 dB, 77.6 deg
+     - 40 dB, 78.3 deg
+     - 4.05 units, 0.013, 6.78 MOhm
+     - 0, 2.81 ns
+     - 0.67 nA
+     - 0.412 to 0.489
+     - 0.0016 nA
+   * - ``ss_1v98_70c``
+     - 1.1 us, 11.1 nA
+     - 41.3 dB, 76.9 deg
+     - 40.3 dB, 77.9 deg
+     - 4.2 units, 0.05, 6.59 MOhm
+     - 0, 1.76 ns
+     - 0.986 nA
+     - 0.411 to 0.489
+     - 0.0015 nA
+   * - ``ff_1v62_70c``
+     - 1.18 us, 10.1 nA
+     - 40.1 dB, 73.4 deg
+     - 39.9 dB, 73.5 deg
+     - 4.15 units, 0.038, 6.86 MOhm
+     - 0, 2.06 ns
+     - 7.24 nA
+     - 0.431 to 0.512
+     - 0.00085 nA
+   * - ``ff_1v98_0c``
+     - 1.14 us, 8.61 nA
+     - 39.8 dB, 74.1 deg
+     - 41.4 dB, 72.7 deg
+     - 4.29 units, 0.073, 5.68 MOhm
+     - 0, 1.26 ns
+     - 10.8 nA
+     - 0.538 to 0.637
+     - 0.00054 nA
+   * - ``sf_0c``
+     - 1.16 us, 8.71 nA
+     - 40.4 dB, 79.2 deg
+     - 41.5 dB, 78.2 deg
+     - 4.11 units, 0.028, 5.31 MOhm
+     - 0, 1.87 ns
+     - 0.862 nA
+     - 0.527 to 0.625
+     - 0.002 nA
+   * - ``sf_70c``
+     - 1.13 us, 10.6 nA
+     - 41.2 dB, 77.3 deg
+     - 40.8 dB, 77.7 deg
+     - 4.15 units, 0.037, 6.25 MOhm
+     - 0, 1.9 ns
+     - 0.862 nA
+     - 0.421 to 0.5
+     - 0.0023 nA
+   * - ``fs_0c``
+     - 1.16 us, 8.71 nA
+     - 38.7 dB, 74.8 deg
+     - 40.4 dB, 73.1 deg
+     - 4.18 units, 0.046, 6.28 MOhm
+     - 0, 1.75 ns
+     - 12.4 nA
+     - 0.53 to 0.629
+     - 0.00016 nA
+   * - ``fs_70c``
+     - 1.14 us, 10.6 nA
+     - 40 dB, 73.1 deg
+     - 39.1 dB, 74.1 deg
+     - 4.21 units, 0.051, 7.28 MOhm
+     - 0, 1.85 ns
+     - 12.4 nA
+     - 0.424 to 0.504
+     - 0.00046 nA
+   * - ``tt_passives_high``
+     - 1.29 us, 8.28 nA
+     - 40.4 dB, 76.9 deg
+     - 42 dB, 75.6 deg
+     - 4.16 units, 0.04, 6.1 MOhm
+     - 0, 1.83 ns
+     - 2.01 nA
+     - 0.484 to 0.575
+     - 3.6e-08 nA
+   * - ``tt_passives_low``
+     - 1.01 us, 11.1 nA
+     - 40 dB, 75.2 deg
+     - 38.5 dB, 76.8 deg
+     - 4.16 units, 0.04, 6.1 MOhm
+     - 0, 1.83 ns
+     - 1.99 nA
+     - 0.48 to 0.57
+     - 2.2e-08 nA
+   * - ``split_low_analog``
+     - 1.18 us, 10.1 nA
+     - 40.1 dB, 73.4 deg
+     - 39.9 dB, 73.5 deg
+     - 4.15 units, 0.038, 6.86 MOhm
+     - 0, 2.04 ns
+     - 7.24 nA
+     - 0.431 to 0.512
+     - 0.00085 nA
+   * - ``split_high_analog``
+     - 1.12 us, 10.4 nA
+     - 40.9 dB, 72.6 deg
+     - 40.4 dB, 73 deg
+     - 4.3 units, 0.075, 6.66 MOhm
+     - 0, 1.39 ns
+     - 10.8 nA
+     - 0.431 to 0.512
+     - 0.00071 nA
 
-Not run at the crossings: ``offset``, ``cells``, ``powerdown``, ``read``, and
-the pseudo-resistors at tune code 00 at ss_cold, which is expected to miss
-the settling budget. These stand in ``signoff/pending``.
+The read at each crossing, tune code 11, two samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - wrong, judged
+     - wake
+     - power
+     - logic supply current
+     - saturation ratio
+     - bit 0 settling
+   * - ``ss_cold``
+     - 0, 9 to 10
+     - 21.302 to 21.302 us
+     - 3.78 to 3.98 uW
+     - 4.31 to 4.33 nA
+     - 3 to 3.42
+     - 0.011 to 0.025
+   * - ``ss_1v62_70c``
+     - 0, 10
+     - 21.302 to 21.302 us
+     - 5.35 to 5.6 uW
+     - 4.45 to 4.46 nA
+     - 3.57 to 3.99
+     - 0.013 to 0.02
+   * - ``ss_1v98_70c``
+     - 0, 10 to 11
+     - 21.302 us
+     - 6.9 to 7.21 uW
+     - 5.89 to 5.89 nA
+     - 3.56 to 3.97
+     - 0.0075 to 0.0098
+   * - ``ff_1v62_70c``
+     - 0, 10
+     - 21.302 us
+     - 5.11 to 5.33 uW
+     - 5.4 to 5.51 nA
+     - 3.46 to 3.88
+     - 0.0083 to 0.014
+   * - ``ff_1v98_0c``
+     - 0, 10
+     - 21.302 us
+     - 5.32 to 5.6 uW
+     - 6.33 to 6.34 nA
+     - 2.88 to 3.32
+     - 0.0033 to 0.0053
+   * - ``sf_0c``
+     - 0, 10
+     - 21.302 us
+     - 4.8 to 5.06 uW
+     - 4.92 to 5.01 nA
+     - 2.93 to 3.36
+     - 0.0049 to 0.0078
+   * - ``sf_70c``
+     - 0, 10
+     - 21.302 us
+     - 5.94 to 6.21 uW
+     - 5.92 to 5.96 nA
+     - 3.51 to 3.92
+     - 0.0093 to 0.0095
+   * - ``fs_0c``
+     - 0, 10
+     - 21.302 to 21.302 us
+     - 4.82 to 5.08 uW
+     - 5.05 to 5.07 nA
+     - 2.92 to 3.35
+     - 0.0073 to 0.017
+   * - ``fs_70c``
+     - 0, 10
+     - 21.302 to 21.302 us
+     - 6.01 to 6.26 uW
+     - 5.72 to 5.81 nA
+     - 3.49 to 3.92
+     - 0.0085 to 0.014
+   * - ``tt_passives_high``
+     - 0, 10
+     - 21.302 to 21.302 us
+     - 4.63 to 4.86 uW
+     - 5.05 to 5.1 nA
+     - 3.17 to 3.61
+     - 0.0074 to 0.013
+   * - ``tt_passives_low``
+     - 0, 11 to 12
+     - 21.302 to 21.302 us
+     - 6.17 to 6.48 uW
+     - 5.03 to 5.12 nA
+     - 3.15 to 3.58
+     - 0.005 to 0.0076
+   * - ``split_low_analog``
+     - 0, 10
+     - 21.302 to 21.302 us
+     - 5.11 to 5.34 uW
+     - 28.4 to 28.7 nA
+     - 3.46 to 3.88
+     - 0.0084 to 0.014
+   * - ``split_high_analog``
+     - 0, 10
+     - 21.302 to 21.302 us
+     - 14.1 to 15.5 uW
+     - 5.6 to 5.61 nA
+     - 3.44 to 3.87
+     - 0.0032 to 0.0061
+
+No block stopped working and no row was missed at any crossing. Two results
+follow from the supplies at opposite ends. With ``vccd`` 0.36 V above
+``vdda`` the logic supply current during a read is 28 nA against 4 to 6 nA
+(the ``q`` buffer, see Split supplies above). With ``vdda`` 0.36 V above
+``vccd`` the analog power during a read is 14 to 15.5 uW against 5 to 6 uW,
+because the enable and select lines that the logic drives leave the
+analog pfet switches 0.36 V short of off. Both stay within the
+specification's limits, and the datasheet requires ``vccd`` to equal
+``vdda``. With mismatch, the latch bench's 1 mV input is below the latch's
+own offset, so its mismatch runs decide wrongly two or three times in five
+and are not a measure of the time step (its row has no samples).
 
 Run times
 ---------

@@ -183,13 +183,13 @@ corners, at other mismatch seeds and at every tune code.
        and the read bench was right only because digital events happened to
        place breakpoints across the latch clock edge.
      - minor
-     - The read bench places breakpoints every 100 ps from 1 ns to 9 ns
+     - The read bench places breakpoints every 200 ps from 1 ns to 9 ns
        after each clock edge that raises ``latch_clk``, and its
        post-processing fails the run when a ``latch_clk`` rise does not come
        within the first 4 ns of its window.
-     - ``latch_decisions`` on the drawn latch alone (a 1 mV input decided
-       from the opposite state five times at every corner), and every read
-       run.
+     - ``latch_decisions`` on the drawn latch alone (five decisions of a
+       1 mV input at every corner, four of them from the opposite state),
+       and every read run.
    * - R14
      - The bias bench judged start-up on the two ``en`` edges only, so a
        reference that needed 9 us after a supply ramp passed.

@@ -9,7 +9,7 @@ Each cell holds two small nfet_01v8 (W 0.42 um, L 0.45 um) biased in weak invers
               |                          |
    +----------+-----------+     +--------+---------+
    |  tp_reference        |     |  tp_pseudores    |  triode pfet_01v8_lvt pair,
-   |  beta multiplier,    |     |  tune 2..5 x I   |  eq switch, 200 fF MIM
+   |  beta multiplier,    |     |  tune 4..7 x I   |  eq switch, 200 fF MIM
    |  start-up, mirrors   |     +--+------------+--+
    +--+------+--------+---+        | ina        | inb
       |icell |itune   |iota        |            |
@@ -56,7 +56,7 @@ The model (FHD, error rate, entropy), the sequencer's own bench, reset test and 
 
 ## Use
 
-The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45 with Verilator for the sequencer's co-simulation model, Python 3 and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45 with Verilator for the sequencer's co-simulation model, Magic, netgen and KLayout for the layout checks, Python 3 with gdstk (`requirements.txt`) and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Two commands do all the set-up:
 
@@ -65,7 +65,7 @@ make read      # builds the sequencer model, runs one read at tt and prints the 
 .ci/run        # installs the Python environment, builds from source and runs the tests: make check
 ```
 
-`make check` runs the project's tests (`pytest`) and then `signoff run` on each configuration in `signoff/`. Other targets are `make arrays` (regenerates both array netlists from their leaves), `make gmid` (regenerates the gm/ID sizing tables in `doc/gmid/`) and `make rtl`.
+`make check` runs the project's tests (`pytest`) and then `signoff run` on each configuration in `signoff/`: `tattlepair.toml` (kind models, the whole macro with the readout core extracted) and `tattlepair_readout.toml` (kind analog, the drawn readout core with its DRC, LVS, extraction and one row on each block alone). Other targets are `make layout` (draws the readout core into `build/gds/`, with the project's virtual environment on `PATH`), `make layout_plots` (the layout pictures in `doc/`), `make crossings` (each block's bench at the crossings of the supply, temperature, process and passive ranges, outside CI), `make arrays` (regenerates both array netlists from their leaves), `make gmid` (regenerates the gm/ID sizing tables in `doc/gmid/`) and `make rtl`.
 
 ## Layout of the repository
 
@@ -73,8 +73,8 @@ make read      # builds the sequencer model, runs one read at tt and prints the 
 |---|---|
 | `spice/` | one subcircuit a block, hand-written, and `tattlepair_analog.spice`, the analog top's wiring |
 | `rtl/` | `tp_sequencer.sv` |
-| `benches/` | ngspice decks, the read bench's post-processing and the sequencer's co-simulation wrapper |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tools/` | generators of the array netlists and the gm/ID tables |
+| `benches/` | ngspice decks, the read bench's post-processing, the sequencer's co-simulation wrapper and the configuration of the crossing runs |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `tools/` | generators of the array netlists, the gm/ID tables and the plots, and the readout core's drawing (`tools/draw_readout.py` with `tools/layout/`) |
 | `doc/` | datasheet, design review, design notes and gm/ID tables |
 | `tests/` | tests of the project's own measurement code, with their inputs in `tests/cases/` |
