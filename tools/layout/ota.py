@@ -74,10 +74,8 @@ def resistor_string(cell, x, y, segments, body):
 SPINE_NETS = ["ibias", "vss", "outp", "vdda", "outn", "vbp", "en", "enb", "tail", "inp", "inn",
               "vref", "taila", "tailb", "x", "y"]
 PORTS = ["vdda", "vss", "en", "ibias", "inp", "inn", "outp", "outn"]
-SPINE_PITCH = 0.42
-SPINE_WIDTH = 0.26
 TRACK_PITCH = 0.5
-TRACK_WIDTH = 0.2
+TRACK_WIDTH = p.TRACK_WIDTH
 COLUMN_WIDTH = p.MCON_SIZE + 2 * p.MET1_MCON_ENCLOSURE
 PIECE_GAP = 0.6
 ROW_GAP = 0.3
@@ -90,26 +88,10 @@ MIM_REACH = 2.2
 RES_CLEARANCE = 1.5
 
 
-class Floorplan:
+class Floorplan(p.Spines):
     def __init__(self, cell):
-        self.cell = cell
-        self.spine_x = {net: 0.5 + k * SPINE_PITCH for k, net in enumerate(SPINE_NETS)}
-        self.left = self.spine_x[SPINE_NETS[-1]] + 0.8
-        self.spine_y = {net: [] for net in SPINE_NETS}
+        super().__init__(cell, SPINE_NETS)
         self.right = self.left
-
-    def to_spine(self, net, x, y):
-        """met2 from x, y to the net's spine line, with the via onto the spine."""
-        spine = self.spine_x[net]
-        p.wire(self.cell, "met2", (spine, y), (x, y), TRACK_WIDTH)
-        p.via(self.cell, "met1", spine, y, horizontal=False)
-        self.spine_y[net].append(y)
-
-    def spines(self):
-        for net, ys in self.spine_y.items():
-            if ys:
-                x = self.spine_x[net]
-                p.wire(self.cell, "met1", (x, min(ys)), (x, max(ys)), SPINE_WIDTH)
 
     def row(self, y_channel, pieces, gates):
         """Devices in one row above a channel of met2 tracks, one track a net.

@@ -406,3 +406,30 @@ def mim(cell, w, l, x=0.0, y=0.0):
     top = (snap(x), snap(y), snap(x + w), snap(y + l))
     rect(cell, "met4", *top)
     return bottom, top
+
+
+# spines: one vertical met1 line a net at a cell's left, reached by horizontal met2 tracks
+SPINE_PITCH = 0.42
+SPINE_WIDTH = 0.26
+TRACK_WIDTH = 0.2
+
+
+class Spines:
+    def __init__(self, cell, nets):
+        self.cell = cell
+        self.spine_x = {net: 0.5 + k * SPINE_PITCH for k, net in enumerate(nets)}
+        self.left = self.spine_x[nets[-1]] + 0.8
+        self.spine_y = {net: [] for net in nets}
+
+    def to_spine(self, net, x, y):
+        """met2 from x, y to the net's spine line, with the via onto the spine."""
+        spine = self.spine_x[net]
+        wire(self.cell, "met2", (spine, y), (x, y), TRACK_WIDTH)
+        via(self.cell, "met1", spine, y, horizontal=False)
+        self.spine_y[net].append(y)
+
+    def spines(self):
+        for net, ys in self.spine_y.items():
+            if ys:
+                x = self.spine_x[net]
+                wire(self.cell, "met1", (x, min(ys)), (x, max(ys)), SPINE_WIDTH)

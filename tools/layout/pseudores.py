@@ -6,10 +6,8 @@ NAME = "tp_pseudores"
 # spines on the left, one met1 line a net, joined to the device rows by met2 tracks
 SPINE_NETS = ["vss", "vdda", "itune", "en", "enb", "eq", "eqb", "tune0", "tune1", "vg", "top", "ina", "inb"]
 PORTS = ["vdda", "vss", "en", "eq", "tune0", "tune1", "itune", "ina", "inb"]
-SPINE_PITCH = 0.42
-SPINE_WIDTH = 0.26
 TRACK_PITCH = 0.5
-TRACK_WIDTH = 0.2
+TRACK_WIDTH = p.TRACK_WIDTH
 COLUMN_WIDTH = p.MCON_SIZE + 2 * p.MET1_MCON_ENCLOSURE
 TAP_HEIGHT = 0.41
 
@@ -67,12 +65,9 @@ PMOS_SWITCHES = [
 ]
 
 
-class Plan:
+class Plan(p.Spines):
     def __init__(self, cell):
-        self.cell = cell
-        self.spine_x = {net: 0.5 + k * SPINE_PITCH for k, net in enumerate(SPINE_NETS)}
-        self.left = self.spine_x[SPINE_NETS[-1]] + 0.8
-        self.spine_y = {net: [] for net in SPINE_NETS}
+        super().__init__(cell, SPINE_NETS)
 
     def stub(self, x, start, end, net=None, tracks=None):
         """met1 from start to end at x, with a via onto the met2 track at end."""
@@ -89,18 +84,6 @@ class Plan:
                 self.to_spine(net, max(xs), y)
             elif len(xs) > 1:
                 p.wire(self.cell, "met2", (min(xs), y), (max(xs), y), TRACK_WIDTH)
-
-    def to_spine(self, net, x, y):
-        spine = self.spine_x[net]
-        p.wire(self.cell, "met2", (spine, y), (x, y), TRACK_WIDTH)
-        p.via(self.cell, "met1", spine, y, horizontal=False)
-        self.spine_y[net].append(y)
-
-    def spines(self):
-        for net, ys in self.spine_y.items():
-            if ys:
-                x = self.spine_x[net]
-                p.wire(self.cell, "met1", (x, min(ys)), (x, max(ys)), SPINE_WIDTH)
 
 
 def column_top(strip):
