@@ -28,18 +28,20 @@ layout:
 layout_plots: layout
 	$(PYTHON_EXE) tools/plot_layout.py $(BUILD)/gds doc --width 600
 
-# two mismatch samples, two chips whose cells differ as on silicon
-read: rtl
-	signoff sim signoff/tattlepair.toml read --corner tt --samples 2 -j 2
+# two mismatch samples, two chips whose cells differ as on silicon, at the deck's tune code 11
+# (the tune code is given so that the rows at other codes are not run)
+READ_RUNS := $(BUILD)/signoff/tattlepair.sim.read/spec/read/tt_tune0_1.0_tune1_1.0_sample
+
+read: rtl layout
+	signoff sim signoff/tattlepair.toml read --corner tt --samples 2 --at tune0=1 --at tune1=1 -j 2
 	@for sample in 1 2; do \
 		printf 'sample %s, ' $$sample; \
-		grep -h "response bits" $(BUILD)/signoff/tattlepair.sim.read/spec/read/tt_sample_$$sample/post.log; \
+		grep -h "response bits" $(READ_RUNS)_$$sample/post.log; \
 	done
 
 # needs matplotlib (tools/requirements-plot.txt) and the runs of make read
 plots:
-	python3 tools/plot_read.py $(BUILD)/signoff/tattlepair.sim.read/spec/read/tt_sample_1 \
-		$(BUILD)/signoff/tattlepair.sim.read/spec/read/tt_sample_2 \
+	python3 tools/plot_read.py $(READ_RUNS)_1 $(READ_RUNS)_2 \
 		--title "read at tt, two mismatch samples (make read)" --output doc/read_tt.png
 
 # each block's bench once at the crossings of the ranges, outside CI; results in build/crossings

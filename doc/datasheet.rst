@@ -150,10 +150,13 @@ Blocks
 Characteristics
 ---------------
 
-Schematic figures from the CI run of commit 285eea2 (``.ci/run`` on a clean
-clone), with the kit's transistor models and estimated wire loads. The
-pseudo-resistance comes from operating points of ``tp_pseudores`` alone at tt
-on the same netlist, run outside CI and outside ``signoff``.
+Figures from the CI run of commit d05ae10 (``.ci/run`` on a clean clone).
+The pseudo-resistors, the OTA and the latch are simulated from their
+extracted layout (capacitance only), and the reference, the array and the kit
+buffers from their schematics with estimated wire loads. The read is run at
+tune code 11 unless a condition names another code. The pseudo-resistance
+comes from the pseudo-resistor bench on the drawn pair alone at code 00, in
+the same run.
 
 .. list-table::
    :header-rows: 1
@@ -172,15 +175,15 @@ on the same netlist, run outside CI and outside ``signoff``.
      - at most 25 us
    * - supply power during a read
      - tt, 4 samples
-     - 5.23 uW
+     - 5.27 uW
      -
      - 6.28 uW
      - at most 25 uW
    * - powered-down supply current
      - 70 C, every corner
-     - 0.54 nA
-     - 1.29 nA
-     - 5.69 nA
+     - 0.67 nA
+     - 2.00 nA
+     - 10.63 nA
      - at most 100 nA
    * - entropy-device current
      - every corner, no mismatch
@@ -189,10 +192,10 @@ on the same netlist, run outside CI and outside ``signoff``.
      - 12.26 nA
      - 5 to 20 nA
    * - reference start-up
-     - every corner
+     - every corner, supply ramp and ``en`` edges
      - 0.98 us
      - 1.15 us
-     - 1.34 us
+     - 1.33 us
      - at most 5 us
    * - cell current difference, rms
      - tt, 8 samples of 32 cells
@@ -203,45 +206,65 @@ on the same netlist, run outside CI and outside ``signoff``.
    * - readout offset sigma, as a current
      - tt, 24 samples
      -
-     - 0.318 nA
+     - 0.469 nA
      -
      - at most 0.2 of the cell figure
+   * - readout offset drift, 27 C to 70 C
+     - ff_hot, sigma of 12 samples
+     -
+     -
+     - 0.025 nA
+     - at most 0.055 nA
    * - OTA differential gain, 1 kHz
      - every corner
-     - 40.3 dB
+     - 39.9 dB
+     - 40.2 dB
      - 40.6 dB
-     - 41.0 dB
      - at least 30 dB
    * - common-mode loop phase margin
      - every corner
-     - 71.4 deg
-     - 76.2 deg
-     - 80.2 deg
+     - 71.5 deg
+     - 76.0 deg
+     - 80.1 deg
      - at least 60 deg
-   * - pseudo-resistance at 10 nA
-     - tt, tune 00 to 11
-     - 5.1 MOhm
+   * - pseudo-resistor saturation, code 00
+     - every corner, 10 nA tune unit
+     - 4.00 units
+     - 4.16 units
+     - 4.30 units
+     - at least 3.7 units
+   * - pseudo-resistance at 10 nA, code 00
+     - every corner
+     - 5.83 MOhm
+     - 6.10 MOhm
+     - 6.66 MOhm
      -
-     - 11.7 MOhm
+   * - bit 0 settling at its latch clock
+     - ss_cold, every tune code
+     - 0.010
      -
+     - 0.035
+     - at most 0.1
    * - judged cells read wrong
-     - every corner, 2 to 4 samples
+     - every corner and tune code, 2 to 4 samples
      -
      - 0
      -
      - 0
 
-A cell is judged when its current difference exceeds three times 0.36 nA,
-the readout offset sigma that the read is held to (1.13 times the measured
-0.318 nA). Between 12 and 14 of the 16 cells of a read were judged, and every
-one of them was read with the sign of its current difference.
+A cell is judged when its current difference exceeds three times 0.52 nA,
+the readout offset sigma that the read is held to (1.11 times the measured
+0.469 nA at code 11, the code with the lowest resistance and so the largest
+offset current). Between 9 and 11 of the 16 cells of a read were judged, and
+every one of them was read with the sign of its current difference.
 
 .. figure:: read_tt.png
 
    Branch-current difference of each cell and the bit read, for two mismatch
-   samples at tt (``make read``, then ``make plots``, which runs
-   ``tools/plot_read.py``). The grey band holds the cells within three
-   readout-offset sigmas, which the read is not held to.
+   samples at tt and tune code 11, with the readout core extracted (the
+   reads of ``make read`` at commit 7d8608d, drawn by ``make plots``, which
+   runs ``tools/plot_read.py``). The grey band holds the cells within three
+   readout-offset sigmas (3 x 0.52 nA), which the read is not held to.
 
 Readout core layout
 -------------------
@@ -252,7 +275,8 @@ layers and checked by the analog configuration ``signoff/tattlepair_readout.toml
 with Magic's full rules, the kit's KLayout deck, LVS in netgen and a
 capacitance-only extraction. Every bench of the models configuration
 simulates the extracted cells. The reference, the array and the kit buffers
-are simulated from their schematics.
+are simulated from their schematics. The areas below come from the CI run of
+commit d05ae10, in which all three cells passed DRC and LVS.
 
 .. list-table::
    :header-rows: 1
@@ -264,22 +288,23 @@ are simulated from their schematics.
      - the two strings and the replica interdigitated segment by segment
        (A R B, then B R A, row by row) with a dummy at both ends of each row,
        the two MIMs mirrored about the middle
-     - @PR@
+     - 2047.6 um2
    * - ``tp_ota``
      - input pair common-centroid (A B B A fingers of W 2) with dummies, loads
        in a cross-quad over two rows, CMFB pair in A B B A
-     - @OTA@
+     - 4584.0 um2
    * - ``tp_latch``
      - input pair, cross-coupled pairs and precharge devices mirrored about
        one axis, ``xp`` and ``xn`` tracks shielded and equally loaded
-     - @LATCH@
+     - 188.6 um2
    * - readout core
      -
-     - @CORE@
+     - 6820.1 um2
 
 .. figure:: layout_tp_pseudores.png
 
-   ``tp_pseudores`` (``make layout_plots``, which runs ``tools/plot_layout.py``).
+   ``tp_pseudores`` (``make layout_plots`` on the drawing of commit 034d6d2, which runs
+   ``tools/plot_layout.py``; later commits draw the same geometry).
 
 .. figure:: layout_tp_ota.png
 
@@ -300,5 +325,7 @@ temperature coefficient of its own can change the sign of a cell that sits
 close to zero. This is what weak-inversion mismatch costs against a tunneling
 source. The cell current itself is held near 10 nA at every corner by the
 replica, whose current comes from the reference (7.7 to 12.3 nA over the
-corners). The error rate across 0 C, 70 C, 1.62 V and 1.98 V is a figure of
-the model, which is not built yet.
+corners). The readout adds little drift of its own: its input-referred
+offset moves by 0.025 nA (sigma over 12 samples at ff) between 27 C and
+70 C, under half a percent of the cell sigma. The error rate across 0 C,
+70 C, 1.62 V and 1.98 V is a figure of the model, which is not built yet.

@@ -191,9 +191,7 @@ Read bench breakpoints
    extracted latch decided 0.3 mV correctly at every corner with
    breakpoints every 200 ps for 8 ns (0.1 mV once wrong at tt, against the
    latch's own offset of about 0.1 mV), and a judged cell puts hundreds of
-   millivolts on the latch, so the read bench uses that spacing. One read
-   at tt on the extracted core still takes about 3.6 min of CPU on an idle
-   machine and 8 to 9 min with every core busy.
+   millivolts on the latch, so the read bench uses that spacing.
 
 Digital clock in the read bench
    A digital oscillator in place of the read bench's analog clock source
@@ -473,10 +471,13 @@ and are not a measure of the time step (its row has no samples).
 Run times
 ---------
 
-One read transient (16 operating points, then 346 us from reset to the last
-shifted bit) took about 100 s of CPU at ss_cold and 75 s at tt on the
-schematic (``signoff sim signoff/tattlepair.toml read --corner ss_cold
---samples 2``), against a budget of 4 minutes. The whole of ``.ci/run`` on a
-clean clone took 3 min 12 s on 8 cores (21 min of CPU) at commit 6ddc46a and
-3 min 36 s (24 min of CPU) at commit 285eea2, with the planted fault, against
-a budget of 25 minutes.
+One read at tt on the extracted readout core (16 operating points with
+``eq`` high, 16 with ``eq`` low, then 346 us from reset to the last shifted
+bit) took 3.6 min of CPU with one other run beside it (a scratch run with
+breakpoints every 100 ps at the latch clock) and 8 to 9 min with every core
+busy, against a budget of 4 minutes at ss_cold, which was not timed alone. The models configuration
+runs 20 reads (8 for the locked rows, 12 for the tune codes). The whole of
+``.ci/run`` on a clean clone with an empty HOME took 20 min 37 s on 8 cores
+(139 min of CPU) at commit d05ae10, with both planted faults, against a
+budget of 25 minutes. ``make crossings`` (13 crossings, 26 reads) took
+about 40 minutes on 6 cores.

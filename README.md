@@ -30,29 +30,51 @@ Each cell holds two small nfet_01v8 (W 0.42 um, L 0.45 um) biased in weak invers
 
 ## Results
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). All figures below come from the CI run of commit 285eea2 (`.ci/run` on a clean clone, `signoff run signoff/tattlepair.toml`), on the schematic. Mismatch rows use the seeds that `signoff` fixes for each sample.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). All figures below come from the CI run of commit d05ae10 (`.ci/run` on a clean clone with an empty HOME, 20 min 37 s on 8 cores, 139 min of CPU). The readout core (pseudo-resistors, OTA and latch) is simulated from its extracted layout in every bench. The reference, the array and the kit buffers have no layout yet and are simulated from their schematics, which is why `signoff` labels the rows "on the schematic". Mismatch rows use the seeds that `signoff` fixes for each sample. The read is run at tune code 11 unless a row names another.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| wake pin to the first decision | at most 25 us | 21.302 us | 21.303 us | 21.302 us | met |
+| wake pin to the first decision | at most 25 us | 21.302 us | 21.302 us | 21.302 us | met |
 | judged cells read with the wrong sign, tt (4 samples) | 0 | 0 | | | met |
 | judged cells read with the wrong sign, every corner (2 samples) | 0 | 0 | 0 | 0 | met |
-| cells judged in a 16-cell read (beyond 3 x 0.36 nA) | at least 4 | 12 to 14 | 12 | 12 to 14 | met |
-| supply power during a read (4 samples) | at most 25 uW | 5.23 to 6.28 uW | | | met |
-| powered-down supply current at 70 C | at most 100 nA | 1.29 nA | 0.54 nA | 5.69 nA | met |
-| readout offset sigma as a current (24 samples) | | 0.318 nA | | | measured |
+| cells judged in a 16-cell read (beyond 3 x 0.52 nA) | at least 4 | 10 | 9 to 10 | 10 to 11 | met |
+| judged cells read with the wrong sign, tune codes 00, 01, 10 (2 samples a code) | 0 | | 0 | 0 | met |
+| cells judged, tune codes 00, 01, 10 | at least 4 | | 9 to 10 | 10 to 11 | met |
+| nominal saturation current over the largest branch, every tune code | at least 1.25 | | 1.71 to 3.43 | 1.96 to 3.86 | met |
+| bit 0's input difference at its latch clock against the settled one, every tune code | at most 0.1 | | 0.010 to 0.035 | | met |
+| supply power during a read (4 samples) | at most 25 uW | 5.27 to 6.28 uW | | | met |
+| powered-down supply current at 70 C | at most 100 nA | 2.00 nA | 0.67 nA | 10.63 nA | met |
+| readout offset sigma as a current (24 samples) | | 0.469 nA | | | measured |
+| readout offset drift from 27 C to 70 C, sigma of 12 samples | at most 0.055 nA | | | 0.025 nA | met |
 | cell current difference, rms of 32 cells (8 samples) | | 5.53 nA | | | measured |
-| readout offset over cell sigma | at most 0.2 | 0.058 | | | met |
+| readout offset over cell sigma | at most 0.2 | 0.085 | | | met |
 | entropy-device current, no mismatch | 5 to 20 nA | 9.45 nA | 7.69 nA | 12.26 nA | met |
-| reference start-up | at most 5 us | 1.15 us | 1.34 us | 0.98 us | met |
-| OTA differential gain at 1 kHz, latch load | at least 30 dB | 40.6 dB | 40.3 dB | 41.0 dB | met |
-| common-mode loop phase margin | at least 60 deg | 76.2 deg | 80.2 deg | 71.4 deg | met |
+| reference start-up (supply ramp and both `en` edges) | at most 5 us | 1.15 us | 1.33 us | 0.98 us | met |
+| OTA differential gain at 1 kHz, latch load | at least 30 dB | 40.2 dB | 39.9 dB | 40.6 dB | met |
+| common-mode loop phase margin | at least 60 deg | 76.0 deg | 80.1 deg | 71.5 deg | met |
 | inter-chip FHD, bit error rate, entropy, model agreement | | | | | model not built |
 | sequencer bench, reset test, slack, routing | | | | | not built |
 
-The planted fault (the OTA's loads drawn at L 0.5) was caught by the same run: the gain fell to 18.7 to 25.5 dB.
+The drawn readout core, from the same run (`signoff/tattlepair_readout.toml`, SIGNOFF PASS): zero DRC errors in Magic's full rules and the kit's KLayout deck, LVS matched for all three cells, and one row on each block alone, on its extraction.
 
-The model (FHD, error rate, entropy), the sequencer's own bench, reset test and flow, and the layout are not built yet. They stand in `signoff/pending` with every other open item.
+| Cell or row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `tp_pseudores`: saturation at tune code 00 over the 10 nA unit | at least 3.7 | 4.16 | 4.00 | 4.30 |
+| `tp_pseudores`: worst departure of a code's saturation from its unit count | at most 0.1 | 0.040 | 0.017 | 0.075 |
+| `tp_ota`: differential gain at 1 kHz, alone with the latch as load | at least 30 dB | 40.8 dB | 42.0 dB | 37.6 dB |
+| `tp_ota`: common-mode loop phase margin, alone | at least 60 deg | 75.5 deg | 78.4 deg | 74.9 deg |
+| `tp_latch`: wrong decisions of a 1 mV input, five decisions | 0 | 0 | 0 | 0 |
+
+| Cell | Area |
+|---|---|
+| `tp_pseudores` | 2047.6 um2 (85.4 x 24.0 um) |
+| `tp_ota` | 4584.0 um2 (59.7 x 76.8 um) |
+| `tp_latch` | 188.6 um2 (20.9 x 9.0 um) |
+| readout core | 6820.1 um2, against an aim of 10,000 um2 |
+
+Both planted faults were caught by the same run: the OTA loads sized and drawn at L 0.5 dropped `ota_gain` to 18.4 to 25.3 dB, and the pseudo-resistor segment joined to the wrong string failed LVS on `tp_pseudores`.
+
+The model (FHD, error rate, entropy) and the sequencer's own bench, reset test and flow are not built yet. They stand in `signoff/pending` with every other open item.
 
 ## Use
 
@@ -61,7 +83,7 @@ The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45 with Ve
 Two commands do all the set-up:
 
 ```
-make read      # builds the sequencer model, runs one read at tt and prints the 16 bits and the figures
+make read      # builds the sequencer model and the layout, runs two reads at tt and prints their 16 bits
 .ci/run        # installs the Python environment, builds from source and runs the tests: make check
 ```
 
