@@ -12,10 +12,6 @@ COLUMNS = 16
 # a selected cell below this carries no bias: a failed operating point or a stuck enable
 LEAST_CURRENT_A = 1e-10
 
-# bit 0's input difference at its latch clock is held within this share of the settled difference,
-# or of three offset sigmas across the pseudo-resistor for a cell whose difference is smaller
-SETTLING_SHARE = 0.1
-
 
 class ReadError(Exception):
     pass
@@ -136,8 +132,8 @@ def parse_checks(text):
 def settling_error(cells, settle, sigma_na):
     """Bit 0's input difference at its latch clock against the settled one, as a share."""
     at_clock, settled = settle
-    current_a, current_b, _ = cells[0]
-    resistance = cells[0][2] / max(current_a, current_b)
+    current_a, current_b, drop = cells[0]
+    resistance = drop / max(current_a, current_b)
     floor = JUDGED_SIGMAS * sigma_na * 1e-9 * resistance
     return abs(at_clock - settled) / max(abs(settled), floor)
 

@@ -3,7 +3,6 @@
 import argparse
 import os
 
-import klayout.db as db
 import klayout.lay as lay
 
 CELLS = ["tp_pseudores", "tp_ota", "tp_latch"]
