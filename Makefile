@@ -1,7 +1,7 @@
 ROOT := $(abspath .)
 BUILD := $(ROOT)/build
 
-.PHONY: all rtl arrays gmid layout layout_plots test signoff check read plots crossings clean
+.PHONY: all rtl arrays gmid layout layout_plots test signoff check read plots model model_plots crossings flow clean
 
 all: rtl
 
@@ -44,6 +44,17 @@ plots:
 	python3 tools/plot_read.py $(READ_RUNS)_1 $(READ_RUNS)_2 \
 		--title "read at tt, two mismatch samples (make read)" --output doc/read_tt.png
 
+# the error-and-noise model at the three corners, two mismatch samples each, as CI runs it
+MODEL_RUNS := $(BUILD)/signoff/tattlepair.sim.model/spec/model
+
+model: layout
+	signoff sim signoff/tattlepair.toml model --corner tt,ss_cold,ff_hot --samples 2 -j 6
+
+# needs matplotlib; takes the model runs of make model, or of CI with MODEL_RUNS=build/signoff/tattlepair/spec/model
+model_plots:
+	python3 tools/plot_model.py $(MODEL_RUNS)/tt_sample_1 $(MODEL_RUNS)/ss_cold_sample_1 $(MODEL_RUNS)/ff_hot_sample_1 \
+		--run "$(RUN)" --output doc
+
 # each block's bench once at the crossings of the ranges, outside CI; results in build/crossings
 CROSSINGS := ss_cold,ss_1v62_70c,ss_1v98_70c,ff_1v62_70c,ff_1v98_0c,sf_0c,sf_70c,fs_0c,fs_70c,tt_passives_high,tt_passives_low,split_low_analog,split_high_analog
 
@@ -53,6 +64,10 @@ crossings: rtl layout
 		|| { tail -n 20 $(BUILD)/crossings-blocks.log; exit 1; }
 	signoff sim benches/crossings.toml read --corner $(CROSSINGS) --samples 2 --out $(BUILD)/crossings/read -j 6 \
 		> $(BUILD)/crossings-read.log 2>&1 || { tail -n 20 $(BUILD)/crossings-read.log; exit 1; }
+
+# the sequencer through the stock OpenROAD flow on sky130hd, two cores
+flow:
+	NUM_CORES=2 python3 benches/sequencer_flow.py $(BUILD)/flow
 
 test: rtl
 	python3 -m pytest -q tests

@@ -215,6 +215,7 @@ alter @vmark[pwl] = marks
 
 save v(vdda) v(vccd) v(wake) v(en_in) v(dout) v(dout_valid) v(xdut.latch_clk) v(xdut.xlatch.xp) v(xdut.xlatch.xn) v(xdut.ina) v(xdut.inb) i(vvdda) i(vvccd)
 tran 50n 346u
+wrdata read_wave.txt v(wake) v(en_in) v(xdut.latch_clk) v(xdut.ina) v(xdut.inb) v(dout) v(dout_valid)
 let half = v(vccd)[0] / 2
 
 * every latch clock edge must come early enough in its window to leave 4 ns of short steps

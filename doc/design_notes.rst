@@ -32,6 +32,28 @@ Device names in loops
    ngspice takes the dot after ``$col`` as part of the variable's name, so
    ``@m.x...xc$col.xma...`` read nothing. The read bench writes ``{$col}``.
 
+Wake held high through reset started a read
+   The wake synchroniser's stages reset to zero, so with ``wake`` high
+   through reset the first clock after ``rst_n`` rose saw a rising edge and
+   started a whole read (the sequencer testbench, three failed checks). The
+   stages now reset high, from ``rst_n`` itself, so only a ``wake`` that
+   rises after the first ``clk`` edge following ``rst_n`` is caught.
+
+Late wake edges started a second read
+   An edge that reached the pin in either of the last two ``busy`` cycles
+   left the synchroniser after ``busy`` had fallen and started a new read,
+   against the rule that an edge during ``busy`` is ignored. The edge
+   detector now also ignores edges while a two-stage history of ``busy``
+   holds a one. The testbench holds ``wake`` high from each of the last
+   three ``busy`` cycles.
+
+Reset release not synchronised
+   ``rst_n`` went straight to every register, so its release had to meet
+   recovery and removal against ``clk``. It now passes a two-flop reset
+   synchroniser: asserted at once, released on the second ``clk`` edge, so
+   the registers first capture on the third.
+
+
 Array
 -----
 
@@ -159,6 +181,67 @@ Split supplies
    carries ``q`` into the logic sees an input high 0.36 V below its own
    supply, and its input stage draws about 40 nA at ff and 70 C (operating
    point of one buf_2). ``vccd`` must equal ``vdda``.
+
+Error-and-noise model
+---------------------
+
+Saved device currents out of place
+   ``.save`` of the 512 entropy-device currents and ``write`` of the
+   operating point gave values that matched no device (one cell read 5.48 nA
+   where ``print`` gave 7.13 nA in the same deck). The cell run now prints
+   the currents.
+
+Tune output loaded from the wrong side
+   The first cell deck loaded the reference's tune output with a pfet
+   diode, but the output sources current into the pseudo-resistors' nfet
+   input, so it sat at ``vdda`` and the cells ran at a median of 5.7 nA
+   against 9 nA in the read. An nfet diode of the pseudo-resistors' input
+   size replaced it.
+
+Reset expands the netlist again
+   ``reset`` between conditions expanded the subcircuits again, 23 s each
+   time for the 256 cells. Temperature (``option temp``) and supply
+   (``alter``) now change in place, and an operating point at 70 C taken
+   this way equals one from ``dc temp 70 70 1`` to the last digit.
+
+Expansion time grows with the square of the device count
+   ngspice's subcircuit expansion took 9.7 s for four readouts, 29 s for
+   eight and 113 s for sixteen (the extracted pseudo-resistors and OTA with
+   their own reference), and 25 to 34 s for the 256 cells. The model runs
+   eight readouts, not the sixteen of the plan.
+
+Offset from two points read high
+   Two operating points, at zero and at a 0.5 nA step, gave offsets near
+   0.8 nA sigma, because outputs already 0.1 to 0.2 V from zero were
+   compressed. Each readout's output is now swept and the offset is where it
+   crosses zero.
+
+Sweeps fell back to gmin stepping
+   A sweep that started from another temperature's solution fell back to
+   gmin stepping at almost every point, and one model run took about 12 min
+   of CPU under an eight-way load. A coarse sweep at enrolment now sets each
+   readout's own centre, every condition first takes an operating point,
+   and then sweeps 0.3 nA either side of the centres.
+
+Measure on a difference
+   ``meas dc ... when v(outp0)-v(outn0)=0`` and ``v(outp0,outn0)`` found no
+   vector in a dc plot. The difference is made a vector with ``let`` first.
+
+A moved cascode level did not move the model
+   Tried as the planted circuit fault: the row driver passing ``vdda``
+   instead of the cascode level to the select line. The select device is
+   still a cascode with its gate at ``vdda``, and the model's error rate
+   stayed at 0.65 to 0.98% (tt, two samples, old noise scaling). The
+   planted fault is now the B entropy device left at L 0.5, which tilts
+   every cell towards A (mean ln(IA/IB) 0.18 against a sigma of 0.50 at tt)
+   and drops the FHD near 0.46.
+
+Readout offset below the offset bench
+   The model's operating-point offsets have a sigma of 0.16 to 0.44 nA over
+   eight readouts a run, against 0.469 nA from the offset bench (24 samples,
+   a transient with ``eq`` released and the latch deciding). The cause is
+   not found yet. The error rate depends on the offset's drift, which is
+   under 0.01 nA, and not on its size.
 
 Layout
 ------

@@ -301,6 +301,83 @@ own (ideal current sources for the cells).
      - not a fault
      - None. signoff's own sum of 2047.6, 4584 and 188.56 um2 is 6820.1 um2.
      - ``readout_core_area_um2``.
+   * - C8
+     - The model bench's readout deck swept -3 to 3 nA at each of six
+       conditions, and ngspice fell back to dynamic gmin stepping at most
+       points. One run took 2.2 min of CPU alone and about 12 min under an
+       eight-way load, so six runs plus a fault's six reruns would have
+       added about 144 CPU-min to a CI of 139.
+     - blocking
+     - One coarse sweep at enrolment finds each readout's crossing, which
+       becomes that readout's own centre. Every condition then sweeps only
+       0.3 nA either side, where the outputs stay linear and no gmin
+       stepping is needed. Temperature and supply change in place, without
+       a reset, which would expand the netlist again.
+     - CI time, recorded in the README with the run.
+   * - C9
+     - The noise of the column-0 cell (IA 18.1 nA, IB 8.1 nA in one tt
+       sample) was given to every cell. Flicker of the entropy devices is
+       86% of the variance and grows with IA^2 + IB^2, so the error rate
+       depended on which cell sat in column 0 (1.03% against 0.70% with
+       each cell's own noise).
+     - major
+     - The noise run splits each condition's noise into the entropy
+       devices' flicker, their shot and thermal noise, and the rest. The
+       model scales the first with IA^2 + IB^2 and the second with IA + IB
+       of each drawn cell.
+     - ``test_noise_scales_with_each_cell``; the model rows.
+   * - C10
+     - Flicker noise integrated from 1 Hz describes two reads less than a
+       second apart, not a read years after enrolment (ln(122 kHz / 1 Hz) =
+       11.7 against 33 for ten years).
+     - major
+     - The noise run starts at 1/(2 pi x 10 years) = 5.0e-10 Hz, and every
+       output of the model names that retention time and labels the noise
+       an estimate from .noise.
+     - The model's printed label and ``noise_estimate_na``.
+   * - C11
+     - Zero-mean fits of the cell log-ratio and the readout offset turn any
+       systematic offset into chip-to-chip spread, so FHD and entropy read
+       0.500 and 1.000 whatever the circuit does.
+     - major
+     - Both means are fitted and drawn, and printed with their standard
+       errors (``cell_ratio_mean``, ``offset_mean_na``).
+     - ``test_a_common_offset_lowers_the_distance``, and the planted fault
+       ``cell_unequal_lengths``, which must fail ``fhd``.
+   * - C12
+     - The agreement compared the transistors' amplifier input with the
+       pseudo-resistor fits fed the same run's currents, so it could pass
+       while the model's temperature and supply terms were wrong. The
+       model's readout offset sigma (0.16 to 0.44 nA over eight readouts) is
+       also not held against the offset bench's 0.469 nA.
+     - major
+     - The 16 cells of the agreement run are measured at the six conditions
+       and carried to the corner's own supply and temperature through the
+       model's weights, so ss_cold and ff_hot test the extrapolation and
+       its cross term. No goal ties the two offset figures. The model's
+       offsets come from operating points without the latch or the release
+       of ``eq``, and the error rate depends on the offset's drift, not its
+       size.
+     - ``model_agreement`` at every corner. The offset difference is an
+       open point in the design notes.
+   * - C13
+     - With the wake stages held high until the synchronised reset
+       released, a ``wake`` that rose up to three clock periods after
+       ``rst_n`` was taken as held through reset and started nothing
+       (Icarus, ``rst_n`` released 10 ns after an edge, wake 1.0 to 2.6 us
+       later).
+     - major
+     - The wake stages reset from ``rst_n`` itself, so only a ``wake`` that
+       rises before the first ``clk`` edge after ``rst_n`` counts as held
+       through reset. The datasheet states the rule.
+     - ``wake_soon_after_reset`` in the sequencer testbench (0.5, 1.3 and
+       2.6 us after ``rst_n``).
+   * - C14
+     - The plan said the registers leave reset on the second edge after
+       ``rst_n`` rises. They first capture on the third.
+     - minor
+     - The datasheet's timing section gives the third edge.
+     - ``reset_during_read`` and ``wake_soon_after_reset``.
 
 The reviewer's cases that held: the strings saturate at exactly the tune
 current (40.0 nA at ss_cold and ff_hot), the tune mirror units keep 0.38 V
@@ -309,3 +386,14 @@ the next latch clock, the equalise switch leaks 0.35 pA at ff and 70 C, a
 three-sigma branch at code 00 and ss_cold drops about 270 mV and the OTA
 input pair keeps its headroom, and ``judged_bits`` falls under 4 with a
 probability under 0.1%.
+
+The review of the changed plan (the replica as its own leaf, the sequencer's
+reset synchroniser and wake handling, and the error-and-noise model) found C8
+to C14. Its cases that held: a ``wake`` held high through reset starts
+nothing, any ``wake`` pulse that spans a ``clk`` edge is caught, an edge in
+each of the last three ``busy`` cycles is ignored and edges 0.2, 1.2 and 2.2
+us after ``busy`` falls each start a read, the timing table matches the RTL,
+``rst_n`` asserted during a read clears every control at once, the bilinear
+cross term errs in proportion to the log-ratio and so flips no bit, eight
+readouts bound the drift's share of the noise to 0.1%, and a single noisy
+enrolment read counts both reads' noise.

@@ -27,26 +27,48 @@ module tp_sequencer (
     logic [3:0]  row, next_row;
     logic [15:0] bits;
 
+    // reset: asserted at once, released in step with clk
+    logic reset_meta, reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta <= 1'b0;
+            reset_n    <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_n    <= reset_meta;
+        end
+    end
+
     // wake synchroniser and edge detector
-    logic wake_meta, wake_sync, wake_last, armed;
+    // the stages reset high from the pin's reset, so a wake held high through reset makes no
+    // edge, and a wake that rises a clock period after rst_n is caught
+    logic wake_meta, wake_sync, wake_last;
+    logic [1:0] busy_history;
     logic start;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            wake_meta <= 1'b0;
-            wake_sync <= 1'b0;
-            wake_last <= 1'b0;
-            armed     <= 1'b0;
+            wake_meta <= 1'b1;
+            wake_sync <= 1'b1;
+            wake_last <= 1'b1;
         end else begin
             wake_meta <= wake;
             wake_sync <= wake_meta;
             wake_last <= wake_sync;
-            if (!wake_sync)
-                armed <= 1'b1;
         end
     end
 
-    assign start = armed && wake_sync && !wake_last && state == IDLE;
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            busy_history <= '0;
+        else
+            busy_history <= {busy_history[0], busy};
+    end
+
+    // an edge that reached the pin while busy was high leaves the synchroniser up to two
+    // cycles after busy falls, and is dropped
+    assign start = wake_sync && !wake_last && state == IDLE && busy_history == '0;
 
     // read sequence: 20 cycles a column, one cycle powered down, 16 cycles of shifting
     always_comb begin
@@ -86,8 +108,8 @@ module tp_sequencer (
         endcase
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             state  <= IDLE;
             phase  <= '0;
             column <= '0;
@@ -107,8 +129,8 @@ module tp_sequencer (
 
     assign reading = next_state == READ;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             en        <= 1'b0;
             eq        <= 1'b0;
             latch_clk <= 1'b0;
@@ -124,8 +146,8 @@ module tp_sequencer (
     end
 
     // response capture as latch_clk falls, then shift-out
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             bits       <= '0;
             dout       <= 1'b0;
             dout_valid <= 1'b0;

@@ -1,0 +1,194 @@
+from dataclasses import dataclass
+
+WIDTH = 16
+ALL_COLUMNS_OFF = (1 << WIDTH) - 1
+
+# read schedule, in cycles after the synchronised wake edge
+COLUMN_CYCLES = 20
+FIRST_EQ_CYCLES = 5
+NEXT_EQ_CYCLES = 2
+LATCH_PHASE = 19
+POWER_DOWN_CYCLE = WIDTH * COLUMN_CYCLES
+SHIFT_CYCLE = POWER_DOWN_CYCLE + 1
+IDLE_CYCLE = SHIFT_CYCLE + WIDTH
+
+# what the analog macro needs, whatever the schedule
+# column 0 settles for 14 cycles, the shortest of the schedule, and the read bench holds bit 0 to it
+SETTLE_MIN_CYCLES = LATCH_PHASE - FIRST_EQ_CYCLES
+EQ_MIN_CYCLES = NEXT_EQ_CYCLES
+
+CONTROLS = ("en", "eq", "latch_clk", "row_sel", "col_sel_n")
+SCHEDULED = ("en", "eq", "latch_clk", "row_sel", "col_sel_n", "dout_valid", "busy")
+
+
+@dataclass(frozen=True)
+class Sample:
+    """The outputs of tp_sequencer in one clock cycle, None where a bit is X or Z."""
+    en: int | None = 0
+    eq: int | None = 0
+    latch_clk: int | None = 0
+    row_sel: int | None = 0
+    col_sel_n: int | None = ALL_COLUMNS_OFF
+    dout: int | None = 0
+    dout_valid: int | None = 0
+    busy: int | None = 0
+
+
+def one_hot(value):
+    """The index of the one set bit, or None."""
+    if value is None or value <= 0 or value & (value - 1):
+        return None
+    return value.bit_length() - 1
+
+
+def one_cold(value):
+    if value is None:
+        return None
+    return one_hot(~value & ALL_COLUMNS_OFF)
+
+
+def bit_string(bits):
+    return "".join("1" if bit else "0" for bit in bits)
+
+
+def response_error(shifted, expected):
+    """Why a shifted response, column 0 first, is not the expected row, or None."""
+    shifted = [None if bit is None else int(bit) for bit in shifted]
+    expected = [int(bool(bit)) for bit in expected]
+    if len(shifted) != len(expected):
+        return f"{len(shifted)} bits were shifted out, not {len(expected)}"
+    if None in shifted:
+        return f"bit {shifted.index(None)} was unknown"
+    wrong = [column for column, (got, want) in enumerate(zip(shifted, expected)) if got != want]
+    if wrong:
+        return (f"response {bit_string(shifted)} against {bit_string(expected)}, "
+                f"wrong in columns {', '.join(map(str, wrong))}")
+    return None
+
+
+def expected_sample(cycle, row):
+    """The outputs in a cycle of a read of this row, counted from the synchronised wake edge."""
+    if cycle < 0 or cycle >= IDLE_CYCLE:
+        return Sample()
+    if cycle >= POWER_DOWN_CYCLE:
+        return Sample(dout_valid=int(cycle >= SHIFT_CYCLE), busy=1)
+    column, phase = divmod(cycle, COLUMN_CYCLES)
+    equalise = FIRST_EQ_CYCLES if column == 0 else NEXT_EQ_CYCLES
+    return Sample(en=1, eq=int(phase < equalise), latch_clk=int(phase == LATCH_PHASE),
+                  row_sel=1 << row, col_sel_n=ALL_COLUMNS_OFF & ~(1 << column), busy=1)
+
+
+def schedule_errors(trace, row):
+    """The first departure of each output from the timing table, for a trace that starts at cycle 0.
+
+    The trace must run at least one cycle past the read, so that the falling edges are judged too.
+    """
+    errors = []
+    if len(trace) <= IDLE_CYCLE:
+        errors.append(f"the read was watched for {len(trace)} cycles, not {IDLE_CYCLE + 1}")
+    for name in SCHEDULED:
+        for cycle, sample in enumerate(trace[:IDLE_CYCLE + 1]):
+            got, want = getattr(sample, name), getattr(expected_sample(cycle, row), name)
+            if got != want:
+                shown = "unknown" if got is None else f"{got:#x}"
+                errors.append(f"{name} is {shown} in cycle {cycle}, not {want:#x}")
+                break
+    return errors
+
+
+def shifted_bits(trace):
+    """The bits on dout in the cycles where dout_valid is high."""
+    return [sample.dout for sample in trace if sample.dout_valid]
+
+
+class AnalogMacro:
+    """Stand-in of the analog macro: answers latch_clk from a chip's bits and checks its controls.
+
+    Call cycle() once in every clock cycle with the outputs of that cycle, and answer() when
+    latch_clk rises. Each broken rule is reported once in each read.
+    """
+
+    def __init__(self, bits):
+        self.bits = bits
+        self.broken = {}
+        self.latches = 0
+        self._reset_state()
+
+    def _reset_state(self):
+        self.row = None
+        self.column = None
+        self.eq_cycles = 0
+        self.settle_cycles = 0
+        self.was_latching = False
+        self.was_on = False
+
+    def _break(self, rule, text):
+        self.broken.setdefault(rule, text)
+
+    def take_errors(self):
+        """The rules broken since the last call, one message each."""
+        errors = [f"{rule}: {text}" for rule, text in self.broken.items()]
+        self.broken = {}
+        return errors
+
+    def power_down(self):
+        """rst_n low: the macro is off at once, whatever the controls."""
+        self._reset_state()
+
+    def cycle(self, sample, where=""):
+        values = [getattr(sample, name) for name in CONTROLS]
+        if None in values:
+            unknown = [name for name, value in zip(CONTROLS, values) if value is None]
+            self._break("unknown control", f"{', '.join(unknown)} unknown{where}")
+            self._reset_state()
+            return
+
+        if not sample.en:
+            if sample.eq or sample.latch_clk or sample.row_sel or sample.col_sel_n != ALL_COLUMNS_OFF:
+                self._break("control while off", f"en is low with eq, latch_clk or a select active{where}")
+            self._reset_state()
+            return
+
+        row, column = one_hot(sample.row_sel), one_cold(sample.col_sel_n)
+        if row is None:
+            self._break("row select", f"row_sel is {sample.row_sel:#06x}, not one row{where}")
+        if column is None:
+            self._break("column select", f"col_sel_n is {sample.col_sel_n:#06x}, not one column{where}")
+        if self.was_on and row != self.row:
+            self._break("row changed", f"the row moved from {self.row} to {row} during the read{where}")
+        if not self.was_on:
+            self.row = row
+
+        if column != self.column:
+            if not sample.eq:
+                self._break("column without eq", f"column {column} was selected with eq low{where}")
+            self.column = column
+            self.eq_cycles = 0
+            self.settle_cycles = 0
+        if sample.eq:
+            if self.settle_cycles:
+                self._break("eq after settling", f"eq rose again in column {column}{where}")
+                self.settle_cycles = 0
+            self.eq_cycles += 1
+        elif not sample.latch_clk:
+            self.settle_cycles += 1
+
+        if sample.latch_clk:
+            self.latches += 1
+            if self.was_latching:
+                self._break("latch width", f"latch_clk high for more than one cycle{where}")
+            if sample.eq:
+                self._break("latch during eq", f"latch_clk high with eq high{where}")
+            elif self.eq_cycles < EQ_MIN_CYCLES or self.settle_cycles < SETTLE_MIN_CYCLES:
+                self._break("latch too early",
+                            f"column {column} latched after {self.eq_cycles} cycles of eq and "
+                            f"{self.settle_cycles} of settling, not {EQ_MIN_CYCLES} and {SETTLE_MIN_CYCLES}{where}")
+        self.was_latching = bool(sample.latch_clk)
+        self.was_on = True
+
+    def answer(self, row_sel, col_sel_n):
+        """The latch decision for the selected cell, or None where no single cell is selected."""
+        row, column = one_hot(row_sel), one_cold(col_sel_n)
+        if row is None or column is None:
+            return None
+        return int(bool(self.bits[row][column]))

@@ -1,0 +1,61 @@
+`timescale 1ns / 1ps
+
+module sequencer_reset_tb;
+
+    localparam int OUTPUTS = 8;
+
+    logic        clk = 1'b0;
+    logic        clock_on = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        wake = 1'b0;
+    logic [3:0]  challenge = 4'd0;
+    logic        q = 1'b0;
+    logic        en, eq, latch_clk, dout, dout_valid, busy;
+    logic [15:0] row_sel, col_sel_n;
+
+    logic [OUTPUTS-1:0] found = '0;
+
+    tp_sequencer dut (.*);
+
+    always #500 if (clock_on) clk = ~clk;
+
+    task automatic note(input int index, input string name, input logic unknown, input string moment);
+        if (unknown) begin
+            $display("unknown %s %s", name, moment);
+            found[index] = 1'b1;
+        end
+    endtask
+
+    task automatic look(input string moment);
+        note(0, "en", $isunknown(en), moment);
+        note(1, "eq", $isunknown(eq), moment);
+        note(2, "latch_clk", $isunknown(latch_clk), moment);
+        note(3, "row_sel", $isunknown(row_sel), moment);
+        note(4, "col_sel_n", $isunknown(col_sel_n), moment);
+        note(5, "dout", $isunknown(dout), moment);
+        note(6, "dout_valid", $isunknown(dout_valid), moment);
+        note(7, "busy", $isunknown(busy), moment);
+    endtask
+
+    initial begin
+        // the reset must act with no clock
+        #100 rst_n = 1'b0;
+        #1 look("with rst_n low before any clock edge");
+
+        #399 clock_on = 1'b1;
+        repeat (3) @(posedge clk);
+        #100 look("with rst_n low after three clock edges");
+
+        #150 rst_n = 1'b1;
+        #1 look("right after rst_n rose");
+        @(posedge clk) #1 look("one cycle after rst_n rose");
+        repeat (4) @(posedge clk);
+        #1 look("five cycles after rst_n rose");
+        repeat (20) @(posedge clk);
+        #1 look("25 cycles after rst_n rose");
+
+        $display("unknown_outputs = %0d", $countones(found));
+        $finish;
+    end
+
+endmodule

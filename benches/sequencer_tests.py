@@ -1,0 +1,357 @@
+import json
+import os
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, SimTimeoutError, Timer, with_timeout
+from cocotb.types import Logic, LogicArray
+
+from model.population import chip_bits
+from sequencer_checks import (ALL_COLUMNS_OFF, IDLE_CYCLE, WIDTH, AnalogMacro, Sample, response_error,
+                              schedule_errors, shifted_bits)
+
+PERIOD_NS = 1000
+LATCH_DELAY_NS = 10
+READ_TIMEOUT_NS = (IDLE_CYCLE + 20) * PERIOD_NS
+QUIET_CYCLES = IDLE_CYCLE + 40
+START_CYCLES = 6
+LAST_BUSY_CYCLE = IDLE_CYCLE - 1
+
+# first decision after the wake pin, with a synchroniser of one to two cycles
+FIRST_DECISION_NS = (21 * PERIOD_NS, 22 * PERIOD_NS)
+
+CHIP = int(os.environ.get("SEQUENCER_CHIP", "1"))
+CHECK_FILE = os.environ.get("SEQUENCER_CHECKS", "sequencer_checks.jsonl")
+
+
+def level(signal):
+    value = signal.value
+    if not value.is_resolvable:
+        return None
+    return value.to_unsigned() if isinstance(value, LogicArray) else int(value)
+
+
+class Bench:
+    def __init__(self, dut, name):
+        self.dut = dut
+        self.name = name
+        self.bits = chip_bits(CHIP)
+        self.macro = AnalogMacro(self.bits)
+        self.trace = []
+        self.latch_times = []
+        self.checks = 0
+        self.failed = []
+
+    def check(self, passed, text):
+        self.checks += 1
+        if not passed:
+            self.failed.append(text)
+            self.dut._log.error("check failed: %s", text)
+
+    def check_all(self, errors, label):
+        """One check that holds when errors is empty, or one failed check for each error."""
+        if not errors:
+            self.check(True, "")
+        for error in errors:
+            self.check(False, f"{label}: {error}")
+
+    def outputs(self):
+        dut = self.dut
+        return Sample(en=level(dut.en), eq=level(dut.eq), latch_clk=level(dut.latch_clk),
+                      row_sel=level(dut.row_sel), col_sel_n=level(dut.col_sel_n), dout=level(dut.dout),
+                      dout_valid=level(dut.dout_valid), busy=level(dut.busy))
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.wake.value = 0
+        dut.challenge.value = 0
+        dut.q.value = 0
+        Clock(dut.clk, PERIOD_NS, unit="ns").start(start_high=False)
+
+        # outputs are unknown until the first edge in reset, which the reset test covers
+        await RisingEdge(dut.clk)
+        cocotb.start_soon(self._sample())
+        cocotb.start_soon(self._latch())
+        await ClockCycles(dut.clk, 2)
+        await Timer(PERIOD_NS // 4, "ns")
+        dut.rst_n.value = 1
+        await ClockCycles(dut.clk, 3)
+
+    async def _sample(self):
+        while True:
+            await FallingEdge(self.dut.clk)
+            sample = self.outputs()
+            self.trace.append((get_sim_time("ns"), sample))
+            self.macro.cycle(sample, f" at {get_sim_time('ns') / 1000:.1f} us")
+
+    async def _latch(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.latch_clk)
+            self.latch_times.append(get_sim_time("ns"))
+            await Timer(LATCH_DELAY_NS, "ns")
+            decision = self.macro.answer(level(dut.row_sel), level(dut.col_sel_n))
+            dut.q.value = Logic("X") if decision is None else decision
+
+    def _macro_errors(self):
+        self.check_all(self.macro.take_errors(), "analog protocol")
+
+    async def wake(self, challenge, offset_ns=300, width_ns=3 * PERIOD_NS):
+        """Raise wake offset_ns after a rising clock edge, and lower it width_ns later."""
+        dut = self.dut
+        await RisingEdge(dut.clk)
+        await Timer(offset_ns, "ns")
+        dut.challenge.value = challenge
+        dut.wake.value = 1
+        cocotb.start_soon(self.release_wake(width_ns))
+        return get_sim_time("ns")
+
+    async def release_wake(self, width_ns):
+        await Timer(width_ns, "ns")
+        self.dut.wake.value = 0
+
+    async def wait_read(self):
+        """Until busy has fallen, or it never rose; False after a read that never ends."""
+        try:
+            await with_timeout(self._through_read(), READ_TIMEOUT_NS, "ns")
+        except SimTimeoutError:
+            return False
+        return True
+
+    async def _through_read(self):
+        dut = self.dut
+        for _ in range(START_CYCLES):
+            await FallingEdge(dut.clk)
+            if level(dut.busy) == 1:
+                break
+        else:
+            return
+        while level(dut.busy) != 0:
+            await FallingEdge(dut.clk)
+
+    async def read(self, challenge, offset_ns=300, width_ns=3 * PERIOD_NS, label=None):
+        """One read, judged against the chip's row."""
+        self.begin()
+        woken = await self.wake(challenge, offset_ns, width_ns)
+        ended = await self.wait_read()
+        await FallingEdge(self.dut.clk)
+        self.judge_read(challenge, woken, ended, label or f"challenge {challenge}")
+
+    def begin(self):
+        self._macro_errors()
+        self.trace = []
+        self.latch_times = []
+
+    def judge_read(self, row, woken, ended, label):
+        self.check(ended, f"{label}: busy still high {READ_TIMEOUT_NS / 1000:.0f} us after wake")
+        samples = [sample for _, sample in self.trace]
+        busy = [sample.busy for sample in samples]
+        if 1 not in busy:
+            self.check(False, f"{label}: no read started")
+            return
+        first = busy.index(1)
+        read = samples[first:]
+        self.check_all(schedule_errors(read, row), label)
+        error = response_error(shifted_bits(read), self.bits[row])
+        self.check(error is None, f"{label}: {error}")
+        self.check(len(self.latch_times) == WIDTH, f"{label}: {len(self.latch_times)} latch decisions, not {WIDTH}")
+        if self.latch_times:
+            delay = self.latch_times[0] - woken
+            low, high = FIRST_DECISION_NS
+            self.check(low <= delay <= high,
+                       f"{label}: first decision {delay / 1000:.3f} us after wake, not {low / 1000:.0f} to {high / 1000:.0f} us")
+        self._macro_errors()
+
+    async def expect_nothing(self, label, cycles=QUIET_CYCLES):
+        """No read may start for this many cycles."""
+        self.begin()
+        await ClockCycles(self.dut.clk, cycles)
+        await FallingEdge(self.dut.clk)
+        samples = [sample for _, sample in self.trace]
+        self.check(all(sample.busy == 0 for sample in samples), f"{label}: busy rose")
+        self.check(all(sample.en == 0 for sample in samples), f"{label}: en rose")
+        self.check(not self.latch_times, f"{label}: latch_clk rose")
+        self._macro_errors()
+
+    def finish(self):
+        self._macro_errors()
+        with open(CHECK_FILE, "a") as handle:
+            handle.write(json.dumps({"test": self.name, "checks": self.checks, "failed": self.failed}) + "\n")
+        assert not self.failed, f"{len(self.failed)} of {self.checks} checks failed, first: {self.failed[0]}"
+
+
+def off_errors(sample):
+    """Which controls are still active, with rst_n low."""
+    active = [name for name in ("en", "eq", "latch_clk", "busy", "dout_valid") if getattr(sample, name) != 0]
+    if sample.row_sel != 0:
+        active.append("row_sel")
+    if sample.col_sel_n != ALL_COLUMNS_OFF:
+        active.append("col_sel_n")
+    return active
+
+
+@cocotb.test(timeout_time=30, timeout_unit="ms")
+async def every_challenge(dut):
+    bench = Bench(dut, "every_challenge")
+    await bench.start()
+    try:
+        for challenge in range(WIDTH):
+            # the wake edge moves through the clock period, and the pulse is 2 to 5 periods wide
+            offset = 50 + (challenge * 290) % 900
+            width = (2 + challenge % 4) * PERIOD_NS + 100
+            await bench.read(challenge, offset, width)
+    finally:
+        bench.finish()
+
+
+@cocotb.test(timeout_time=10, timeout_unit="ms")
+async def short_wake(dut):
+    bench = Bench(dut, "short_wake")
+    await bench.start()
+    try:
+        # a pulse with no rising clock edge inside is never seen
+        bench.begin()
+        await bench.wake(3, offset_ns=300, width_ns=400)
+        await bench.expect_nothing("400 ns pulse between clock edges")
+
+        # one rising clock edge inside the pulse is enough for a whole read
+        await bench.read(4, offset_ns=800, width_ns=400, label="400 ns pulse across a clock edge")
+        await bench.read(5, offset_ns=400, width_ns=PERIOD_NS + 500, label="1.5 us pulse")
+        await bench.read(6, offset_ns=999, width_ns=2, label="2 ns pulse across a clock edge")
+    finally:
+        bench.finish()
+
+
+@cocotb.test(timeout_time=10, timeout_unit="ms")
+async def wake_through_reset(dut):
+    bench = Bench(dut, "wake_through_reset")
+    await bench.start()
+    try:
+        dut.rst_n.value = 0
+        await ClockCycles(dut.clk, 2)
+        dut.challenge.value = 7
+        dut.wake.value = 1
+        await ClockCycles(dut.clk, 3)
+        await Timer(300, "ns")
+        dut.rst_n.value = 1
+        await bench.expect_nothing("wake high through reset")
+
+        dut.wake.value = 0
+        await ClockCycles(dut.clk, 3)
+        await bench.read(7, label="first wake after reset")
+    finally:
+        bench.finish()
+
+
+@cocotb.test(timeout_time=10, timeout_unit="ms")
+async def challenge_change(dut):
+    bench = Bench(dut, "challenge_change")
+    await bench.start()
+    try:
+        first, second, third = 9, 6, 12
+        bench.begin()
+        woken = await bench.wake(first)
+        await RisingEdge(dut.busy)
+        await Timer(1, "ns")
+        dut.challenge.value = second
+        await ClockCycles(dut.clk, 150)
+        dut.challenge.value = third
+        ended = await bench.wait_read()
+        await FallingEdge(dut.clk)
+        bench.judge_read(first, woken, ended, "challenge changed after busy rose")
+        bench.check(any((bench.bits[first] != bench.bits[other]).any() for other in (second, third)),
+                    f"rows {first}, {second} and {third} of chip {CHIP} are equal, so the test shows nothing")
+    finally:
+        bench.finish()
+
+
+@cocotb.test(timeout_time=30, timeout_unit="ms")
+async def wake_during_busy(dut):
+    bench = Bench(dut, "wake_during_busy")
+    await bench.start()
+    try:
+        # a pulse in column 7, then wake held high from one of the last three busy cycles
+        for held in (LAST_BUSY_CYCLE - 2, LAST_BUSY_CYCLE - 1, LAST_BUSY_CYCLE):
+            bench.begin()
+            woken = await bench.wake(2)
+            await RisingEdge(dut.busy)
+
+            await ClockCycles(dut.clk, 150)
+            await bench.wake(13, width_ns=4 * PERIOD_NS)
+            await ClockCycles(dut.clk, held - 151)
+            await Timer(300, "ns")
+            dut.challenge.value = 14
+            dut.wake.value = 1
+
+            label = f"wake edges during busy, held from cycle {held}"
+            ended = await bench.wait_read()
+            await FallingEdge(dut.clk)
+            bench.judge_read(2, woken, ended, label)
+            cocotb.start_soon(bench.release_wake(5 * PERIOD_NS))
+            await bench.expect_nothing(f"after a read with {label}")
+    finally:
+        bench.finish()
+
+
+@cocotb.test(timeout_time=10, timeout_unit="ms")
+async def wake_soon_after_reset(dut):
+    bench = Bench(dut, "wake_soon_after_reset")
+    await bench.start()
+    try:
+        # rst_n released 10 ns after a rising edge; a wake before the next edge counts as held
+        # through reset, and one after it is caught
+        for delay_ns, caught in ((500, False), (1300, True), (2600, True)):
+            dut.rst_n.value = 0
+            await ClockCycles(dut.clk, 3)
+            await RisingEdge(dut.clk)
+            await Timer(10, "ns")
+            dut.rst_n.value = 1
+            await Timer(delay_ns, "ns")
+            label = f"wake {delay_ns / 1000:.1f} us after rst_n rises"
+            if caught:
+                bench.begin()
+                dut.challenge.value = 11
+                dut.wake.value = 1
+                woken = get_sim_time("ns")
+                cocotb.start_soon(bench.release_wake(3 * PERIOD_NS))
+                ended = await bench.wait_read()
+                await FallingEdge(dut.clk)
+                bench.judge_read(11, woken, ended, label)
+            else:
+                dut.wake.value = 1
+                cocotb.start_soon(bench.release_wake(3 * PERIOD_NS))
+                await bench.expect_nothing(label)
+            await ClockCycles(dut.clk, 5)
+    finally:
+        bench.finish()
+
+
+@cocotb.test(timeout_time=20, timeout_unit="ms")
+async def reset_during_read(dut):
+    bench = Bench(dut, "reset_during_read")
+    await bench.start()
+    try:
+        # with latch_clk high in column 3, with eq high in column 7, and during the shift-out
+        for cycle, name, challenge in ((79, "latch_clk high", 1), (141, "eq high", 10), (325, "shift-out", 15)):
+            bench.begin()
+            await bench.wake(challenge)
+            await RisingEdge(dut.busy)
+            await ClockCycles(dut.clk, cycle)
+            await Timer(PERIOD_NS // 2 + 30, "ns")
+
+            # rst_n must act in its own time step, with no clock edge
+            dut.rst_n.value = 0
+            await ReadOnly()
+            active = off_errors(bench.outputs())
+            bench.check(not active, f"reset with {name}: {', '.join(active)} still active")
+            bench.macro.power_down()
+            await ClockCycles(dut.clk, 3)
+            await Timer(PERIOD_NS // 4, "ns")
+            dut.rst_n.value = 1
+            await bench.expect_nothing(f"after reset with {name}", cycles=5)
+
+            await bench.read(challenge ^ 5, label=f"read after reset with {name}")
+    finally:
+        bench.finish()

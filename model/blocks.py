@@ -1,0 +1,228 @@
+import os
+import re
+import subprocess
+
+import numpy as np
+
+from model import decks
+from model.conditions import MEASURED
+
+# a run stops, never hangs, when ngspice does
+TIMEOUT_S = 1800
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def simulate(name, text, folder):
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                    timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name}: ngspice ran past {TIMEOUT_S} s") from None
+    with open(log) as handle:
+        text = handle.read()
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    for pattern in (r"^Error", r"simulation\(s\) aborted", r"doAnalyses: .*not converge", r"Timestep too small"):
+        found = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
+        if found:
+            raise SimulationError(f"{name}: '{found.group(0)}' in {log}")
+    return log
+
+
+def _lines(path, fields):
+    if not os.path.exists(path):
+        raise SimulationError(f"{path} was not written")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            parts = line.split()
+            if len(parts) != fields:
+                raise SimulationError(f"{path}:{number}: expected {fields} fields, got '{line.strip()}'")
+            rows.append(parts)
+    return rows
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"{where}: '{text}' is not a number") from None
+    if not np.isfinite(value):
+        raise SimulationError(f"{where}: {text}")
+    return value
+
+
+def printed_values(path):
+    """Values that ngspice's print wrote as 'name = number' lines."""
+    if not os.path.exists(path):
+        raise SimulationError(f"{path} was not written")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            parts = line.split(" = ")
+            if len(parts) != 2:
+                raise SimulationError(f"{path}:{number}: unexpected line '{line.strip()}'")
+            values[parts[0].strip()] = _number(parts[1].strip(), f"{path}:{number}")
+    return values
+
+
+def cell_currents(folder):
+    """Branch currents of the 256 cells at each measured condition, in nA (conditions x cells)."""
+    ia = np.zeros((len(MEASURED), decks.ROWS * decks.COLUMNS))
+    ib = np.zeros_like(ia)
+    for index, condition in enumerate(MEASURED):
+        path = os.path.join(folder, f"cells_{condition.name}.txt")
+        values = printed_values(path)
+        if len(values) != 2 * ia.shape[1]:
+            raise SimulationError(f"{path}: {len(values)} currents, expected {2 * ia.shape[1]}")
+        for r in range(decks.ROWS):
+            for c in range(decks.COLUMNS):
+                for side, target in (("a", ia), ("b", ib)):
+                    name = decks.ENTROPY.format(path=f"xr{r}c{c}", side=side)
+                    if name not in values:
+                        raise SimulationError(f"{path} has no {name}")
+                    target[index, r * decks.COLUMNS + c] = values[name] * 1e9
+    return ia, ib
+
+
+def zero_crossing(x, y):
+    """Where y first changes sign, by linear interpolation; y must rise through it."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    above = np.nonzero(y > 0)[0]
+    if x.size < 2 or above.size == 0 or above[0] == 0:
+        raise ValueError("no rising zero crossing inside the sweep")
+    k = above[0]
+    if np.any(y[k:] <= 0):
+        raise ValueError("the output crosses zero more than once")
+    return float(x[k - 1] - y[k - 1] * (x[k] - x[k - 1]) / (y[k] - y[k - 1]))
+
+
+def readout_offsets(folder):
+    """Input-referred offset of each readout as a current added to IA - IB, in nA (conditions x
+    readouts): the bit is 1 when IA - IB + offset > 0, so the output crosses zero at minus it.
+    Each readout's input difference is its centre plus the shared sweep."""
+    path = os.path.join(folder, "readouts_centres.txt")
+    centres = {int(j): _number(value, path) for j, value in _lines(path, 2)}
+    if sorted(centres) != list(range(decks.READOUTS)):
+        raise SimulationError(f"{path}: centres of readouts {sorted(centres)}")
+    offsets = np.zeros((len(MEASURED), decks.READOUTS))
+    for index, condition in enumerate(MEASURED):
+        path = os.path.join(folder, f"readouts_{condition.name}.txt")
+        if not os.path.exists(path):
+            raise SimulationError(f"{path} was not written")
+        try:
+            table = np.loadtxt(path, ndmin=2)
+        except ValueError as error:
+            raise SimulationError(f"{path}: {error}") from None
+        if table.shape[1] != 2 * decks.READOUTS or table.shape[0] < 3 or not np.all(np.isfinite(table)):
+            raise SimulationError(f"{path}: a table of shape {table.shape}")
+        for j in range(decks.READOUTS):
+            try:
+                offsets[index, j] = -(centres[j] + zero_crossing(table[:, 2 * j], table[:, 2 * j + 1]))
+            except ValueError as error:
+                raise SimulationError(f"{path}: readout {j}: {error}") from None
+    return offsets
+
+
+def noise_parts(folder):
+    """Read-path noise at each measured condition, referred to IA - IB, as the parts that scale
+    with the cell: flicker of the entropy devices (nA^2 per nA^2 of IA^2 + IB^2), their shot
+    and thermal noise (nA^2 per nA of IA + IB) and the rest (nA^2), which the pseudo-resistors,
+    the amplifier and the bias make. Also counts the noisy mos devices and poly resistors."""
+    path = os.path.join(folder, "noise_gain.txt")
+    gains = {name: _number(gain, path) for name, gain in _lines(path, 2)}
+    path = os.path.join(folder, "noise_cells.txt")
+    currents = {name: (_number(a, path) * 1e9, _number(b, path) * 1e9) for name, a, b in _lines(path, 3)}
+
+    flicker, shot, rest = (np.zeros(len(MEASURED)) for _ in range(3))
+    mos = poly = 0
+    for index, condition in enumerate(MEASURED):
+        if condition.name not in gains or condition.name not in currents:
+            raise SimulationError(f"no noise gain or cell currents at {condition.name}")
+        gain = gains[condition.name]
+        ia, ib = currents[condition.name]
+        if gain <= 0 or ia <= 0 or ib <= 0:
+            raise SimulationError(f"noise at {condition.name}: gain {gain} V/A, cell {ia} and {ib} nA")
+        totals = printed_values(os.path.join(folder, f"noise_{condition.name}.txt"))
+
+        def part(name):
+            key = f"onoise_total.m.xarray.xc0.xm{name}"
+            if key not in totals:
+                raise SimulationError(f"noise_{condition.name}.txt has no {key}")
+            return (totals[key] / gain * 1e9) ** 2
+
+        if "onoise_total" not in totals:
+            raise SimulationError(f"noise_{condition.name}.txt has no onoise_total")
+        total = (totals["onoise_total"] / gain * 1e9) ** 2
+        cell_flicker = part("a.msky130_fd_pr__nfet_01v8.1overf") + part("b.msky130_fd_pr__nfet_01v8.1overf")
+        cell_shot = part("a.msky130_fd_pr__nfet_01v8.id") + part("b.msky130_fd_pr__nfet_01v8.id")
+        flicker[index] = cell_flicker / (ia ** 2 + ib ** 2)
+        shot[index] = cell_shot / (ia + ib)
+        rest[index] = max(total - cell_flicker - cell_shot, 0.0)
+
+        if index == 0:
+            mos, poly = noisy_devices(totals)
+    return flicker, shot, rest, (mos, poly)
+
+
+def noisy_devices(totals):
+    """Devices whose integrated output noise is above zero, counted as mos and poly resistors."""
+    mos = poly = 0
+    for name, value in totals.items():
+        if value <= 0:
+            continue
+        # one total a device: mos totals end in the model name, poly bodies in .rbody
+        if name.startswith("onoise_total.m.") and name.endswith(("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")):
+            mos += 1
+        if name.startswith("onoise_total_r.") and name.endswith(".rbody"):
+            poly += 1
+    return mos, poly
+
+
+def cell_conditions(folder):
+    """Branch currents of the 16 cells of the read at the six measured conditions, in nA
+    (conditions x cells)."""
+    ia = np.zeros((len(MEASURED), decks.COLUMNS))
+    ib = np.zeros_like(ia)
+    for index, condition in enumerate(MEASURED):
+        path = os.path.join(folder, f"agreement_{condition.name}.txt")
+        values = printed_values(path)
+        for k in range(decks.COLUMNS):
+            for side, target in (("a", ia), ("b", ib)):
+                name = decks.ENTROPY.format(path=f"xarray.xc{k}", side=side)
+                if name not in values:
+                    raise SimulationError(f"{path} has no {name}")
+                target[index, k] = values[name] * 1e9
+    return ia, ib
+
+
+def read_cells(folder):
+    """The 16 cells of one read: IA and IB in nA and the amplifier input v(inb) - v(ina) in V, and
+    the pseudo-resistor sweep: current in nA and the drop of each side in V."""
+    path = os.path.join(folder, "agreement.txt")
+    cells, sweep = [], []
+    if not os.path.exists(path):
+        raise SimulationError(f"{path} was not written")
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            parts = line.split()
+            where = f"{path}:{number}"
+            if len(parts) == 5 and parts[0] == "cell":
+                cells.append([_number(value, where) for value in parts[2:]])
+            elif len(parts) == 4 and parts[0] == "sweep":
+                sweep.append([_number(value, where) for value in parts[1:]])
+            else:
+                raise SimulationError(f"{where}: unexpected line '{line.strip()}'")
+    if len(cells) != decks.COLUMNS or len(sweep) != len(decks.SWEEP_NA):
+        raise SimulationError(f"{path}: {len(cells)} cells and {len(sweep)} sweep points")
+    cells, sweep = np.array(cells), np.array(sweep)
+    cells[:, :2] *= 1e9
+    return cells, sweep

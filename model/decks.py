@@ -1,0 +1,204 @@
+from model.conditions import MEASURED
+
+ROWS = COLUMNS = 16
+# eight readouts: expansion time grows with the square of the device count, 113 s for sixteen
+READOUTS = 8
+ENTROPY = "@m.{path}.xm{side}.msky130_fd_pr__nfet_01v8[id]"
+
+# column lines sit about 0.1 V below vdda during a read
+COLUMN_DROP = 0.1
+
+# readout inputs: 10 nA a side through 3 gohm and 100 fF of column line, the difference swept
+# in steps over which the amplifier stays linear
+COMMON_NA = 10.0
+OFFSET_RANGE_NA = 3.0
+OFFSET_STEP_NA = 0.5
+WINDOW_NA = 0.3
+WINDOW_STEP_NA = 0.1
+
+# pseudo-resistor sweep for the amplifier-input model, in nA
+SWEEP_NA = (0.5, 1, 2, 3, 4, 5, 6, 8, 10, 12, 14, 16, 18, 20, 22, 25, 28, 31, 34, 37, 40)
+
+# noise band: flicker noise counts from a read ten years after enrolment, and the slowest pole
+# of the read path lies near 100 khz
+RETENTION_S = 10 * 365.25 * 24 * 3600
+NOISE_LOW_HZ = 1 / (2 * 3.141592653589793 * RETENTION_S)
+NOISE_BAND = f"dec 10 {NOISE_LOW_HZ:.3g} 10g"
+
+
+def _start(title, header, netlist):
+    return [title, "", f".include {header}", f".include {netlist}", ""]
+
+
+def _controls(lines):
+    return [".control", "set num_threads=1", "set numdgt=10", "set filetype=ascii",
+            "* an operating point that fails must stop the run, never fall back to a transient",
+            "optran 1 1 1 0 1u 0", ""] + lines + [".endc", "", ".end", ""]
+
+
+def _supplies(vdd="1.8"):
+    return [
+        "* supply, and controls driven through 1 kohm",
+        f"vdd vdda 0 {vdd}",
+        "ren vdda en 1k",
+        "rrow vdda row_sel 1k",
+        "req 0 eq 1k",
+        "rclk 0 clk 1k",
+        "rtune0 vdda tune0 1k",
+        "rtune1 vdda tune1 1k",
+        "",
+    ]
+
+
+def _condition(condition):
+    # temperature and supply change in place, since a reset would expand the netlist again
+    return [f"option temp = {condition.temp:g}", f"alter vdd dc = {condition.vdd:g}"]
+
+
+def cells(header, netlist):
+    """Every cell of the 16 x 16 array biased at once, its column lines held at the read's level."""
+    o = _start("tattlepair model: the 256 cells of the array", header, netlist)
+    o += _supplies()
+    o += ["vcolumn vdda column 0.1", "",
+          "* bias, with the ota tail and the pseudo-resistors' tune input as diodes",
+          "xreference vdda 0 en icell itune iota tp_reference",
+          "xtail iota iota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1",
+          "xtune itune itune 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1",
+          "xreplica vdda 0 en icell vbias tp_replica", "",
+          "* one driver serves every row, because no current flows in the bias lines",
+          "xrow vdda 0 en row_sel vbias icell rb rs tp_rowbias", "",
+          "* cells"]
+    o += [f"xr{r}c{c} column column rb rs 0 tp_cell" for r in range(ROWS) for c in range(COLUMNS)]
+    o.append("")
+
+    # saved device vectors of an operating point came out in the wrong places, so they are printed
+    lines = []
+    for condition in MEASURED:
+        lines += _condition(condition) + ["op"]
+        for r in range(ROWS):
+            names = " ".join(ENTROPY.format(path=f"xr{r}c{c}", side=side) for c in range(COLUMNS) for side in "ab")
+            lines.append(f"print {names} >> cells_{condition.name}.txt")
+        lines.append("")
+    return "\n".join(o + _controls(lines))
+
+
+def readouts(header, netlist):
+    """Eight readouts, each with its own reference, fed a cell's current through its output
+    impedance. The input difference is swept and each output crosses zero at minus the offset."""
+    o = _start("tattlepair model: eight readouts", header, netlist)
+    o += _supplies()
+    o += ["* input difference in nA: a shared sweep plus each readout's own centre", "vsweep sweep 0 0", "",
+          "* the latch is left out: at an operating point it is only gate load", ""]
+    for j in range(READOUTS):
+        o += [f"* readout {j}, with eight replica units as one diode on the cell bias",
+              f"xreference{j} vdda 0 en icell{j} itune{j} iota{j} tp_reference",
+              f"xreplica{j} icell{j} icell{j} 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.45 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1",
+              f"vcentre{j} difference{j} sweep 0",
+              f"ia{j} ina{j} 0 dc {COMMON_NA}n",
+              f"ib{j} inb{j} 0 dc {COMMON_NA}n",
+              f"ga{j} ina{j} 0 difference{j} 0 0.5n",
+              f"gb{j} inb{j} 0 difference{j} 0 -0.5n",
+              f"ra{j} ina{j} 0 3g", f"rb{j} inb{j} 0 3g",
+              f"ca{j} ina{j} 0 100f", f"cb{j} inb{j} 0 100f",
+              f"xpseudores{j} vdda 0 en eq tune0 tune1 itune{j} ina{j} inb{j} tp_pseudores",
+              f"xota{j} vdda 0 en iota{j} inb{j} ina{j} outp{j} outn{j} tp_ota", ""]
+
+    outputs = " ".join(f"v(outp{j})-v(outn{j})" for j in range(READOUTS))
+    lines = _condition(MEASURED[0]) + [
+        "* a coarse sweep finds each readout's crossing, which becomes its centre",
+        "op", f"dc vsweep {-OFFSET_RANGE_NA:g} {OFFSET_RANGE_NA:g} {OFFSET_STEP_NA:g}"]
+    for j in range(READOUTS):
+        lines += [f"let out{j} = v(outp{j}) - v(outn{j})",
+                  f"meas dc crossing{j} when out{j}=0",
+                  f"alter vcentre{j} dc = $&crossing{j}",
+                  f'echo "{j} $&crossing{j}" >> readouts_centres.txt']
+    lines.append("")
+
+    # every readout then sits near its own crossing, where its output stays linear, so a short
+    # sweep at each condition needs no gmin stepping
+    for condition in MEASURED:
+        lines += _condition(condition)
+        lines += ["op", f"dc vsweep {-WINDOW_NA:g} {WINDOW_NA:g} {WINDOW_STEP_NA:g}",
+                  f"wrdata readouts_{condition.name}.txt {outputs}", ""]
+    return "\n".join(o + _controls(lines))
+
+
+def _read_path(selected, high):
+    o = ["* bias, array slice and readout",
+         "xreference vdda 0 en icell itune iota tp_reference",
+         "xarray vdda 0 en icell row_sel " + " ".join(f"col{c}" for c in range(COLUMNS)) + " ina inb tp_array_slice",
+         "xpseudores vdda 0 en eq tune0 tune1 itune ina inb tp_pseudores",
+         "* a larger ia pulls ina lower, so inb is the positive input",
+         "xota vdda 0 en iota inb ina outp outn tp_ota",
+         "xlatch vdda 0 clk outp outn q qb tp_latch", "",
+         "* column selects, active low"]
+    for c in range(COLUMNS):
+        o += [f"vcol{c} col_drive{c} 0 {0 if c in selected else high}", f"rcol{c} col_drive{c} col{c} 1k"]
+    return o + [""]
+
+
+def noise(header, netlist):
+    """Noise of the read path with column 0 selected and its current difference nulled by the
+    probe, from .noise at each measured condition, with each device's share. It is an estimate:
+    ngspice has no periodic noise analysis, and its devices are silent in transient."""
+    o = _start("tattlepair model: read-path noise, an estimate from .noise", header, netlist)
+    o += _supplies() + _read_path({0}, "1.8")
+    o += ["* probe: a change of ia, and the dc that nulls the cell's difference", "iprobe ina 0 dc 0 ac 1", ""]
+
+    lines = []
+    for condition in MEASURED:
+        lines += _condition(condition) + [f"alter vcol{c} dc = {condition.vdd:g}" for c in range(1, COLUMNS)]
+
+        # null the input difference, then the amplifier's own offset
+        lines += ["alter iprobe dc = 0", "op", "let before = v(inb) - v(ina)", "set before = $&before",
+                  "alter iprobe dc = 1n", "op", "let after = v(inb) - v(ina)",
+                  "let null = -1n * $before / (after - $before)", "set null = $&null",
+                  "alter iprobe dc = $null", "op", "let before = v(outp) - v(outn)", "set before = $&before",
+                  "let trial = $null + 50p", "alter iprobe dc = $&trial", "op", "let after = v(outp) - v(outn)",
+                  "let null = $null - 50p * $before / (after - $before)", "set null = $&null",
+                  "alter iprobe dc = $null", "op",
+                  f"let ia = {ENTROPY.format(path='xarray.xc0', side='a')}",
+                  f"let ib = {ENTROPY.format(path='xarray.xc0', side='b')}",
+                  f'echo "{condition.name} $&ia $&ib" >> noise_cells.txt']
+
+        # per-device totals, then the transimpedance at the lowest frequency
+        lines += [f"noise v(outp, outn) iprobe {NOISE_BAND} 1",
+                  f"print all > noise_{condition.name}.txt",
+                  "setplot previous",
+                  "let gain = onoise_spectrum[0] / inoise_spectrum[0]",
+                  f'echo "{condition.name} $&gain" >> noise_gain.txt', ""]
+    return "\n".join(o + _controls(lines))
+
+
+def agreement(header, netlist, corner):
+    """The 16 cells of one read: their currents at the six measured conditions, then their
+    amplifier inputs at the corner's own supply and temperature, and the same readout's
+    pseudo-resistors swept there with every column released."""
+    o = _start("tattlepair model: amplifier inputs of one read", header, netlist)
+    o += [line.replace("req 0 eq 1k", "veq eq_drive 0 0\nreq eq_drive eq 1k") for line in _supplies()]
+    o += _read_path(set(), "1.8")
+    o += ["* pseudo-resistor sweep sources, 0 A during the read",
+          "isweepa ina 0 dc 0", "isweepb inb 0 dc 0", ""]
+
+    # with eq high the inputs sit at vdda, so every column can be selected at once
+    lines = []
+    every_cell = " ".join(ENTROPY.format(path=f"xarray.xc{k}", side=side) for k in range(COLUMNS) for side in "ab")
+    for condition in MEASURED:
+        lines += _condition(condition) + [f"alter veq dc = {condition.vdd:g}"]
+        lines += [f"alter vcol{k} dc = 0" for k in range(COLUMNS)]
+        lines += ["op", f"print {every_cell} > agreement_{condition.name}.txt", ""]
+
+    lines += _condition(corner) + ["alter veq dc = 0"]
+    lines += [f"alter vcol{k} dc = {corner.vdd:g}" for k in range(COLUMNS)]
+    for k in range(COLUMNS):
+        lines += [f"alter vcol{k} dc = 0", "op",
+                  f"let ia = {ENTROPY.format(path=f'xarray.xc{k}', side='a')}",
+                  f"let ib = {ENTROPY.format(path=f'xarray.xc{k}', side='b')}",
+                  "let vin = v(inb) - v(ina)",
+                  f'echo "cell {k} $&ia $&ib $&vin" >> agreement.txt',
+                  f"alter vcol{k} dc = {corner.vdd:g}", ""]
+    for current in SWEEP_NA:
+        lines += [f"alter isweepa dc = {current:g}n", f"alter isweepb dc = {current:g}n", "op",
+                  "let drop_a = v(vdda) - v(ina)", "let drop_b = v(vdda) - v(inb)",
+                  f'echo "sweep {current:g} $&drop_a $&drop_b" >> agreement.txt']
+    return "\n".join(o + _controls(lines))

@@ -1,0 +1,60 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.conditions import ENROLMENT, weights
+from model.statistics import typical
+
+CELLS = 256
+ROWS = COLUMNS = 16
+
+
+@dataclass
+class Chips:
+    ratio: np.ndarray    # chips x cells x conditions, ln(IA/IB)
+    common: np.ndarray   # chips x cells x conditions, ln(sqrt(IA IB) / 1 nA)
+    offset: np.ndarray   # chips x conditions, nA
+
+    @property
+    def count(self):
+        return self.ratio.shape[0]
+
+
+def draw_chips(statistics, count, seed, cells=CELLS):
+    rng = np.random.default_rng(seed)
+    ratio = rng.multivariate_normal(statistics.ratio_mean, statistics.ratio_covariance, size=(count, cells),
+                                    method="eigh")
+    common = rng.multivariate_normal(statistics.common_mean, statistics.common_covariance, size=(count, cells),
+                                     method="eigh")
+    offset = rng.multivariate_normal(statistics.offset_mean, statistics.offset_covariance, size=count,
+                                     method="eigh")
+    return Chips(ratio, common, offset)
+
+
+def currents_na(chips, condition):
+    w = weights(condition)
+    ratio = chips.ratio @ w
+    common = chips.common @ w
+    return np.exp(common + ratio / 2.0), np.exp(common - ratio / 2.0)
+
+
+def current_difference_na(chips, condition):
+    ia, ib = currents_na(chips, condition)
+    return ia - ib
+
+
+def read(chips, statistics, condition, rng):
+    """One read of every chip: the sign of IA - IB plus the readout offset and noise."""
+    w = weights(condition)
+    ia, ib = currents_na(chips, condition)
+    noise = statistics.noise_na(ia, ib, w)
+    difference = ia - ib + (chips.offset @ w)[:, None]
+    return difference + noise * rng.standard_normal(difference.shape) > 0.0
+
+
+def chip_bits(seed):
+    """One chip's enrolled response at typical figures, as rows x columns."""
+    statistics = typical()
+    chips = draw_chips(statistics, 1, seed)
+    bits = read(chips, statistics, ENROLMENT, np.random.default_rng(seed + 1))
+    return bits[0].reshape(ROWS, COLUMNS)

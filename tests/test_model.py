@@ -1,0 +1,250 @@
+import os
+
+import numpy as np
+import pytest
+
+from model import agreement, blocks, metrics, population
+from model.conditions import ENROLMENT, MEASURED, READS, Condition, weights
+from model.statistics import BlockStatistics, fit, typical
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+# chip files and distances
+
+def test_equal_chips_are_zero_apart():
+    first, second = metrics.read_chips(case("chips_equal.txt"))
+    assert metrics.fractional_hamming_distance(first, second) == 0.0
+    assert metrics.mean_inter_chip_fhd(metrics.read_chips(case("chips_equal.txt"))) == 0.0
+
+
+def test_complements_are_one_apart():
+    first, second = metrics.read_chips(case("chips_complement.txt"))
+    assert metrics.fractional_hamming_distance(first, second) == 1.0
+
+
+def test_unequal_chips_in_both_orders():
+    first, second = metrics.read_chips(case("chips_unequal.txt"))
+    assert metrics.fractional_hamming_distance(first, second) == pytest.approx(3 / 8)
+    assert metrics.fractional_hamming_distance(second, first) == pytest.approx(3 / 8)
+    assert metrics.mean_inter_chip_fhd(np.array([second, first])) == pytest.approx(3 / 8)
+
+
+def test_mean_over_every_pair():
+    bits = np.array([[0, 0, 0, 0], [1, 0, 0, 0], [1, 1, 1, 1]], dtype=bool)
+    # pairs: 1/4, 4/4, 3/4
+    assert metrics.mean_inter_chip_fhd(bits) == pytest.approx((0.25 + 1.0 + 0.75) / 3)
+    assert sorted(metrics.inter_chip_fhd_values(bits)) == pytest.approx([0.25, 0.75, 1.0])
+
+
+@pytest.mark.parametrize("name", ["chips_truncated.txt", "chips_garbled.txt", "chips_short_line.txt"])
+def test_broken_chip_files_fail(name):
+    with pytest.raises(ValueError):
+        metrics.read_chips(case(name))
+
+
+def test_chip_file_round_trip(tmp_path):
+    bits = np.random.default_rng(3).random((5, 16)) > 0.5
+    path = tmp_path / "chips.txt"
+    metrics.write_chips(path, bits)
+    assert np.array_equal(metrics.read_chips(path), bits)
+
+
+def test_chips_of_other_widths_do_not_compare():
+    with pytest.raises(ValueError):
+        metrics.fractional_hamming_distance([1, 0, 1], [1, 0])
+
+
+# error rate, worst condition and entropy
+
+def test_bit_error_rate():
+    enrolled = np.array([[1, 0, 1, 1], [0, 0, 1, 0]], dtype=bool)
+    read = np.array([[1, 1, 1, 1], [0, 0, 0, 0]], dtype=bool)
+    assert metrics.bit_error_rate(enrolled, read) == pytest.approx(2 / 8)
+    assert metrics.bit_error_rate(read, enrolled) == pytest.approx(2 / 8)
+
+
+def test_worst_of_unequal_rates_in_both_orders():
+    rates = {"0C_1.80V": 0.004, "70C_1.62V": 0.011}
+    assert metrics.worst(rates) == ("70C_1.62V", 0.011)
+    assert metrics.worst(dict(reversed(list(rates.items())))) == ("70C_1.62V", 0.011)
+    eight = {condition.name: 0.001 * k for k, condition in enumerate(READS)}
+    assert metrics.worst(eight) == (READS[-1].name, pytest.approx(0.007))
+    eight = {condition.name: 0.001 * (len(READS) - k) for k, condition in enumerate(READS)}
+    assert metrics.worst(eight) == (READS[0].name, pytest.approx(0.008))
+
+
+def test_entropy_against_its_closed_form():
+    p = 0.25
+    assert metrics.shannon_entropy(p) == pytest.approx(-(p * np.log2(p) + (1 - p) * np.log2(1 - p)))
+    assert metrics.shannon_entropy(0.25) == pytest.approx(0.8112781245)
+    assert metrics.shannon_entropy(0.5) == 1.0
+    assert metrics.shannon_entropy(0.0) == 0.0
+    assert metrics.pooled_entropy(np.array([[1, 0, 0, 0]], dtype=bool)) == pytest.approx(0.8112781245)
+    with pytest.raises(ValueError):
+        metrics.shannon_entropy(1.5)
+
+
+# conditions
+
+def test_weights_pick_the_measured_conditions():
+    for index, condition in enumerate(MEASURED):
+        assert np.array_equal(weights(condition), np.eye(len(MEASURED))[index])
+
+
+def test_weights_reproduce_a_bilinear_quantity():
+    def quantity(temp, vdd):
+        return 3.0 + 0.02 * (temp - 27) - 1.5 * (vdd - 1.8) + 0.04 * (temp - 27) * (vdd - 1.8)
+
+    measured = np.array([quantity(c.temp, c.vdd) for c in MEASURED])
+    for condition in READS + (Condition("35C_1.70V", 35.0, 1.70),):
+        assert weights(condition) @ measured == pytest.approx(quantity(condition.temp, condition.vdd))
+
+
+def test_conditions_outside_the_ranges_fail():
+    with pytest.raises(ValueError):
+        weights(Condition("85C_1.80V", 85.0, 1.80))
+
+
+# statistics and chips
+
+def synthetic_cells(count=4000, seed=5):
+    rng = np.random.default_rng(seed)
+    ratio = rng.normal(0.0, 0.6, count)
+    common = np.log(10.0) + rng.normal(0.0, 0.1, count)
+    scale = np.array([1.0, 1.1, 0.88, 1.0, 1.0, 0.88])
+    ia = np.exp(common + 0.5 * np.outer(scale, ratio))
+    ib = np.exp(common - 0.5 * np.outer(scale, ratio))
+    return ia, ib
+
+
+def test_fit_recovers_the_spread():
+    ia, ib = synthetic_cells()
+    offsets = np.outer(np.ones(len(MEASURED)), np.random.default_rng(2).normal(0.0, 0.5, 400))
+    zero = np.zeros(len(MEASURED))
+    statistics = fit(ia, ib, offsets, zero, zero, np.full(len(MEASURED), 0.08 ** 2))
+    assert statistics.ratio_sigma == pytest.approx(0.6, rel=0.03)
+    assert statistics.ratio_mean[0] == pytest.approx(0.0, abs=0.03)
+    assert np.sqrt(statistics.ratio_covariance[2, 2]) == pytest.approx(0.6 * 0.88, rel=0.03)
+    assert np.exp(statistics.common_mean[0]) == pytest.approx(10.0, rel=0.01)
+    assert statistics.offset_sigma_na == pytest.approx(0.5, rel=0.1)
+
+
+def test_fit_rejects_a_dead_cell():
+    ia, ib = synthetic_cells(count=10)
+    ia[0, 3] = 0.0
+    with pytest.raises(ValueError):
+        zero = np.zeros(len(MEASURED))
+        fit(ia, ib, np.zeros((len(MEASURED), 4)), zero, zero, zero)
+
+
+def test_a_bit_is_the_sign_of_the_difference_plus_the_offset():
+    zero = np.zeros(6)
+    quiet = BlockStatistics(ratio_mean=zero, ratio_covariance=np.zeros((6, 6)), common_mean=np.full(6, np.log(10.0)),
+                            common_covariance=np.zeros((6, 6)), offset_mean=zero, offset_covariance=np.zeros((6, 6)),
+                            flicker=zero, shot=zero, rest=zero)
+    chips = population.Chips(ratio=np.zeros((2, 3, 6)), common=np.full((2, 3, 6), np.log(10.0)),
+                             offset=np.zeros((2, 6)))
+    chips.ratio[:, 0, :] = 0.2      # IA - IB = 2 x 10 nA x sinh(0.1), near +2 nA
+    chips.ratio[:, 1, :] = -0.2     # near -2 nA
+    chips.ratio[:, 2, :] = 0.05     # near +0.5 nA
+    chips.offset[1, :] = -1.0       # pushes chip 1's third cell below zero
+    bits = population.read(chips, quiet, ENROLMENT, np.random.default_rng(0))
+    assert bits.tolist() == [[True, False, True], [True, False, False]]
+    difference = population.current_difference_na(chips, ENROLMENT)
+    assert difference[0] == pytest.approx([20 * np.sinh(0.1), -20 * np.sinh(0.1), 20 * np.sinh(0.025)])
+
+
+def test_typical_chips_are_balanced():
+    bits = population.chip_bits(7)
+    assert bits.shape == (16, 16) and bits.dtype == bool
+    assert np.array_equal(bits, population.chip_bits(7))
+    statistics = typical()
+    chips = population.draw_chips(statistics, 200, 1)
+    enrolled = population.read(chips, statistics, ENROLMENT, np.random.default_rng(2))
+    assert metrics.mean_inter_chip_fhd(enrolled) == pytest.approx(0.5, abs=0.01)
+
+
+# pseudo-resistor model and agreement
+
+def test_pseudoresistor_fit_recovers_its_parameters():
+    current = np.array([0.5, 1, 2, 4, 8, 12, 16, 20, 25, 30, 35, 40])
+    drop = agreement.drop(current, 0.44, 57.0)
+    overdrive, saturation = agreement.fit_pseudoresistor(current, drop)
+    assert overdrive == pytest.approx(0.44, rel=1e-3)
+    assert saturation == pytest.approx(57.0, rel=1e-3)
+    # small-signal resistance at zero current is Vov / (2 Isat)
+    assert agreement.drop(0.01, 0.44, 57.0) / 0.01e-9 == pytest.approx(0.44 / (2 * 57e-9), rel=1e-3)
+
+
+def test_error_ratios_use_the_larger_tolerance():
+    ratios = agreement.error_ratios([0.011, 0.006, 0.043], [0.010, 0.005, 0.040])
+    # 1 mV against 2 mV, 1 mV against 2 mV, 3 mV against 15% of 40 mV
+    assert ratios == pytest.approx([0.5, 0.5, 0.5])
+    assert agreement.error_ratios([-0.043], [-0.040]) == pytest.approx([0.5])
+    assert agreement.error_ratios([0.040], [-0.040]) == pytest.approx([80 / 6])
+
+
+# block-run readers
+
+def test_zero_crossing_and_offsets():
+    assert blocks.zero_crossing([-1.0, -0.5, 0.0], [-0.3, -0.1, 0.1]) == pytest.approx(-0.25)
+    assert blocks.zero_crossing([-1.0, -0.5, 0.0], [-0.1, 0.1, 0.3]) == pytest.approx(-0.75)
+    table = np.loadtxt(case("readout_sweep.txt"))
+    assert -blocks.zero_crossing(table[:, 0], table[:, 1]) == pytest.approx(0.25)
+    assert -blocks.zero_crossing(table[:, 2], table[:, 3]) == pytest.approx(0.75)
+
+
+def test_a_sweep_without_one_crossing_fails():
+    table = np.loadtxt(case("readout_two_crossings.txt"))
+    with pytest.raises(ValueError):
+        blocks.zero_crossing(table[:, 0], table[:, 1])
+    with pytest.raises(ValueError):
+        blocks.zero_crossing([0, 1, 2], [0.1, 0.2, 0.3])
+
+
+def test_noisy_devices_are_counted():
+    assert blocks.noisy_devices(blocks.printed_values(case("noise_devices.txt"))) == (2, 1)
+
+
+def test_noise_scales_with_each_cell():
+    zero = np.zeros(6)
+    statistics = BlockStatistics(ratio_mean=zero, ratio_covariance=np.eye(6), common_mean=zero,
+                                 common_covariance=np.eye(6), offset_mean=zero, offset_covariance=np.eye(6),
+                                 flicker=np.full(6, 1e-4), shot=np.full(6, 2e-4), rest=np.full(6, 1e-3))
+    w = np.eye(6)[0]
+    # 1e-4 (100 + 36) + 2e-4 (10 + 6) + 1e-3
+    assert statistics.noise_na(np.array([10.0]), np.array([6.0]), w)[0] == pytest.approx(np.sqrt(0.0136 + 0.0032 + 0.001))
+    assert statistics.noise_na(np.array([6.0]), np.array([10.0]), w)[0] == pytest.approx(np.sqrt(0.0136 + 0.0032 + 0.001))
+    assert statistics.noise_na(np.array([20.0]), np.array([6.0]), w)[0] > statistics.noise_na(np.array([10.0]), np.array([6.0]), w)[0]
+
+
+def test_a_common_offset_lowers_the_distance():
+    statistics = typical()
+    balanced = population.read(population.draw_chips(statistics, 300, 4), statistics, ENROLMENT,
+                               np.random.default_rng(5))
+    statistics.offset_mean = np.full(6, 2.0)
+    biased = population.read(population.draw_chips(statistics, 300, 4), statistics, ENROLMENT,
+                             np.random.default_rng(5))
+    assert metrics.mean_inter_chip_fhd(biased) < metrics.mean_inter_chip_fhd(balanced) - 0.01
+    assert metrics.pooled_entropy(biased) < metrics.pooled_entropy(balanced)
+
+
+def test_missing_or_garbled_outputs_fail(tmp_path):
+    with pytest.raises(blocks.SimulationError):
+        blocks.readout_offsets(str(tmp_path))
+    (tmp_path / "readouts_centres.txt").write_text("0 0.1\n1 x\n")
+    with pytest.raises(blocks.SimulationError):
+        blocks.readout_offsets(str(tmp_path))
+    with pytest.raises(blocks.SimulationError):
+        blocks.noise_parts(str(tmp_path))
+    (tmp_path / "noise_gain.txt").write_text("27C_1.80V\n")
+    with pytest.raises(blocks.SimulationError):
+        blocks.noise_parts(str(tmp_path))
+    (tmp_path / "printed.txt").write_text("@m.xr0c0.xma.msky130_fd_pr__nfet_01v8[id] = 1.2e-08\nnot a value\n")
+    with pytest.raises(blocks.SimulationError):
+        blocks.printed_values(str(tmp_path / "printed.txt"))
