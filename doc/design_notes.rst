@@ -207,8 +207,10 @@ Reset expands the netlist again
 Expansion time grows with the square of the device count
    ngspice's subcircuit expansion took 9.7 s for four readouts, 29 s for
    eight and 113 s for sixteen (the extracted pseudo-resistors and OTA with
-   their own reference), and 25 to 34 s for the 256 cells. The model runs
-   eight readouts, not the sixteen of the plan.
+   their own reference), and 25 to 34 s for the 256 cells. Two decks with
+   the same instances draw the same mismatch, so the readouts can't be
+   split across runs. The model runs four readouts, not the sixteen of the
+   plan, to keep CI within its time.
 
 Offset from two points read high
    Two operating points, at zero and at a 0.5 nA step, gave offsets near
@@ -221,7 +223,11 @@ Sweeps fell back to gmin stepping
    gmin stepping at almost every point, and one model run took about 12 min
    of CPU under an eight-way load. A coarse sweep at enrolment now sets each
    readout's own centre, every condition first takes an operating point,
-   and then sweeps 0.3 nA either side of the centres.
+   and then sweeps 0.3 nA either side of the centres. Under the HSPICE
+   compatibility mode that ``signoff`` sets for every run, the readout deck
+   still fell back 33 times and took 64 s. With ``itl1`` and ``itl2`` at
+   500 it fell back 3 times and took 35 s, with the same figures to the last
+   digit, and one model run took 69 s.
 
 Measure on a difference
    ``meas dc ... when v(outp0)-v(outn0)=0`` and ``v(outp0,outn0)`` found no
@@ -237,10 +243,10 @@ A moved cascode level did not move the model
    and drops the FHD near 0.46.
 
 Readout offset below the offset bench
-   The model's operating-point offsets have a sigma of 0.16 to 0.44 nA over
-   eight readouts a run, against 0.469 nA from the offset bench (24 samples,
-   a transient with ``eq`` released and the latch deciding). The cause is
-   not found yet. The error rate depends on the offset's drift, which is
+   The model's operating-point offsets had a sigma of 0.17 to 0.38 nA over
+   eight readouts a run in the CI run of commit 5202410, against 0.469 nA
+   from the offset bench (24 samples, a transient with ``eq`` released and
+   the latch deciding). The cause is not found yet. The error rate depends on the offset's drift, which is
    under 0.01 nA, and not on its size.
 
 Layout

@@ -310,9 +310,10 @@ own (ideal current sources for the cells).
      - blocking
      - One coarse sweep at enrolment finds each readout's crossing, which
        becomes that readout's own centre. Every condition then sweeps only
-       0.3 nA either side, where the outputs stay linear and no gmin
-       stepping is needed. Temperature and supply change in place, without
-       a reset, which would expand the netlist again.
+       0.3 nA either side, where the outputs stay linear. The iteration
+       limits are raised so that operating points need no gmin stepping,
+       temperature and supply change in place without a reset, which would
+       expand the netlist again, and the model runs four readouts.
      - CI time, recorded in the README with the run.
    * - C9
      - The noise of the column-0 cell (IA 18.1 nA, IB 8.1 nA in one tt
@@ -395,5 +396,7 @@ each of the last three ``busy`` cycles is ignored and edges 0.2, 1.2 and 2.2
 us after ``busy`` falls each start a read, the timing table matches the RTL,
 ``rst_n`` asserted during a read clears every control at once, the bilinear
 cross term errs in proportion to the log-ratio and so flips no bit, eight
-readouts bound the drift's share of the noise to 0.1%, and a single noisy
-enrolment read counts both reads' noise.
+readouts bound the drift's share of the noise to 0.1% (the model now runs
+four, which the error rate barely feels, because the drift is under 0.01 nA
+against a noise near 0.07 nA), and a single noisy enrolment read counts both
+reads' noise.

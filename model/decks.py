@@ -1,8 +1,9 @@
 from model.conditions import MEASURED
 
 ROWS = COLUMNS = 16
-# eight readouts: expansion time grows with the square of the device count, 113 s for sixteen
-READOUTS = 8
+# four readouts: expansion time grows with the square of the device count (9.7 s for four
+# readouts, 29 s for eight, 113 s for sixteen), and CI reruns the model at every corner
+READOUTS = 4
 ENTROPY = "@m.{path}.xm{side}.msky130_fd_pr__nfet_01v8[id]"
 
 # column lines sit about 0.1 V below vdda during a read
@@ -17,13 +18,13 @@ WINDOW_NA = 0.3
 WINDOW_STEP_NA = 0.1
 
 # pseudo-resistor sweep for the amplifier-input model, in nA
-SWEEP_NA = (0.5, 1, 2, 3, 4, 5, 6, 8, 10, 12, 14, 16, 18, 20, 22, 25, 28, 31, 34, 37, 40)
+SWEEP_NA = (0.5, 1, 2, 4, 6, 8, 11, 14, 18, 22, 27, 33, 40)
 
 # noise band: flicker noise counts from a read ten years after enrolment, and the slowest pole
 # of the read path lies near 100 khz
 RETENTION_S = 10 * 365.25 * 24 * 3600
 NOISE_LOW_HZ = 1 / (2 * 3.141592653589793 * RETENTION_S)
-NOISE_BAND = f"dec 10 {NOISE_LOW_HZ:.3g} 10g"
+NOISE_BAND = f"dec 5 {NOISE_LOW_HZ:.3g} 10g"
 
 
 def _start(title, header, netlist):
@@ -33,7 +34,9 @@ def _start(title, header, netlist):
 def _controls(lines):
     return [".control", "set num_threads=1", "set numdgt=10", "set filetype=ascii",
             "* an operating point that fails must stop the run, never fall back to a transient",
-            "optran 1 1 1 0 1u 0", ""] + lines + [".endc", "", ".end", ""]
+            "optran 1 1 1 0 1u 0",
+            "* with the default limits most sweep points fell back to gmin stepping",
+            "option itl1=500 itl2=500", ""] + lines + [".endc", "", ".end", ""]
 
 
 def _supplies(vdd="1.8"):
@@ -83,9 +86,9 @@ def cells(header, netlist):
 
 
 def readouts(header, netlist):
-    """Eight readouts, each with its own reference, fed a cell's current through its output
+    """Four readouts, each with its own reference, fed a cell's current through its output
     impedance. The input difference is swept and each output crosses zero at minus the offset."""
-    o = _start("tattlepair model: eight readouts", header, netlist)
+    o = _start("tattlepair model: four readouts", header, netlist)
     o += _supplies()
     o += ["* input difference in nA: a shared sweep plus each readout's own centre", "vsweep sweep 0 0", "",
           "* the latch is left out: at an operating point it is only gate load", ""]
