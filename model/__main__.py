@@ -50,7 +50,12 @@ def chips_and_reads(statistics):
     enrolled = population.read(chips, statistics, ENROLMENT, rng)
     rates = {condition.name: metrics.bit_error_rate(enrolled, population.read(chips, statistics, condition, rng))
              for condition in READS}
-    return enrolled, rates
+
+    # the same chips read without noise: what temperature and supply alone cost
+    settled = population.settled_bits(chips, ENROLMENT)
+    drift = {condition.name: metrics.bit_error_rate(settled, population.settled_bits(chips, condition))
+             for condition in READS}
+    return enrolled, rates, drift
 
 
 def main():
@@ -68,7 +73,7 @@ def main():
         return 1
 
     statistics = fit(ia, ib, offsets, flicker, shot, rest)
-    enrolled, rates = chips_and_reads(statistics)
+    enrolled, rates, drift_rates = chips_and_reads(statistics)
     worst_name, worst_rate = metrics.worst(rates)
 
     typical_na = np.exp(statistics.common_mean)
@@ -94,6 +99,7 @@ def main():
         "noise_estimate_na": noise[0],
         "noise_estimate_worst_na": max(noise),
         "noise_flicker_share": float(statistics.flicker[0] * 2 * typical_na[0] ** 2 / noise[0] ** 2),
+        "drift_ber_pct": 100.0 * metrics.worst(drift_rates)[1],
         "noisy_mos_devices": mos,
         "noisy_poly_resistors": poly,
     }

@@ -52,6 +52,12 @@ def read(chips, statistics, condition, rng):
     return difference + noise * rng.standard_normal(difference.shape) > 0.0
 
 
+def settled_bits(chips, condition):
+    """Every chip's bits without read noise."""
+    w = weights(condition)
+    return current_difference_na(chips, condition) + (chips.offset @ w)[:, None] > 0.0
+
+
 def chip_bits(seed):
     """One chip's enrolled response at typical figures, as rows x columns."""
     statistics = typical()

@@ -159,6 +159,17 @@ def test_a_bit_is_the_sign_of_the_difference_plus_the_offset():
     assert difference[0] == pytest.approx([20 * np.sinh(0.1), -20 * np.sinh(0.1), 20 * np.sinh(0.025)])
 
 
+def test_settled_bits_ignore_noise():
+    statistics = typical()
+    statistics.rest = np.full(6, 100.0)
+    chips = population.draw_chips(statistics, 50, 3)
+    settled = population.settled_bits(chips, ENROLMENT)
+    assert np.array_equal(settled, population.current_difference_na(chips, ENROLMENT)
+                          + chips.offset[:, :1] > 0.0)
+    noisy = population.read(chips, statistics, ENROLMENT, np.random.default_rng(1))
+    assert metrics.bit_error_rate(settled, noisy) > 0.3
+
+
 def test_typical_chips_are_balanced():
     bits = population.chip_bits(7)
     assert bits.shape == (16, 16) and bits.dtype == bool
