@@ -51,6 +51,7 @@ Pins
    * - ``rst_n``
      - input
      - asynchronous reset, active low, powers the analog section down at once
+       and is released on the second ``clk`` edge after it rises
    * - ``wake``
      - input
      - a rising edge starts one read; held high for at least two clock periods
@@ -99,9 +100,19 @@ Timing
      - ``dout_valid`` is high and ``dout`` carries bits 0 to 15
 
 The synchroniser adds one to two cycles, so the first decision comes 21 to
-22 us after the pin. A ``wake`` held high through reset starts nothing, and a
-``wake`` edge during ``busy`` is ignored. ``clk`` must run until ``busy``
-falls.
+22 us after the pin. ``clk`` must run until ``busy`` falls.
+
+``rst_n`` clears every register at once, so ``en``, ``eq``, ``latch_clk`` and
+every select fall as soon as it is asserted. Its release passes a two-flop
+synchroniser, and the registers first capture on the third rising ``clk``
+edge after ``rst_n`` rises. A ``wake`` that is high at the first ``clk`` edge
+after ``rst_n`` rises counts as held through reset and starts nothing until
+it has been low. A pulse on ``wake`` starts one complete read if any rising
+``clk`` edge samples it high, and nothing otherwise, so it never starts a
+partial read. An edge that reaches the pin while ``busy`` is high is ignored,
+including one in the last two ``busy`` cycles, whose synchronised edge
+arrives after ``busy`` has fallen. ``challenge`` is sampled once, at the
+synchronised edge.
 
 Blocks
 ------
@@ -122,10 +133,14 @@ Blocks
    * - column multiplexer
      - ``spice/tp_colmux.spice``
      - pfet_01v8 pass pair, gates to ``vss`` when selected
+   * - replica
+     - ``spice/tp_replica.spice``
+     - eight entropy units as a diode under eight cascode units, fed 80 nA,
+       giving the row bias and the cascode level
    * - array
      - ``spice/tp_array.spice``, ``spice/tp_array_slice.spice``
-     - full 16 x 16 array and the simulated slice, with a replica of eight
-       entropy units under eight cascode units fed 80 nA
+     - full 16 x 16 array and the simulated slice, both wired from the
+       cell, row bias, column multiplexer and replica
    * - pseudo-resistors
      - ``spice/tp_pseudores.spice``
      - pfet_01v8_lvt strings W 0.5 L 5 x 15 in triode, gates on a diode
@@ -145,7 +160,7 @@ Blocks
        (array), 10 nA (tune) and 500 nA (OTA)
    * - sequencer
      - ``rtl/tp_sequencer.sv``
-     - synthesisable SystemVerilog
+     - synthesisable SystemVerilog, built from sky130_fd_sc_hd
 
 Characteristics
 ---------------

@@ -62,7 +62,7 @@ def cells(header, netlist):
     """Every cell of the 16 x 16 array biased at once, its column lines held at the read's level."""
     o = _start("tattlepair model: the 256 cells of the array", header, netlist)
     o += _supplies()
-    o += ["vcolumn vdda column 0.1", "",
+    o += [f"vcolumn vdda column {COLUMN_DROP:g}", "",
           "* bias, with the ota tail and the pseudo-resistors' tune input as diodes",
           "xreference vdda 0 en icell itune iota tp_reference",
           "xtail iota iota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1",

@@ -34,6 +34,11 @@ def main():
     axes[1].plot(time, wave["inb"], label="inb", linewidth=0.7)
     axes[2].plot(time, wave["dout"], label="dout")
     axes[2].plot(time, wave["dout_valid"], label="dout_valid", linestyle="--")
+    # the inputs while the analog section is powered, not its power-up and power-down
+    on = np.nonzero(wave["en"] > 0.5 * wave["en"].max())[0]
+    powered = (time > time[on[0]] + 3.0) & (time < time[on[-1]] - 0.5)
+    inputs = np.concatenate([wave["ina"][powered], wave["inb"][powered]])
+    axes[1].set_ylim(inputs.min() - 0.01, inputs.max() + 0.01)
     axes[0].set_ylabel("V")
     axes[1].set_ylabel("V")
     axes[2].set_ylabel("V")

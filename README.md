@@ -78,7 +78,7 @@ The model (FHD, error rate, entropy) and the sequencer's own bench, reset test a
 
 ## Use
 
-The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45 with Verilator for the sequencer's co-simulation model, Magic, netgen and KLayout for the layout checks, Python 3 with gdstk (`requirements.txt`) and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45 with Verilator for the sequencer's co-simulation model, Icarus Verilog for the sequencer's testbench and reset test, Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` for the sequencer's flow, Magic, netgen and KLayout for the layout checks, Python 3 with the packages of `requirements.txt` (gdstk, numpy, cocotb, pytest), and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Two commands do all the set-up:
 
@@ -87,16 +87,19 @@ make read      # builds the sequencer model and the layout, runs two reads at tt
 .ci/run        # installs the Python environment, builds from source and runs the tests: make check
 ```
 
-`make check` runs the project's tests (`pytest`) and then `signoff run` on each configuration in `signoff/`: `tattlepair.toml` (kind models, the whole macro with the readout core extracted) and `tattlepair_readout.toml` (kind analog, the drawn readout core with its DRC, LVS, extraction and one row on each block alone). Other targets are `make layout` (draws the readout core into `build/gds/`, with the project's virtual environment on `PATH`), `make layout_plots` (the layout pictures in `doc/`), `make crossings` (each block's bench at the crossings of the supply, temperature, process and passive ranges, outside CI), `make arrays` (regenerates both array netlists from their leaves), `make gmid` (regenerates the gm/ID sizing tables in `doc/gmid/`) and `make rtl`.
+`make check` runs the project's tests (`pytest`) and then `signoff run` on each configuration in `signoff/`: `tattlepair.toml` (kind models, the whole macro with the readout core extracted, the error-and-noise model and the sequencer's own benches) and `tattlepair_readout.toml` (kind analog, the drawn readout core with its DRC, LVS, extraction and one row on each block alone). Other targets are `make model` (the error-and-noise model at the three corners, as CI runs it), `make model_plots` and `make plots` (the datasheet's plots, with matplotlib from `tools/requirements-plot.txt`), `make flow` (the sequencer through the stock OpenROAD flow on two cores, into `build/flow/`), `make layout` (draws the readout core into `build/gds/`, with the project's virtual environment on `PATH`), `make layout_plots` (the layout pictures in `doc/`), `make crossings` (each block's bench at the crossings of the supply, temperature, process and passive ranges, outside CI), `make arrays` (regenerates the array and replica netlists from their leaves), `make gmid` (regenerates the gm/ID sizing tables in `doc/gmid/`) and `make rtl`.
+
+The model is a Python package, `model/`, run as `python3 -m model` by `signoff` at each corner. It simulates its blocks through the corner's header and netlist, draws 1000 chips and prints `fhd`, `ber_pct`, `entropy` and `vin_error_ratio` with the figures behind them. Its noise is an estimate from `.noise`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a block, hand-written, and `tattlepair_analog.spice`, the analog top's wiring |
+| `spice/` | one subcircuit a block, hand-written (the arrays and the replica generated from their leaves), and `tattlepair_analog.spice`, the analog top's wiring |
 | `rtl/` | `tp_sequencer.sv` |
-| `benches/` | ngspice decks, the read bench's post-processing, the sequencer's co-simulation wrapper and the configuration of the crossing runs |
+| `benches/` | ngspice decks, the read bench's post-processing, the sequencer's co-simulation wrapper, testbench, reset test and flow script, and the configuration of the crossing runs |
+| `model/` | the error-and-noise model: its block decks, the fit of the cell and readout statistics, the model chips and the FHD, error-rate and entropy code |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `tools/` | generators of the array netlists, the gm/ID tables and the plots, and the readout core's drawing (`tools/draw_readout.py` with `tools/layout/`) |
+| `tools/` | generators of the array netlists, the gm/ID tables, the plots and the sequencer's recorded test read, the readout core's drawing (`tools/draw_readout.py` with `tools/layout/`) and the sequencer's flow set-up (`tools/flow/`) |
 | `doc/` | datasheet, design review, design notes and gm/ID tables |
 | `tests/` | tests of the project's own measurement code, with their inputs in `tests/cases/` |
