@@ -165,7 +165,8 @@ Blocks
 Characteristics
 ---------------
 
-Figures from the CI run of commit d05ae10 (``.ci/run`` on a clean clone).
+Figures from the CI run of commit 15b62c5 (``.ci/run`` on a clean clone), which
+gave the same transistor figures as the run of commit d05ae10 before it.
 The pseudo-resistors, the OTA and the latch are simulated from their
 extracted layout (capacitance only), and the reference, the array and the kit
 buffers from their schematics with estimated wire loads. The read is run at
@@ -281,6 +282,146 @@ every one of them was read with the sign of its current difference.
    runs ``tools/plot_read.py``). The grey band holds the cells within three
    readout-offset sigmas (3 x 0.52 nA), which the read is not held to.
 
+.. figure:: read_wave.png
+
+   One read at tt, tune code 11, first mismatch sample, from ``wake`` to the
+   last shifted bit: each column's ``eq`` pulse pulls both inputs to
+   ``vdda``, the cell's currents then pull them apart, and ``latch_clk``
+   takes the bit 19 cycles into the column (the read of the CI run of commit
+   15b62c5, drawn by ``tools/plot_read_wave.py``).
+
+PUF statistics
+--------------
+
+The response statistics come from the error-and-noise model (``python3 -m
+model``, the ``model`` bench), which CI runs at each corner with two mismatch
+samples. At the corner's process, resistor and capacitor models it simulates
+the 256 cells of the array, four readouts, the read path's noise and the 16
+cells of one read, then draws 1000 chips of 256 cells with a fixed seed. Each
+chip is enrolled with one read at 27 C and 1.8 V and read again at each of
+the eight conditions below. A bit is 1 when IA - IB, plus the chip's readout
+offset and the read's noise, is positive. Every figure in this section is a
+model figure from the CI run of commit 15b62c5, one value for each of the two
+mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - mean inter-chip FHD, all pairs of 1000 chips
+     - 0.4968, 0.4999
+     - 0.4964, 0.4999
+     - 0.4972, 0.5000
+     - 0.48 to 0.52
+   * - worst bit error rate over the eight conditions
+     - 0.79%, 0.70%
+     - 0.81%, 0.74%
+     - 0.75%, 0.68%
+     - at most 2% (stretch 0.5%)
+   * - Shannon entropy of the pooled bits
+     - 0.9952, 0.9998
+     - 0.9947, 0.9998
+     - 0.9959, 0.9999
+     - stretch 0.9999
+   * - amplifier-input error over the larger of 15% and 2 mV, 16 cells
+     - 0.055, 0.044
+     - 0.061, 0.058
+     - 0.048, 0.041
+     - at most 1
+   * - error rate of the same chips read without noise
+     - 0.24%, 0.11%
+     - 0.23%, 0.12%
+     - 0.23%, 0.10%
+     -
+   * - read noise of a typical cell, rms (estimate from .noise)
+     - 0.062, 0.071 nA
+     - 0.058, 0.066 nA
+     - 0.069, 0.079 nA
+     -
+   * - cell log-ratio sigma, ln(IA/IB), 256 cells
+     - 0.565, 0.584
+     - 0.553, 0.572
+     - 0.573, 0.591
+     -
+   * - readout offset sigma, four readouts
+     - 0.28, 0.17 nA
+     - 0.27, 0.16 nA
+     - 0.30, 0.19 nA
+     -
+   * - readout offset mean, four readouts
+     - 0.38, -0.12 nA
+     - 0.35, -0.12 nA
+     - 0.40, -0.12 nA
+     -
+   * - readout offset drift from 27 C to 70 C, sigma
+     - 0.004, 0.008 nA
+     - 0.004, 0.009 nA
+     - 0.004, 0.007 nA
+     -
+
+The cell model keeps, for every cell, the log-ratio ln(IA/IB) and the log
+common current at six operating conditions (27 C and 1.8 V, 0 C, 70 C,
+1.62 V, 1.98 V, and 70 C with 1.62 V) on one mismatch sample. It draws new
+cells from their joint Gaussian, means included, and carries them to any
+condition piecewise linearly in temperature and supply, with a bilinear
+cross term scaled from the 70 C, 1.62 V run. The readout offset of a chip is
+drawn the same way from the four readouts. The noise is an estimate from
+.noise of the read path (ngspice has no periodic noise analysis and its
+devices are silent in transient). Flicker noise is integrated from
+1/(2 pi x 10 years), which is 5.0e-10 Hz, because a bit is read years after
+enrolment. The flicker of the two entropy devices is about 74 to 83% of the
+noise power and is scaled with IA^2 + IB^2 of each drawn cell, their shot
+noise with IA + IB. The amplifier-input agreement carries the 16 cells of one
+read from the six conditions to the corner's own supply and temperature and
+passes them through triode fits of the same readout's pseudo-resistors,
+V = Vov (1 - sqrt(1 - I/Isat)).
+
+.. figure:: model_fhd.png
+
+   Fractional Hamming distance over all 499,500 pairs of 1000 model chips,
+   first mismatch sample at each corner (CI run of commit 15b62c5, drawn by
+   ``make model_plots``, which runs ``tools/plot_model.py``).
+
+.. figure:: model_ber.png
+
+   Bit error rate at each of the eight conditions against enrolment at 27 C
+   and 1.8 V, first mismatch sample at each corner (same run and script).
+
+The error rate is nearly the same at every condition, so it is set by the
+read noise rather than by temperature or supply. The stretch figures are
+missed: the error rate is 0.68 to 0.81% against 0.5%, and the entropy
+falls to 0.9947 against 0.9999 in the first sample, whose four readouts have
+a mean offset of 0.35 to 0.40 nA (standard error 0.14 nA). The model takes
+that mean as a systematic offset of every chip.
+
+Temperature drift
+-----------------
+
+Each cell's two currents follow exp((Vgs - Vth)/(n UT)), so the ratio of the
+branch currents, which holds the bit, goes as exp(dVth/(n UT)). The thermal
+voltage grows by 26% from 0 C to 70 C, so the logarithmic spread of the cells
+shrinks by about a fifth at the hot end. A pure scaling keeps every sign, but
+threshold mismatch with a temperature coefficient of its own, and the
+mobility and body terms that differ between the two devices, move cells that
+sit close to zero across it. The cell current itself is held near 10 nA at
+every corner by the replica, whose current comes from the reference (7.7 to
+12.3 nA over the corners). The readout adds little drift of its own: its
+input-referred offset moves by 0.025 nA (sigma over 12 samples at ff)
+between 27 C and 70 C, under half a percent of the cell sigma.
+
+Read without noise, the model's chips flip 0.10 to 0.24% of their bits at worst
+over the eight conditions, which is what temperature and supply alone cost
+this weak-inversion cell. With noise the worst error rate is 0.81%. The
+gate-tunneling original reports an average error rate of 0.0163% over 1.0 to
+1.3 V and 10 to 70 C, and 0.3418% at its worst (100 C, 1.2 V), on a 65 nm
+process (*QT-PUF: Quantum Tunneling Leakage Based PUF for Implantable IoMT
+Devices*, Results, 64x64 PUF Array Evaluation), because tunneling current
+barely depends on temperature.
+
 Readout core layout
 -------------------
 
@@ -291,7 +432,7 @@ with Magic's full rules, the kit's KLayout deck, LVS in netgen and a
 capacitance-only extraction. Every bench of the models configuration
 simulates the extracted cells. The reference, the array and the kit buffers
 are simulated from their schematics. The areas below come from the CI run of
-commit d05ae10, in which all three cells passed DRC and LVS.
+commit 15b62c5, in which all three cells passed DRC and LVS.
 
 .. list-table::
    :header-rows: 1
@@ -329,18 +470,76 @@ commit d05ae10, in which all three cells passed DRC and LVS.
 
    ``tp_latch``.
 
-Temperature drift
------------------
+Sequencer
+---------
 
-Each cell's two currents follow exp((Vgs - Vth)/(n UT)), so the ratio of the
-branch currents, which holds the bit, goes as exp(dVth/(n UT)). The thermal
-voltage grows by 26% from 0 C to 70 C, so the logarithmic spread of the cells
-shrinks by about a fifth at the hot end, and threshold mismatch that has a
-temperature coefficient of its own can change the sign of a cell that sits
-close to zero. This is what weak-inversion mismatch costs against a tunneling
-source. The cell current itself is held near 10 nA at every corner by the
-replica, whose current comes from the reference (7.7 to 12.3 nA over the
-corners). The readout adds little drift of its own: its input-referred
-offset moves by 0.025 nA (sigma over 12 samples at ff) between 27 C and
-70 C, under half a percent of the cell sigma. The error rate across 0 C,
-70 C, 1.62 V and 1.98 V is a figure of the model, which is not built yet.
+The sequencer (``rtl/tp_sequencer.sv``) is synthesised and placed and routed
+on sky130_fd_sc_hd by the stock OpenROAD flow (``make flow``, which runs
+``benches/sequencer_flow.py`` with ``tools/flow/``), timed at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5%
+derate. The flow's ``lvs`` target is not run, because its sky130hd deck
+can't read a resistor of the cells' CDL, so the routed netlist has no LVS.
+Figures from the CI run of commit 15b62c5:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cells (taps and fill excluded)
+     - 350
+   * - die
+     - 92.5 x 92.5 um (core 87.9 x 87.0 um)
+   * - worst setup slack, slow and fast, 5% derate
+     - 99.482 ns
+   * - worst hold slack, slow and fast, 5% derate
+     - 0.124 ns
+   * - detailed-router violations
+     - 0
+   * - power at tt, 0.1 toggles a period on every input (estimate)
+     - 6.5 uW
+
+The setup slack is set by a 100 ns bound on the asynchronous ``wake`` path
+into the synchroniser. The power estimate uses OpenSTA's default activity,
+not a simulated read, and it includes the clock tree and registers, which
+draw power whenever ``clk`` runs, so ``clk`` should be stopped between
+reads.
+
+The sequencer's own testbench (``benches/sequencer_tb.py``, cocotb on Icarus
+Verilog) reads all 16 challenges of a model chip through a Python stand-in of
+the analog macro, whose ``q`` follows the chip's bits. It compares each
+shifted response with the model's row and every output with the timing table
+above, and it checks the analog protocol (one row and one column, ``eq``
+before every latch, the row held for the whole read). It also covers short
+``wake`` pulses, ``wake`` held high through reset and raised soon after it,
+a challenge changed after ``busy`` rises, ``wake`` edges during ``busy``
+(including the last three cycles) and reset during a read. The reset test
+(``benches/sequencer_reset.py``) checks every output for X or Z in reset and
+0, 1, 5 and 25 cycles after it. In the same CI run the testbench made
+263 checks with no failure, the reset test found no unknown output, and
+the planted fault that reverses the shift-out order failed 29 of
+them.
+
+Known limits
+------------
+
+- The array, the reference, the replica and the kit buffers have no layout.
+  They are simulated from their schematics with estimated wire loads, and
+  only the readout core is simulated from its extraction.
+- The read noise is dominated by the entropy devices' flicker noise, which
+  .noise integrates down to a ten-year retention time. The error rate misses
+  the 0.5% stretch at every corner. A larger input capacitor lowers only the
+  thermal part.
+- The model's readout offsets come from operating points of four readouts
+  without the latch or the release of ``eq``, and their sigma is below the
+  offset bench's 0.469 nA. The cause is not found. The error rate depends on
+  the offset's drift, not its size.
+- Four readouts give the model's offset mean a standard error near half its
+  sigma, and the model takes the measured mean as a systematic offset of
+  every chip, which lowers its entropy below the 0.9999 stretch in some
+  samples.
+- ``vccd`` must equal ``vdda`` (see Pins).
+- The sequencer's routed netlist has no LVS, and its power is an estimate
+  with a default activity.
+- The first decision comes 21 to 22 us after the pin, against a limit of
+  25 us, so the sequencer's timing leaves 3 us of margin.

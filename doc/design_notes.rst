@@ -563,10 +563,41 @@ Run times
 One read at tt on the extracted readout core (16 operating points with
 ``eq`` high, 16 with ``eq`` low, then 346 us from reset to the last shifted
 bit) took 3.6 min of CPU with one other run beside it (a scratch run with
-breakpoints every 100 ps at the latch clock) and 8 to 9 min with every core
-busy, against a budget of 4 minutes at ss_cold, which was not timed alone. The models configuration
-runs 20 reads (8 for the locked rows, 12 for the tune codes). The whole of
-``.ci/run`` on a clean clone with an empty HOME took 20 min 37 s on 8 cores
-(139 min of CPU) at commit d05ae10, with both planted faults, against a
-budget of 25 minutes. ``make crossings`` (13 crossings, 26 reads) took
-about 40 minutes on 6 cores.
+breakpoints every 100 ps at the latch clock) and 4.0 to 5.6 min of wall time
+with every core busy (CI run of commit 15b62c5), against a budget of 4 minutes at ss_cold,
+which was not timed alone. The models configuration runs 20 reads (8 for the
+locked rows, 12 for the tune codes). ``make crossings`` (13 crossings, 26
+reads) took about 40 minutes on 6 cores.
+
+One run of the model took 69 s alone, and 82 to 112 s of wall time with
+every core busy (same CI run). CI runs it six times for its rows and six more for the planted
+cell fault. The sequencer's flow takes 3.8 min on two cores, and its
+testbench and reset test a few seconds each.
+
+The whole of ``.ci/run`` on a clean clone with an empty HOME:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Time on 8 cores
+     - CPU
+     - Note
+   * - d05ae10
+     - 20 min 37 s
+     - 139 min
+     - readout core drawn, no model or sequencer benches
+   * - 5202410
+     - 34 min 47 s
+     - 183 min
+     - model with eight readouts, most sweep points in gmin stepping
+   * - f83f1ad
+     - 22 min 21 s
+     - 139 min
+     - four readouts, raised iteration limits
+   * - 15b62c5
+     - 22 min 44 s
+     - 140 min
+     - the model's noiseless error rate added
+
+The budget is 25 minutes.

@@ -35,7 +35,8 @@ def main():
     runs = [(label(folder), load(folder)) for folder in args.folders]
 
     figure, axis = plt.subplots(figsize=(6.4, 3.2))
-    bins = np.linspace(0.35, 0.65, 61)
+    # one bin a bit, since a distance is a whole number of bits over 256
+    bins = (np.arange(90, 168) - 0.5) / 256
     for name, run in runs:
         axis.hist(run["fhd_values"], bins=bins, histtype="step", label=f"{name}, mean {run['figures']['fhd']:.4f}")
     axis.set_xlabel("fractional Hamming distance between two chips")

@@ -30,7 +30,7 @@ Each cell holds two small nfet_01v8 (W 0.42 um, L 0.45 um) biased in weak invers
 
 ## Results
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). All figures below come from the CI run of commit d05ae10 (`.ci/run` on a clean clone with an empty HOME, 20 min 37 s on 8 cores, 139 min of CPU). The readout core (pseudo-resistors, OTA and latch) is simulated from its extracted layout in every bench. The reference, the array and the kit buffers have no layout yet and are simulated from their schematics, which is why `signoff` labels the rows "on the schematic". Mismatch rows use the seeds that `signoff` fixes for each sample. The read is run at tune code 11 unless a row names another.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). All figures below come from the CI run of commit 15b62c5 (`.ci/run` on a clean clone with an empty HOME, 22 min 44 s on 8 cores, 140 min of CPU), which ended SIGNOFF PASS on both configurations with nothing in `signoff/pending`. The readout core (pseudo-resistors, OTA and latch) is simulated from its extracted layout in every bench. The reference, the array and the kit buffers have no layout yet and are simulated from their schematics, which is why `signoff` labels the rows "on the schematic". Mismatch rows use the seeds that `signoff` fixes for each sample. The read is run at tune code 11 unless a row names another.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -52,8 +52,15 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and c
 | reference start-up (supply ramp and both `en` edges) | at most 5 us | 1.15 us | 1.33 us | 0.98 us | met |
 | OTA differential gain at 1 kHz, latch load | at least 30 dB | 40.2 dB | 39.9 dB | 40.6 dB | met |
 | common-mode loop phase margin | at least 60 deg | 76.0 deg | 80.1 deg | 71.5 deg | met |
-| inter-chip FHD, bit error rate, entropy, model agreement | | | | | model not built |
-| sequencer bench, reset test, slack, routing | | | | | not built |
+| mean inter-chip FHD, 1000 model chips (2 samples) | 0.48 to 0.52 | 0.4968 to 0.4999 | 0.4964 to 0.4999 | 0.4972 to 0.5000 | met (model) |
+| worst bit error rate over 0 C, 70 C, 1.62 V, 1.98 V and their combinations | at most 2% | 0.70 to 0.79% | 0.74 to 0.81% | 0.68 to 0.75% | met (model) |
+| worst bit error rate, stretch | at most 0.5% | 0.70 to 0.79% | 0.74 to 0.81% | 0.68 to 0.75% | missed (model, stretch) |
+| Shannon entropy per bit, stretch | at least 0.9999 | 0.9952 to 0.9998 | 0.9947 to 0.9998 | 0.9959 to 0.9999 | missed in one sample a corner (model, stretch) |
+| model amplifier input against 16 transistor cells, over the larger of 15% and 2 mV | at most 1 | 0.044 to 0.055 | 0.058 to 0.061 | 0.041 to 0.048 | met (model against transistors) |
+| sequencer testbench around the model, failed checks (of 263) | 0 | 0 | | | met |
+| sequencer outputs unknown after reset, Icarus | 0 | 0 | | | met |
+| sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 | 99.482 ns and 0.124 ns | | | met |
+| sequencer router violations | 0 | 0 | | | met |
 
 The drawn readout core, from the same run (`signoff/tattlepair_readout.toml`, SIGNOFF PASS): zero DRC errors in Magic's full rules and the kit's KLayout deck, LVS matched for all three cells, and one row on each block alone, on its extraction.
 
@@ -72,9 +79,9 @@ The drawn readout core, from the same run (`signoff/tattlepair_readout.toml`, SI
 | `tp_latch` | 188.6 um2 (20.9 x 9.0 um) |
 | readout core | 6820.1 um2, against an aim of 10,000 um2 |
 
-Both planted faults were caught by the same run: the OTA loads sized and drawn at L 0.5 dropped `ota_gain` to 18.4 to 25.3 dB, and the pseudo-resistor segment joined to the wrong string failed LVS on `tp_pseudores`.
+All four planted faults were caught by the same run: the OTA loads sized and drawn at L 0.5 dropped `ota_gain` to 18.4 to 25.3 dB, the pseudo-resistor segment joined to the wrong string failed LVS on `tp_pseudores`, the B entropy device left at L 0.5 dropped the model's FHD to 0.428 to 0.495 (four of six runs below 0.48), and the reversed shift-out failed 29 of the sequencer testbench's checks.
 
-The model (FHD, error rate, entropy) and the sequencer's own bench, reset test and flow are not built yet. They stand in `signoff/pending` with every other open item.
+The model's error rate is set by read noise, mostly the entropy devices' flicker noise integrated down to a ten-year retention time, which is an estimate from `.noise`. Read without noise the same chips flip at most 0.24% of their bits. The sequencer, routed on sky130_fd_sc_hd, has 350 cells in a 92.5 x 92.5 um die, and the flow estimates its power at 6.5 uW at tt with a default activity. The datasheet, `doc/datasheet.rst`, gives every figure with its conditions.
 
 ## Use
 
