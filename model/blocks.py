@@ -74,23 +74,26 @@ def printed_values(path):
     return values
 
 
-def cell_currents(folder):
-    """Branch currents of the 256 cells at each measured condition, in nA (conditions x cells)."""
-    ia = np.zeros((len(MEASURED), decks.ROWS * decks.COLUMNS))
+def _entropy_currents(folder, stem, paths):
+    """Branch currents in nA (conditions x cells) of the cells at these instance paths, from the
+    printed files stem_CONDITION.txt."""
+    ia = np.zeros((len(MEASURED), len(paths)))
     ib = np.zeros_like(ia)
     for index, condition in enumerate(MEASURED):
-        path = os.path.join(folder, f"cells_{condition.name}.txt")
+        path = os.path.join(folder, f"{stem}_{condition.name}.txt")
         values = printed_values(path)
-        if len(values) != 2 * ia.shape[1]:
-            raise SimulationError(f"{path}: {len(values)} currents, expected {2 * ia.shape[1]}")
-        for r in range(decks.ROWS):
-            for c in range(decks.COLUMNS):
-                for side, target in (("a", ia), ("b", ib)):
-                    name = decks.ENTROPY.format(path=f"xr{r}c{c}", side=side)
-                    if name not in values:
-                        raise SimulationError(f"{path} has no {name}")
-                    target[index, r * decks.COLUMNS + c] = values[name] * 1e9
+        for cell, instance in enumerate(paths):
+            for side, target in (("a", ia), ("b", ib)):
+                name = decks.ENTROPY.format(path=instance, side=side)
+                if name not in values:
+                    raise SimulationError(f"{path} has no {name}")
+                target[index, cell] = values[name] * 1e9
     return ia, ib
+
+
+def cell_currents(folder):
+    """Branch currents of the 256 cells at each measured condition, in nA (conditions x cells)."""
+    return _entropy_currents(folder, "cells", [f"xr{r}c{c}" for r in range(decks.ROWS) for c in range(decks.COLUMNS)])
 
 
 def zero_crossing(x, y):
@@ -190,18 +193,7 @@ def noisy_devices(totals):
 def cell_conditions(folder):
     """Branch currents of the 16 cells of the read at the six measured conditions, in nA
     (conditions x cells)."""
-    ia = np.zeros((len(MEASURED), decks.COLUMNS))
-    ib = np.zeros_like(ia)
-    for index, condition in enumerate(MEASURED):
-        path = os.path.join(folder, f"agreement_{condition.name}.txt")
-        values = printed_values(path)
-        for k in range(decks.COLUMNS):
-            for side, target in (("a", ia), ("b", ib)):
-                name = decks.ENTROPY.format(path=f"xarray.xc{k}", side=side)
-                if name not in values:
-                    raise SimulationError(f"{path} has no {name}")
-                target[index, k] = values[name] * 1e9
-    return ia, ib
+    return _entropy_currents(folder, "agreement", [f"xarray.xc{k}" for k in range(decks.COLUMNS)])
 
 
 def read_cells(folder):
