@@ -35,8 +35,7 @@ def amplifier_inputs(folder, corner):
     ia, ib = blocks.cell_conditions(folder)
     cells, sweep = blocks.read_cells(folder)
     w = weights(corner)
-    ratio, common = np.log(ia / ib).T @ w, 0.5 * np.log(ia * ib).T @ w
-    model_ia, model_ib = np.exp(common + ratio / 2), np.exp(common - ratio / 2)
+    model_ia, model_ib = population.branch_currents(np.log(ia / ib).T @ w, 0.5 * np.log(ia * ib).T @ w)
 
     side_a = agreement.fit_pseudoresistor(sweep[:, 0], sweep[:, 1])
     side_b = agreement.fit_pseudoresistor(sweep[:, 0], sweep[:, 2])

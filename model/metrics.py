@@ -10,8 +10,8 @@ def fractional_hamming_distance(first, second):
     return float(np.count_nonzero(first != second)) / first.size
 
 
-def mean_inter_chip_fhd(bits):
-    """Mean fractional Hamming distance over every pair of chips (rows of bits)."""
+def inter_chip_fhd_values(bits):
+    """Fractional Hamming distance of every pair of chips (rows of bits)."""
     bits = np.asarray(bits, dtype=bool)
     if bits.ndim != 2 or bits.shape[0] < 2 or bits.shape[1] == 0:
         raise ValueError(f"need two chips or more, got an array of shape {bits.shape}")
@@ -20,17 +20,13 @@ def mean_inter_chip_fhd(bits):
 
     # distance matrix from two products: bits set in one chip and clear in the other
     distance = ones @ zeros.T + zeros @ ones.T
-    chips = bits.shape[0]
-    pairs = chips * (chips - 1) / 2
-    return float(np.triu(distance, k=1).sum() / pairs / bits.shape[1])
-
-
-def inter_chip_fhd_values(bits):
-    bits = np.asarray(bits, dtype=bool)
-    ones = bits.astype(np.float64)
-    distance = ones @ (1.0 - ones).T + (1.0 - ones) @ ones.T
     upper = np.triu_indices(bits.shape[0], k=1)
     return distance[upper] / bits.shape[1]
+
+
+def mean_inter_chip_fhd(bits):
+    """Mean fractional Hamming distance over every pair of chips."""
+    return float(inter_chip_fhd_values(bits).mean())
 
 
 def bit_error_rate(enrolled, read):

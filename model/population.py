@@ -15,10 +15,6 @@ class Chips:
     common: np.ndarray   # chips x cells x conditions, ln(sqrt(IA IB) / 1 nA)
     offset: np.ndarray   # chips x conditions, nA
 
-    @property
-    def count(self):
-        return self.ratio.shape[0]
-
 
 def draw_chips(statistics, count, seed, cells=CELLS):
     rng = np.random.default_rng(seed)
@@ -31,11 +27,14 @@ def draw_chips(statistics, count, seed, cells=CELLS):
     return Chips(ratio, common, offset)
 
 
+def branch_currents(ratio, common):
+    """IA and IB in nA from ln(IA/IB) and ln(sqrt(IA IB) / 1 nA)."""
+    return np.exp(common + ratio / 2.0), np.exp(common - ratio / 2.0)
+
+
 def currents_na(chips, condition):
     w = weights(condition)
-    ratio = chips.ratio @ w
-    common = chips.common @ w
-    return np.exp(common + ratio / 2.0), np.exp(common - ratio / 2.0)
+    return branch_currents(chips.ratio @ w, chips.common @ w)
 
 
 def current_difference_na(chips, condition):
