@@ -83,14 +83,17 @@ is not built yet, the entry says so and the item stands in ``signoff/pending``.
      - major
      - Noise and leakage each held to 1% of the cell sigma, with the input
        capacitor sized against noise and settling.
-     - The model rows. The model is not built yet.
+     - The model rows: worst error rate 0.68 to 0.81% (CI run of commit
+       15b62c5), so the noise budget is missed, with the 2% limit met.
    * - R9
      - Re-reading at single conditions misses the temperature and supply
        combinations.
      - major
      - The model re-reads at the four combinations too, with a cross term
        from a 70 C, 1.62 V block run.
-     - The ``ber`` row. The model is not built yet.
+     - The ``ber`` row, with all four combinations read and the cross
+       term checked against transistors by ``model_agreement`` at ss_cold
+       and ff_hot.
    * - R10
      - A short ``wake`` pulse was missed, a ``wake`` held through reset
        started a read, and a late ``challenge`` change mixed rows.
@@ -98,8 +101,9 @@ is not built yet, the entry says so and the item stands in ``signoff/pending``.
      - ``wake`` must stay high two clock periods, the edge detector is armed
        only after ``wake`` was low since reset, a wake during ``busy`` is
        ignored and ``challenge`` is sampled once at the start.
-     - The cocotb bench and the Icarus reset test, which are not built yet.
-       The read bench exercises the normal sequence.
+     - ``sequencer_bench`` (cocotb: short pulses, wake through reset, a
+       challenge change, wakes during ``busy``) and ``sequencer_reset``. The
+       read bench exercises the normal sequence.
    * - R11
      - A fault aimed at a read row reruns six read transients and breaks the
        CI time.
@@ -283,11 +287,13 @@ own (ideal current sources for the cells).
        together make 1.13% of the cell sigma against the 1% budget, an
        error rate near 0.5% from noise alone.
      - major
-     - No change yet. The error rate is a figure of the model, which is not
-       built. The model must add the entropy devices' shot noise to the
-       .noise estimate. About 330 fF on each input would restore the
-       budget at a code-00 time constant near 1.6 us at ss_cold.
-     - The model's ``ber`` row, pending.
+     - The model's noise run includes the read path's cell, so the entropy
+       devices' shot and flicker noise are counted. No capacitor change:
+       flicker of the entropy devices is 74 to 83% of the noise, and a
+       larger capacitor lowers only the rest. The noise is 1.3 to 1.5% of
+       the cell sigma and the 1% budget is missed.
+     - The model's ``ber`` row: 0.68 to 0.81% against 2% (CI run of commit
+       15b62c5). The 0.5% stretch stands in ``signoff/pending``.
    * - C6
      - The plan named no tune code for the ``offset`` and ``drift`` benches.
        The offset as a current scales as 1/R, which is 1.5 times larger at
