@@ -30,7 +30,7 @@ Each cell holds two small nfet_01v8 (W 0.42 um, L 0.45 um) biased in weak invers
 
 ## Results
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). All figures below come from the CI run of commit 15b62c5 (`.ci/run` on a clean clone with an empty HOME, 22 min 44 s on 8 cores, 140 min of CPU), which ended SIGNOFF PASS on both configurations. `signoff/pending` holds only the two stretch rows that the model misses, which gate nothing. The readout core (pseudo-resistors, OTA and latch) is simulated from its extracted layout in every bench. The reference, the array and the kit buffers have no layout yet and are simulated from their schematics, which is why `signoff` labels the rows "on the schematic". Mismatch rows use the seeds that `signoff` fixes for each sample. The read is run at tune code 11 unless a row names another.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). All figures below come from the CI run of commit 15b62c5 (`.ci/run` on a clean clone with an empty HOME, 22 min 44 s on 8 cores, 140 min of CPU), which ended SIGNOFF PASS on both configurations. `signoff/pending` holds only the two stretch rows that the model misses, which gate nothing. The last CI run, of commit 6a42042 (the same figures), took 32 min 41 s and 200 min of CPU for the same work, on a host that ran slower at the time (see the design notes, Run times). The readout core (pseudo-resistors, OTA and latch) is simulated from its extracted layout in every bench. The reference, the array and the kit buffers have no layout yet and are simulated from their schematics, which is why `signoff` labels the rows "on the schematic". Mismatch rows use the seeds that `signoff` fixes for each sample. The read is run at tune code 11 unless a row names another.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
