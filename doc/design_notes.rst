@@ -606,5 +606,5 @@ The whole of ``.ci/run`` on a clean clone with an empty HOME:
 
 The budget is 25 minutes. The run of 6a42042 did the same work as that of
 15b62c5 in 43% more CPU time, and one model run alone took 98 s just after
-it against 69 s three hours earlier, so the host ran slower, not the
+it against 69 s an hour and a half earlier, so the host ran slower, not the
 project. The margin on a normal host is about 2 minutes.
