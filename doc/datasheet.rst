@@ -323,9 +323,9 @@ mismatch samples.
      - 0.75%, 0.68%
      - at most 2% (stretch 0.5%)
    * - Shannon entropy of the pooled bits
-     - 0.9952, 0.9998
-     - 0.9947, 0.9998
-     - 0.9959, 0.9999
+     - 0.99525, 0.99982
+     - 0.99473, 0.99983
+     - 0.99595, 0.99988
      - stretch 0.9999
    * - amplifier-input error over the larger of 15% and 2 mV, 16 cells
      - 0.055, 0.044
@@ -394,9 +394,10 @@ V = Vov (1 - sqrt(1 - I/Isat)).
 The error rate is nearly the same at every condition, so it is set by the
 read noise rather than by temperature or supply. The stretch figures are
 missed: the error rate is 0.68 to 0.81% against 0.5%, and the entropy
-falls to 0.9947 against 0.9999 in the first sample, whose four readouts have
-a mean offset of 0.35 to 0.40 nA (standard error 0.14 nA). The model takes
-that mean as a systematic offset of every chip.
+is 0.99473 to 0.99988 against 0.9999. It is lowest in the first sample,
+whose four readouts have a mean offset of 0.35 to 0.40 nA (standard error
+0.14 nA), which the model takes as a systematic offset of every chip. In the
+second sample a mean of -0.12 nA still holds it just below.
 
 Temperature drift
 -----------------
@@ -536,8 +537,7 @@ Known limits
   the offset's drift, not its size.
 - Four readouts give the model's offset mean a standard error near half its
   sigma, and the model takes the measured mean as a systematic offset of
-  every chip, which lowers its entropy below the 0.9999 stretch in some
-  samples.
+  every chip, which lowers its entropy below the 0.9999 stretch.
 - ``vccd`` must equal ``vdda`` (see Pins).
 - The sequencer's routed netlist has no LVS, and its power is an estimate
   with a default activity.

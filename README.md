@@ -55,7 +55,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and c
 | mean inter-chip FHD, 1000 model chips (2 samples) | 0.48 to 0.52 | 0.4968 to 0.4999 | 0.4964 to 0.4999 | 0.4972 to 0.5000 | met (model) |
 | worst bit error rate over 0 C, 70 C, 1.62 V, 1.98 V and their combinations | at most 2% | 0.70 to 0.79% | 0.74 to 0.81% | 0.68 to 0.75% | met (model) |
 | worst bit error rate, stretch | at most 0.5% | 0.70 to 0.79% | 0.74 to 0.81% | 0.68 to 0.75% | missed (model, stretch) |
-| Shannon entropy per bit, stretch | at least 0.9999 | 0.9952 to 0.9998 | 0.9947 to 0.9998 | 0.9959 to 0.9999 | missed in one sample a corner (model, stretch) |
+| Shannon entropy per bit, stretch | at least 0.9999 | 0.99525 to 0.99982 | 0.99473 to 0.99983 | 0.99595 to 0.99988 | missed (model, stretch) |
 | model amplifier input against 16 transistor cells, over the larger of 15% and 2 mV | at most 1 | 0.044 to 0.055 | 0.058 to 0.061 | 0.041 to 0.048 | met (model against transistors) |
 | sequencer testbench around the model, failed checks (of 263) | 0 | 0 | | | met |
 | sequencer outputs unknown after reset, Icarus | 0 | 0 | | | met |
