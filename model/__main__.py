@@ -74,6 +74,7 @@ def main():
     statistics = fit(ia, ib, offsets, flicker, shot, rest)
     enrolled, rates, drift_rates = chips_and_reads(statistics)
     worst_name, worst_rate = metrics.worst(rates)
+    distances = metrics.inter_chip_fhd_values(enrolled)
 
     typical_na = np.exp(statistics.common_mean)
     noise = [float(statistics.noise_na(typical_na[k], typical_na[k], np.eye(len(MEASURED))[k]))
@@ -82,7 +83,7 @@ def main():
     drift = offsets[hot] - offsets[0]
     difference = ia[0] - ib[0]
     figures = {
-        "fhd": metrics.mean_inter_chip_fhd(enrolled),
+        "fhd": float(distances.mean()),
         "ber_pct": 100.0 * worst_rate,
         "entropy": metrics.pooled_entropy(enrolled),
         "vin_error_ratio": float(ratios.max()),
@@ -114,7 +115,7 @@ def main():
     metrics.write_chips(os.path.join(folder, "chips.txt"), enrolled)
     with open(os.path.join(folder, "model.json"), "w") as handle:
         json.dump({"figures": figures, "worst_condition": worst_name,
-                   "fhd_values": np.round(metrics.inter_chip_fhd_values(enrolled), 5).tolist(),
+                   "fhd_values": np.round(distances, 5).tolist(),
                    "pseudoresistor_a": side_a, "pseudoresistor_b": side_b,
                    "cells": cells.tolist(), "model_vin": model_v.tolist()}, handle)
     return 0
