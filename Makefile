@@ -1,9 +1,22 @@
 ROOT := $(abspath .)
 BUILD := $(ROOT)/build
 
-.PHONY: all rtl arrays gmid layout layout_plots test signoff check read plots model model_plots crossings flow clean
+# the project's own Python environment, made on first use and put ahead of every recipe's PATH
+BASE_PYTHON := $(shell command -v python3)
+VENV := $(ROOT)/.venv
+VENV_READY := $(VENV)/.installed
+export PATH := $(VENV)/bin:$(PATH)
+
+.PHONY: all venv rtl arrays gmid layout layout_plots test signoff check read plots model model_plots crossings flow clean
 
 all: rtl
+
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	test -x $(VENV)/bin/python || $(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: $(BUILD)/rtl/tp_sequencer_cosim.so
 
@@ -14,14 +27,14 @@ $(BUILD)/rtl/tp_sequencer_cosim.so: benches/tp_sequencer_cosim.v rtl/tp_sequence
 		|| { tail -n 40 vlnggen.log; exit 1; }
 	test -f $@
 
-arrays:
+arrays: venv
 	python3 tools/make_arrays.py
 
-gmid:
+gmid: venv
 	python3 tools/gmid.py doc/gmid
 
 # readout core, one GDS a cell, never committed
-layout:
+layout: venv
 	python3 tools/draw_readout.py $(BUILD)/gds
 
 # needs the klayout module, which $(PYTHON_EXE) has
@@ -68,10 +81,10 @@ crossings: rtl layout
 		> $(BUILD)/crossings-read.log 2>&1 || { tail -n 20 $(BUILD)/crossings-read.log; exit 1; }
 
 # the sequencer through the stock OpenROAD flow on sky130hd, two cores
-flow:
+flow: venv
 	NUM_CORES=2 python3 benches/sequencer_flow.py $(BUILD)/flow
 
-test: rtl
+test: venv rtl
 	python3 -m pytest -q tests
 
 signoff: rtl layout

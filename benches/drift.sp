@@ -17,11 +17,14 @@ rclk clk_src clk 1k
 xref vdda 0 en icell itune iota tp_reference
 xreplica icell icell 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1
 
-* selected cells, 10 nA plus and minus half the step
+* selected cells, 10 nA plus and minus half the difference, which vcentre and vdiff set in nA
 * 3 gohm output resistance and 100 fF of column line are estimates
-.param di=0
-ia ina 0 {10n + di/2}
-ib inb 0 {10n - di/2}
+vcentre centre 0 0
+vdiff difference centre 0
+ia ina 0 10n
+ib inb 0 10n
+ga ina 0 difference 0 0.5n
+gb inb 0 difference 0 -0.5n
 ra ina 0 3g
 rb inb 0 3g
 ca ina 0 100f
@@ -32,38 +35,32 @@ xota vdda 0 en iota inb ina outp outn tp_ota
 xlatch vdda 0 clk outp outn q qb tp_latch
 
 .control
-* the offset is the input step that nulls the ota output, from two operating points a temperature
-* the ota is linear over 0.5 nA, and the latch offset divided by the ota gain is left out
-let step = 0.5e-9
+* the offset is the input difference at which the ota output crosses zero, at each temperature
+* a coarse sweep finds the crossing and a fine one 0.005 nA apart about it measures it, because
+* the ota compresses beyond 0.5 nA and a line through the origin misses a crossing further out
+* the latch's own threshold is left out here and counted in the model
+option itl1=500 itl2=500
+save outp outn
 
 * the corner's own temperature first, then 27 C
-* values are kept in variables, because each operating point makes a new plot
-alterparam di = 0
-reset
-op
-let v0 = v(outp) - v(outn)
-set v0 = $&v0
-alterparam di = $&step
-reset
-op
-let v1 = v(outp) - v(outn)
-let offset_hot_na = -$v0/(v1 - $v0)*step*1e9
+dc vdiff -3 3 0.25
+let out = v(outp) - v(outn)
+meas dc coarse when out=0
+alter vcentre dc = $&coarse
+set centre = $&coarse
+dc vdiff -0.05 0.05 0.005
+let out = v(outp) - v(outn)
+meas dc fine when out=0
+let offset_hot_na = $centre + fine
 set offset_hot_na = $&offset_hot_na
 
-alterparam di = 0
-reset
 option temp = 27
-op
-let v0 = v(outp) - v(outn)
-set v0 = $&v0
-alterparam di = $&step
-reset
-option temp = 27
-op
-let v1 = v(outp) - v(outn)
-let offset_27_na = -$v0/(v1 - $v0)*step*1e9
+dc vdiff -0.05 0.05 0.005
+let out = v(outp) - v(outn)
+meas dc fine when out=0
+let offset_27_na = $centre + fine
 
-let drift_na = $offset_hot_na - offset_27_na
+let drift_na = ($offset_hot_na) - offset_27_na
 echo "offset_27_na = $&offset_27_na"
 echo "offset_hot_na = $offset_hot_na"
 echo "drift_na = $&drift_na"
