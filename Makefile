@@ -7,7 +7,7 @@ VENV := $(ROOT)/.venv
 VENV_READY := $(VENV)/.installed
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl arrays gmid layout layout_plots test signoff check read plots model model_plots crossings flow clean
+.PHONY: all venv rtl arrays gmid layout layout_plots test signoff check read plots model model_plots crossings draws flow clean
 
 all: rtl
 
@@ -79,6 +79,15 @@ crossings: rtl layout
 		|| { tail -n 20 $(BUILD)/crossings-blocks.log; exit 1; }
 	signoff sim benches/crossings.toml read --corner $(CROSSINGS) --samples 2 --out $(BUILD)/crossings/read -j 6 \
 		> $(BUILD)/crossings-read.log 2>&1 || { tail -n 20 $(BUILD)/crossings-read.log; exit 1; }
+
+# threshold draws of four readout amplifiers at seeds 1 to 8, outside CI, from the corner header
+# and netlist of a model run at tt
+DRAWS_RUN := $(MODEL_RUNS)/tt_sample_1
+
+draws: layout
+	signoff sim signoff/tattlepair.toml model --corner tt --samples 2 -j 2
+	SPICE_USERINIT_DIR=$(BUILD)/signoff/tattlepair.sim.model/spice python3 tools/threshold_draws.py $(BUILD)/draws \
+		--header $(DRAWS_RUN)/header.spice --netlist $(DRAWS_RUN)/cells.spice -j 4
 
 # the sequencer through the stock OpenROAD flow on sky130hd, two cores
 flow: venv

@@ -6,7 +6,7 @@ import numpy as np
 
 from model import agreement, blocks, decks, metrics, population
 from model.conditions import ENROLMENT, MEASURED, READS, Condition, weights
-from model.statistics import fit
+from model.statistics import fit, nominal_part, sigma_error
 
 CHIPS = 1000
 CHIP_SEED = 1
@@ -21,11 +21,55 @@ def environment():
     return header, netlist, folder, Condition("corner", float(temp), float(vdd))
 
 
+NOMINAL_ROWS = 1
+
+
 def block_runs(header, netlist, folder, corner):
-    blocks.simulate("cells", decks.cells(header, netlist), folder)
-    blocks.simulate("readouts", decks.readouts(header, netlist), folder)
-    blocks.simulate("noise", decks.noise(header, netlist), folder)
-    blocks.simulate("agreement", decks.agreement(header, netlist, corner), folder)
+    """Every block run at the corner: each deck with its own seed, and the systematic part from
+    mismatch-free copies. Returns the cell currents, the readout offsets, the nominal part and
+    the readouts' figures behind the offsets."""
+    def copy(name, index=None):
+        return blocks.write_header(header, folder, name, index)
+
+    # cells, with mismatch and without
+    blocks.simulate("cells", decks.cells(copy("cells", 0), netlist), folder)
+    ia, ib = blocks.cell_currents(folder)
+    blocks.simulate("nominal_cells", decks.cells(copy("nominal_cells"), netlist, "nominal_cells", NOMINAL_ROWS), folder)
+    nominal_ia, nominal_ib = blocks.cell_currents(folder, "nominal_cells", NOMINAL_ROWS)
+
+    # a mismatch-free readout gives the systematic offset and the latches' input common mode
+    blocks.simulate("nominal_readout", decks.readouts(copy("nominal_readout"), netlist, "nominal_readout", 1), folder)
+    common = blocks.output_common_modes(folder, "nominal_readout", 1)[:, 0]
+    common_v = {condition.name: float(value) for condition, value in zip(MEASURED, common)}
+    blocks.simulate("nominal_latch", decks.latches(copy("nominal_latch"), netlist, "nominal_latch", common_v, 1), folder)
+    nominal_latch = blocks.latch_thresholds(folder, "nominal_latch", 1)
+    nominal_offset = blocks.readout_offsets(folder, "nominal_readout", 1, nominal_latch)[:, 0]
+
+    # readouts and latches, paired in order
+    amplifiers = []
+    for k in range(decks.READOUT_DECKS):
+        stem = f"readouts{k}"
+        blocks.simulate(stem, decks.readouts(copy(stem, 1 + k), netlist, stem), folder)
+        amplifiers.append(blocks.readout_offsets(folder, stem, decks.READOUTS_PER_DECK))
+    latches = []
+    for k in range(decks.LATCH_DECKS):
+        stem = f"latches{k}"
+        blocks.simulate(stem, decks.latches(copy(stem, 1 + decks.READOUT_DECKS + k), netlist, stem, common_v), folder)
+        latches.append(blocks.latch_thresholds(folder, stem, decks.LATCHES_PER_DECK))
+    blocks.distinct_draws(amplifiers, "amplifier offsets")
+    blocks.distinct_draws(latches, "latch thresholds")
+
+    latch_v = np.concatenate(latches, axis=1)
+    offsets, per = [], decks.READOUTS_PER_DECK
+    for k in range(decks.READOUT_DECKS):
+        offsets.append(blocks.readout_offsets(folder, f"readouts{k}", per, latch_v[:, k * per:(k + 1) * per]))
+    offsets, amplifiers = np.concatenate(offsets, axis=1), np.concatenate(amplifiers, axis=1)
+
+    nominal = nominal_part(nominal_ia, nominal_ib, nominal_offset)
+    index = 1 + decks.READOUT_DECKS + decks.LATCH_DECKS
+    blocks.simulate("noise", decks.noise(copy("noise", index), netlist), folder)
+    blocks.simulate("agreement", decks.agreement(copy("agreement", index + 1), netlist, corner), folder)
+    return ia, ib, offsets, amplifiers, nominal
 
 
 def amplifier_inputs(folder, corner):
@@ -60,9 +104,7 @@ def chips_and_reads(statistics):
 def main():
     header, netlist, folder, corner = environment()
     try:
-        block_runs(header, netlist, folder, corner)
-        ia, ib = blocks.cell_currents(folder)
-        offsets = blocks.readout_offsets(folder)
+        ia, ib, offsets, amplifiers, nominal = block_runs(header, netlist, folder, corner)
         flicker, shot, rest, (mos, poly) = blocks.noise_parts(folder)
         if mos == 0 or poly == 0:
             raise blocks.SimulationError(f"the noise run shows {mos} noisy mos devices and {poly} noisy poly resistors")
@@ -71,7 +113,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    statistics = fit(ia, ib, offsets, flicker, shot, rest)
+    statistics = fit(ia, ib, offsets, flicker, shot, rest, nominal)
     enrolled, rates, drift_rates = chips_and_reads(statistics)
     worst_name, worst_rate = metrics.worst(rates)
     distances = metrics.inter_chip_fhd_values(enrolled)
@@ -79,8 +121,15 @@ def main():
     typical_na = np.exp(statistics.common_mean)
     noise = [float(statistics.noise_na(typical_na[k], typical_na[k], np.eye(len(MEASURED))[k]))
              for k in range(len(MEASURED))]
-    hot = next(k for k, condition in enumerate(MEASURED) if condition.name == "70C_1.80V")
-    drift = offsets[hot] - offsets[0]
+
+    # drift from 27 C to 70 C at the corner's own supply, as the drift bench measures it
+    hot = weights(Condition("hot", 70.0, corner.vdd)) - weights(Condition("warm", 27.0, corner.vdd))
+    drift, amplifier_drift = offsets.T @ hot, amplifiers.T @ hot
+    latch_share = offsets[0] - amplifiers[0]
+    readouts, cells_count = statistics.readouts, statistics.cells
+    offset_sigma = statistics.offset_sigma_na
+    drift_sigma = float(np.std(drift, ddof=1))
+    ones = enrolled.mean(axis=1)
     difference = ia[0] - ib[0]
     figures = {
         "fhd": float(distances.mean()),
@@ -88,14 +137,24 @@ def main():
         "entropy": metrics.pooled_entropy(enrolled),
         "vin_error_ratio": float(ratios.max()),
         "cell_ratio_sigma": statistics.ratio_sigma,
-        "cell_ratio_mean": float(statistics.ratio_mean[0]),
-        "cell_ratio_mean_error": statistics.ratio_sigma / np.sqrt(statistics.cells),
+        "cell_ratio_sigma_error": float(sigma_error(statistics.ratio_sigma, cells_count)),
+        "cell_ratio_nominal": float(nominal.ratio[0]),
+        "cell_ratio_sample_mean": float(statistics.ratio_sample_mean[0]),
+        "cell_ratio_sample_mean_error": statistics.ratio_sigma / np.sqrt(cells_count),
         "cell_difference_rms_na": float(np.sqrt(np.mean(difference ** 2))),
         "cell_common_na": float(typical_na[0]),
-        "offset_sigma_na": statistics.offset_sigma_na,
-        "offset_mean_na": float(statistics.offset_mean[0]),
-        "offset_mean_error_na": statistics.offset_sigma_na / np.sqrt(statistics.readouts),
-        "offset_drift_hot_sigma_na": float(np.std(drift, ddof=1)),
+        "offset_sigma_na": offset_sigma,
+        "offset_sigma_error_na": float(sigma_error(offset_sigma, readouts)),
+        "offset_nominal_na": float(nominal.offset[0]),
+        "offset_sample_mean_na": float(statistics.offset_sample_mean[0]),
+        "offset_sample_mean_error_na": offset_sigma / np.sqrt(readouts),
+        "offset_amplifier_sigma_na": float(np.std(amplifiers[0], ddof=1)),
+        "offset_latch_share_rms_na": float(np.sqrt(np.mean(latch_share ** 2))),
+        "offset_drift_hot_sigma_na": drift_sigma,
+        "offset_drift_hot_sigma_error_na": float(sigma_error(drift_sigma, readouts)),
+        "offset_drift_hot_amplifier_sigma_na": float(np.std(amplifier_drift, ddof=1)),
+        "ones_share_spread": float(np.std(ones, ddof=1)),
+        "ones_share_spread_independent": float(np.sqrt(0.25 / enrolled.shape[1])),
         "noise_estimate_na": noise[0],
         "noise_estimate_worst_na": max(noise),
         "noise_flicker_share": float(statistics.flicker[0] * 2 * typical_na[0] ** 2 / noise[0] ** 2),
@@ -105,9 +164,10 @@ def main():
     }
     figures.update({f"ber_pct_{name.replace('.', 'p')}": 100.0 * rate for name, rate in rates.items()})
 
-    print(f"model of {CHIPS} chips from block runs at this corner ({statistics.cells} cells, "
-          f"{statistics.readouts} readouts); the noise is an estimate from .noise, with flicker counted "
-          f"from {decks.NOISE_LOW_HZ:.3g} Hz, a read {decks.RETENTION_S / 3.15576e7:.0f} years after enrolment")
+    print(f"model of {CHIPS} chips from block runs at this corner ({cells_count} cells, {readouts} readouts "
+          f"with their latches, systematic part from a mismatch-free run); the noise is an estimate from "
+          f".noise, with flicker counted from {decks.NOISE_LOW_HZ:.3g} Hz, a read "
+          f"{decks.RETENTION_S / 3.15576e7:.0f} years after enrolment")
     print(f"worst condition: {worst_name}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -116,6 +176,7 @@ def main():
     with open(os.path.join(folder, "model.json"), "w") as handle:
         json.dump({"figures": figures, "worst_condition": worst_name,
                    "fhd_values": np.round(distances, 5).tolist(),
+                   "offsets_na": offsets.tolist(), "amplifier_offsets_na": amplifiers.tolist(),
                    "pseudoresistor_a": side_a, "pseudoresistor_b": side_b,
                    "cells": cells.tolist(), "model_vin": model_v.tolist()}, handle)
     return 0

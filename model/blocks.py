@@ -11,8 +11,47 @@ from model.conditions import MEASURED
 TIMEOUT_S = 1800
 
 
+# each deck draws from its own seed, clear of the samples' own seeds, because every deck that
+# includes one header repeats the same draws
+DECK_SEED_STEP = 1000
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def _only_line(text, pattern, what):
+    found = re.findall(pattern, text, re.MULTILINE)
+    if len(found) != 1:
+        raise SimulationError(f"the corner header has {len(found)} {what} lines, expected one")
+    return found[0]
+
+
+def sample_seed(header_text):
+    return int(_only_line(header_text, r"^\.option\s+seed=(\d+)", ".option seed"))
+
+
+def deck_seed(sample, index):
+    return DECK_SEED_STEP * sample + index + 1
+
+
+def write_header(header, folder, name, index=None):
+    """A copy of the corner header for one deck: with its own seed derived from the sample's, or,
+    with index None, with mismatch switched off."""
+    with open(header) as handle:
+        text = handle.read()
+    sample = sample_seed(text)
+    switch = _only_line(text, r"^\.param\s+MC_MM_SWITCH=(\d+)", ".param MC_MM_SWITCH")
+    if index is None:
+        text = re.sub(r"^\.param\s+MC_MM_SWITCH=\d+", ".param MC_MM_SWITCH=0", text, flags=re.MULTILINE)
+    elif switch != "1":
+        raise SimulationError("the corner header draws no mismatch, so the model has no spread to take")
+    else:
+        text = re.sub(r"^\.option\s+seed=\d+", f".option seed={deck_seed(sample, index)}", text, flags=re.MULTILINE)
+    path = os.path.join(folder, f"{name}.header.spice")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
 
 
 def simulate(name, text, folder):
@@ -91,9 +130,9 @@ def _entropy_currents(folder, stem, paths):
     return ia, ib
 
 
-def cell_currents(folder):
-    """Branch currents of the 256 cells at each measured condition, in nA (conditions x cells)."""
-    return _entropy_currents(folder, "cells", [f"xr{r}c{c}" for r in range(decks.ROWS) for c in range(decks.COLUMNS)])
+def cell_currents(folder, stem="cells", rows=decks.ROWS):
+    """Branch currents of the cells at each measured condition, in nA (conditions x cells)."""
+    return _entropy_currents(folder, stem, [f"xr{r}c{c}" for r in range(rows) for c in range(decks.COLUMNS)])
 
 
 def zero_crossing(x, y):
@@ -108,31 +147,89 @@ def zero_crossing(x, y):
     return float(x[k - 1] - y[k - 1] * (x[k] - x[k - 1]) / (y[k] - y[k - 1]))
 
 
-def readout_offsets(folder):
-    """Input-referred offset of each readout as a current added to IA - IB, in nA (conditions x
-    readouts): the bit is 1 when IA - IB + offset > 0, so the output crosses zero at minus it.
-    Each readout's input difference is its centre plus the shared sweep."""
-    path = os.path.join(folder, "readouts_centres.txt")
+def amplifier_sweeps(folder, stem, count):
+    """Each readout's centre in nA and, at each measured condition, its amplifier output against
+    the swept input difference about that centre: centres (readouts) and a list of tables
+    (points x 2 readouts), one a condition."""
+    path = os.path.join(folder, f"{stem}_centres.txt")
     centres = {int(j): _number(value, path) for j, value in _lines(path, 2)}
-    if sorted(centres) != list(range(decks.READOUTS)):
+    if sorted(centres) != list(range(count)):
         raise SimulationError(f"{path}: centres of readouts {sorted(centres)}")
-    offsets = np.zeros((len(MEASURED), decks.READOUTS))
-    for index, condition in enumerate(MEASURED):
-        path = os.path.join(folder, f"readouts_{condition.name}.txt")
+    tables = []
+    for condition in MEASURED:
+        path = os.path.join(folder, f"{stem}_{condition.name}.txt")
         if not os.path.exists(path):
             raise SimulationError(f"{path} was not written")
         try:
             table = np.loadtxt(path, ndmin=2)
         except ValueError as error:
             raise SimulationError(f"{path}: {error}") from None
-        if table.shape[1] != 2 * decks.READOUTS or table.shape[0] < 3 or not np.all(np.isfinite(table)):
+        if table.shape[1] != 2 * count or table.shape[0] < 3 or not np.all(np.isfinite(table)):
             raise SimulationError(f"{path}: a table of shape {table.shape}")
-        for j in range(decks.READOUTS):
+        tables.append(table)
+    return np.array([centres[j] for j in range(count)]), tables
+
+
+def readout_offsets(folder, stem, count, latch_v=None):
+    """Input-referred offset of each readout as a current added to IA - IB, in nA (conditions x
+    readouts): the bit is 1 when IA - IB + offset > 0. The decision flips where the amplifier's
+    output equals its latch's threshold (latch_v, conditions x readouts, in V; zero leaves the
+    latch out), so the offset is minus that input difference."""
+    centres, tables = amplifier_sweeps(folder, stem, count)
+    if latch_v is None:
+        latch_v = np.zeros((len(MEASURED), count))
+    latch_v = np.asarray(latch_v, dtype=float)
+    if latch_v.shape != (len(MEASURED), count):
+        raise SimulationError(f"{stem}: latch thresholds of shape {latch_v.shape} for {count} readouts")
+    offsets = np.zeros((len(MEASURED), count))
+    for index, (condition, table) in enumerate(zip(MEASURED, tables)):
+        for j in range(count):
             try:
-                offsets[index, j] = -(centres[j] + zero_crossing(table[:, 2 * j], table[:, 2 * j + 1]))
+                crossing = zero_crossing(table[:, 2 * j], table[:, 2 * j + 1] - latch_v[index, j])
             except ValueError as error:
-                raise SimulationError(f"{path}: readout {j}: {error}") from None
+                raise SimulationError(f"{stem} at {condition.name}: readout {j}: {error}") from None
+            offsets[index, j] = -(centres[j] + crossing)
     return offsets
+
+
+def output_common_modes(folder, stem, count):
+    """The amplifiers' output common mode at each measured condition, in V (conditions x
+    readouts)."""
+    common = np.zeros((len(MEASURED), count))
+    for index, condition in enumerate(MEASURED):
+        path = os.path.join(folder, f"{stem}_common_{condition.name}.txt")
+        values = list(printed_values(path).values())
+        if len(values) != count:
+            raise SimulationError(f"{path}: {len(values)} values for {count} readouts")
+        common[index] = values
+    return common
+
+
+def latch_thresholds(folder, stem, count):
+    """Input difference in V at which each latch's decision flips (conditions x latches)."""
+    thresholds = np.zeros((len(MEASURED), count))
+    for index, condition in enumerate(MEASURED):
+        path = os.path.join(folder, f"{stem}_{condition.name}.txt")
+        found = {}
+        for j, value in _lines(path, 2):
+            if value == "unbracketed":
+                raise SimulationError(f"{path}: latch {j}'s threshold lies outside its bracket")
+            found[int(j)] = _number(value, path)
+        if sorted(found) != list(range(count)):
+            raise SimulationError(f"{path}: thresholds of latches {sorted(found)}")
+        thresholds[index] = [found[j] for j in range(count)]
+    return thresholds
+
+
+def distinct_draws(groups, what):
+    """Fails when two decks returned the same figures, which only a repeated seed gives. Whole
+    decks are compared, because a bisected threshold is quantised and two instances can share a
+    value by chance."""
+    for first in range(len(groups)):
+        for second in range(first + 1, len(groups)):
+            a, b = np.asarray(groups[first]), np.asarray(groups[second])
+            if a.shape == b.shape and np.allclose(a, b, rtol=1e-9, atol=1e-12):
+                raise SimulationError(f"{what} of decks {first} and {second} repeat the same draws")
 
 
 def noise_parts(folder):

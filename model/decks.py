@@ -1,9 +1,10 @@
 from model.conditions import MEASURED
 
 ROWS = COLUMNS = 16
-# four readouts: expansion time grows with the square of the device count (9.7 s for four
-# readouts, 29 s for eight, 113 s for sixteen), and CI reruns the model at every corner
-READOUTS = 4
+# readouts in several small decks, because expansion time grows with the square of the device
+# count, each deck with its own seed
+READOUT_DECKS = 4
+READOUTS_PER_DECK = 4
 ENTROPY = "@m.{path}.xm{side}.msky130_fd_pr__nfet_01v8[id]"
 
 # column lines sit about 0.1 V below vdda during a read
@@ -16,6 +17,19 @@ OFFSET_RANGE_NA = 3.0
 OFFSET_STEP_NA = 0.5
 WINDOW_NA = 0.3
 WINDOW_STEP_NA = 0.1
+
+# latches in decks of their own; each threshold is bisected within this bracket of input
+# difference, down to 2 x BRACKET_V / 2^BISECTIONS
+LATCH_DECKS = 2
+LATCHES_PER_DECK = 8
+BRACKET_V = 0.08
+BISECTIONS = 9
+
+# latch clock: one rise through 1 kohm, with steps of at most 50 ps while the latch resolves,
+# since longer steps can resolve it to the wrong side
+CLOCK_RISE_S = (0.5e-9, 1.5e-9)
+DECISION_S = 4e-9
+DECISION_STEP_S = 50e-12
 
 # pseudo-resistor sweep for the amplifier-input model, in nA
 SWEEP_NA = (0.5, 1, 2, 4, 6, 8, 11, 14, 18, 22, 27, 33, 40)
@@ -35,8 +49,9 @@ def _controls(lines):
     return [".control", "set num_threads=1", "set numdgt=10", "set filetype=ascii",
             "* an operating point that fails must stop the run, never fall back to a transient",
             "optran 1 1 1 0 1u 0",
-            "* with the default limits most sweep points fell back to gmin stepping",
-            "option itl1=500 itl2=500", ""] + lines + [".endc", "", ".end", ""]
+            "* with the default limits most sweep points fell back to gmin stepping, and an operating",
+            "* point not found in 100 iterations is found sooner by gmin stepping than by 400 more",
+            "option itl1=100 itl2=200", ""] + lines + [".endc", "", ".end", ""]
 
 
 def _supplies(vdd="1.8"):
@@ -58,9 +73,10 @@ def _condition(condition):
     return [f"option temp = {condition.temp:g}", f"alter vdd dc = {condition.vdd:g}"]
 
 
-def cells(header, netlist):
-    """Every cell of the 16 x 16 array biased at once, its column lines held at the read's level."""
-    o = _start("tattlepair model: the 256 cells of the array", header, netlist)
+def cells(header, netlist, stem="cells", rows=ROWS):
+    """Every cell of the array's first rows biased at once, its column lines held at the read's
+    level."""
+    o = _start(f"tattlepair model: the {rows * COLUMNS} cells of {rows} rows", header, netlist)
     o += _supplies()
     o += [f"vcolumn vdda column {COLUMN_DROP:g}", "",
           "* bias, with the ota tail and the pseudo-resistors' tune input as diodes",
@@ -71,28 +87,29 @@ def cells(header, netlist):
           "* one driver serves every row, because no current flows in the bias lines",
           "xrow vdda 0 en row_sel vbias icell rb rs tp_rowbias", "",
           "* cells"]
-    o += [f"xr{r}c{c} column column rb rs 0 tp_cell" for r in range(ROWS) for c in range(COLUMNS)]
+    o += [f"xr{r}c{c} column column rb rs 0 tp_cell" for r in range(rows) for c in range(COLUMNS)]
     o.append("")
 
     # saved device vectors of an operating point came out in the wrong places, so they are printed
     lines = []
     for condition in MEASURED:
         lines += _condition(condition) + ["op"]
-        for r in range(ROWS):
+        for r in range(rows):
             names = " ".join(ENTROPY.format(path=f"xr{r}c{c}", side=side) for c in range(COLUMNS) for side in "ab")
-            lines.append(f"print {names} >> cells_{condition.name}.txt")
+            lines.append(f"print {names} >> {stem}_{condition.name}.txt")
         lines.append("")
     return "\n".join(o + _controls(lines))
 
 
-def readouts(header, netlist):
-    """Four readouts, each with its own reference, fed a cell's current through its output
-    impedance. The input difference is swept and each output crosses zero at minus the offset."""
-    o = _start("tattlepair model: four readouts", header, netlist)
+def readouts(header, netlist, stem, count=READOUTS_PER_DECK):
+    """Readouts, each with its own reference, fed a cell's current through its output impedance.
+    The input difference is swept and each amplifier's output crosses zero at minus its offset.
+    The latch is left out: at an operating point it is only gate load, and the latch decks give
+    its own threshold."""
+    o = _start(f"tattlepair model: {count} readouts", header, netlist)
     o += _supplies()
-    o += ["* input difference in nA: a shared sweep plus each readout's own centre", "vsweep sweep 0 0", "",
-          "* the latch is left out: at an operating point it is only gate load", ""]
-    for j in range(READOUTS):
+    o += ["* input difference in nA: a shared sweep plus each readout's own centre", "vsweep sweep 0 0", ""]
+    for j in range(count):
         o += [f"* readout {j}, with eight replica units as one diode on the cell bias",
               f"xreference{j} vdda 0 en icell{j} itune{j} iota{j} tp_reference",
               f"xreplica{j} icell{j} icell{j} 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.45 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1",
@@ -106,24 +123,97 @@ def readouts(header, netlist):
               f"xpseudores{j} vdda 0 en eq tune0 tune1 itune{j} ina{j} inb{j} tp_pseudores",
               f"xota{j} vdda 0 en iota{j} inb{j} ina{j} outp{j} outn{j} tp_ota", ""]
 
-    outputs = " ".join(f"v(outp{j})-v(outn{j})" for j in range(READOUTS))
+    outputs = " ".join(f"v(outp{j})-v(outn{j})" for j in range(count))
+    common = " ".join(f"(v(outp{j})+v(outn{j}))/2" for j in range(count))
     lines = _condition(MEASURED[0]) + [
         "* a coarse sweep finds each readout's crossing, which becomes its centre",
         "op", f"dc vsweep {-OFFSET_RANGE_NA:g} {OFFSET_RANGE_NA:g} {OFFSET_STEP_NA:g}"]
-    for j in range(READOUTS):
+    for j in range(count):
         lines += [f"let out{j} = v(outp{j}) - v(outn{j})",
                   f"meas dc crossing{j} when out{j}=0",
                   f"alter vcentre{j} dc = $&crossing{j}",
-                  f'echo "{j} $&crossing{j}" >> readouts_centres.txt']
+                  f'echo "{j} $&crossing{j}" >> {stem}_centres.txt']
     lines.append("")
 
     # every readout then sits near its own crossing, where its output stays linear, so a short
     # sweep at each condition needs no gmin stepping
     for condition in MEASURED:
         lines += _condition(condition)
-        lines += ["op", f"dc vsweep {-WINDOW_NA:g} {WINDOW_NA:g} {WINDOW_STEP_NA:g}",
-                  f"wrdata readouts_{condition.name}.txt {outputs}", ""]
+        lines += ["op", f"print {common} > {stem}_common_{condition.name}.txt",
+                  f"dc vsweep {-WINDOW_NA:g} {WINDOW_NA:g} {WINDOW_STEP_NA:g}",
+                  f"wrdata {stem}_{condition.name}.txt {outputs}", ""]
     return "\n".join(o + _controls(lines))
+
+
+def latches(header, netlist, stem, common_v, count=LATCHES_PER_DECK):
+    """Latches driven as the amplifier drives them: each input through the amplifier's output
+    resistance and its compensation capacitor, about the amplifier's output common mode at each
+    condition (common_v, by condition name). The input difference at which each latch's decision
+    flips is bisected, all latches at once, with transients from the settled operating point."""
+    o = _start(f"tattlepair model: {count} latches", header, netlist)
+    o += [f"vdd vdda 0 {MEASURED[0].vdd:g}", f"vcommon common 0 {common_v[MEASURED[0].name]:g}",
+          "* clock through 1 kohm, rewritten at each condition", "vclk clk_drive 0 0", "rclk clk_drive clk 1k", ""]
+    for j in range(count):
+        o += [f"* latch {j}: 5 mohm and 130 fF a side, as the amplifier's output",
+              f"vp{j} drivep{j} common 0", f"vn{j} driven{j} common 0",
+              f"rp{j} drivep{j} inp{j} 5meg", f"rn{j} driven{j} inn{j} 5meg",
+              f"xcp{j} inp{j} 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8",
+              f"xcn{j} inn{j} 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8",
+              f"xlatch{j} vdda 0 clk inp{j} inn{j} q{j} qb{j} tp_latch", ""]
+
+    lines = ["save " + " ".join(f"q{j}" for j in range(count))]
+    for condition in MEASURED:
+        lines += [f"* {condition.name}"] + _condition(condition)
+        lines += [f"alter vcommon dc = {common_v[condition.name]:g}",
+                  f"alter @vclk[pwl] = [ 0 0 {CLOCK_RISE_S[0]:g} 0 {CLOCK_RISE_S[1]:g} {condition.vdd:g} ]"]
+        lines += _bisection(stem, condition, count)
+    return "\n".join(o + _controls(lines))
+
+
+def _apply(count, value):
+    """Each latch's input difference, split evenly about the common mode."""
+    lines = []
+    for j in range(count):
+        lines += [f"let plus{j} = ({value(j)}) / 2", f"let minus{j} = -plus{j}",
+                  f"alter vp{j} dc = $&plus{j}", f"alter vn{j} dc = $&minus{j}"]
+    return lines
+
+
+def _decide(count):
+    return [f"tran {DECISION_STEP_S:g} {DECISION_S:g} 0 {DECISION_STEP_S:g}"] + [
+        f"let decision{j} = v(q{j})[length(v(q{j})) - 1]" for j in range(count)]
+
+
+def _bisection(stem, condition, count):
+    """q is high when inp is the higher, so each bracket must decide low at its lower end and
+    high at its upper end. Every variable is kept in parentheses, since a substituted negative
+    number after a minus sign is misread."""
+    half = condition.vdd / 2
+    target = f"{stem}_{condition.name}.txt"
+    lines = [f"set low{j} = {-BRACKET_V:g}" for j in range(count)]
+    lines += [f"set high{j} = {BRACKET_V:g}" for j in range(count)]
+
+    # the bracket's ends
+    for end in ("low", "high"):
+        lines += _apply(count, lambda j: f"${end}{j}") + _decide(count)
+        for j in range(count):
+            test = f"decision{j} > {half:g}" if end == "low" else f"decision{j} < {half:g}"
+            lines += [f"if {test}", f'  echo "{j} unbracketed" >> {target}', "end"]
+        lines.append("destroy all")
+
+    lines += [f"repeat {BISECTIONS}"]
+    for j in range(count):
+        lines += [f"  let middle{j} = (($low{j}) + ($high{j})) / 2", f"  set middle{j} = $&middle{j}"]
+    lines += ["  " + line for line in _apply(count, lambda j: f"$middle{j}") + _decide(count)]
+    for j in range(count):
+        lines += [f"  if decision{j} > {half:g}", f"    set high{j} = $middle{j}", "  else",
+                  f"    set low{j} = $middle{j}", "  end"]
+    lines += ["  destroy all", "end"]
+
+    for j in range(count):
+        lines += [f"let threshold{j} = (($low{j}) + ($high{j})) / 2",
+                  f'echo "{j} $&threshold{j}" >> {target}']
+    return lines + [""]
 
 
 def _read_path(selected, high):

@@ -26,6 +26,8 @@ class BlockStatistics:
     rest: np.ndarray
     cells: int = 0
     readouts: int = 0
+    ratio_sample_mean: np.ndarray = None
+    offset_sample_mean: np.ndarray = None
 
     def __post_init__(self):
         vectors = ("ratio_mean", "common_mean", "offset_mean", "flicker", "shot", "rest")
@@ -50,9 +52,37 @@ class BlockStatistics:
         return np.sqrt(np.maximum(variance, 0.0))
 
 
-def fit(ia_na, ib_na, offset_na, flicker, shot, rest):
+@dataclass
+class Nominal:
+    """The systematic part at the six measured conditions, from a mismatch-free run of the same
+    blocks: the cell's log-ratio and log common current, and the readout's offset in nA."""
+    ratio: np.ndarray
+    common: np.ndarray
+    offset: np.ndarray
+
+    def __post_init__(self):
+        for name in ("ratio", "common", "offset"):
+            value = np.asarray(getattr(self, name), dtype=float)
+            if value.shape != (CONDITIONS,) or not np.all(np.isfinite(value)):
+                raise ValueError(f"nominal {name} must be finite with shape ({CONDITIONS},), got {value.shape}")
+            setattr(self, name, value)
+
+
+def nominal_part(ia_na, ib_na, offset_na):
+    """The systematic part from the currents of mismatch-free cells (conditions x cells), which
+    are alike, and one mismatch-free readout's offset (conditions)."""
+    ia_na, ib_na = np.atleast_2d(ia_na).astype(float), np.atleast_2d(ib_na).astype(float)
+    if np.any(ia_na <= 0) or np.any(ib_na <= 0):
+        raise ValueError("a mismatch-free cell carries no current")
+    return Nominal(ratio=np.log(ia_na / ib_na).mean(axis=1), common=0.5 * np.log(ia_na * ib_na).mean(axis=1),
+                   offset=np.ravel(offset_na))
+
+
+def fit(ia_na, ib_na, offset_na, flicker, shot, rest, nominal):
     """Statistics from cell currents (conditions x cells), readout offsets (conditions x
-    instances) and the noise parts at each condition."""
+    instances) and the noise parts at each condition. The means are the nominal run's, and the
+    samples give only the spread, so that the sampling error of a few readouts' mean never
+    becomes an offset of every chip."""
     ia_na, ib_na = np.asarray(ia_na, dtype=float), np.asarray(ib_na, dtype=float)
     offset_na = np.asarray(offset_na, dtype=float)
     if ia_na.shape != ib_na.shape or ia_na.ndim != 2 or ia_na.shape[0] != CONDITIONS or ia_na.shape[1] < 2:
@@ -66,16 +96,23 @@ def fit(ia_na, ib_na, offset_na, flicker, shot, rest):
     common = 0.5 * np.log(ia_na * ib_na).T
     offsets = offset_na.T
     return BlockStatistics(
-        ratio_mean=ratio.mean(axis=0),
+        ratio_mean=nominal.ratio,
         ratio_covariance=np.cov(ratio, rowvar=False),
-        common_mean=common.mean(axis=0),
+        common_mean=nominal.common,
         common_covariance=np.cov(common, rowvar=False),
-        offset_mean=offsets.mean(axis=0),
+        offset_mean=nominal.offset,
         offset_covariance=np.cov(offsets, rowvar=False),
         flicker=flicker, shot=shot, rest=rest,
         cells=ratio.shape[0],
         readouts=offsets.shape[0],
+        ratio_sample_mean=ratio.mean(axis=0),
+        offset_sample_mean=offsets.mean(axis=0),
     )
+
+
+def sigma_error(sigma, count):
+    """Standard error of a sample standard deviation of count normal draws."""
+    return sigma / np.sqrt(2.0 * (count - 1))
 
 
 def typical():

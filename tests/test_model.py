@@ -5,7 +5,7 @@ import pytest
 
 from model import agreement, blocks, metrics, population
 from model.conditions import ENROLMENT, MEASURED, READS, Condition, weights
-from model.statistics import BlockStatistics, fit, typical
+from model.statistics import BlockStatistics, Nominal, fit, nominal_part, sigma_error, typical
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
 
@@ -112,6 +112,9 @@ def test_conditions_outside_the_ranges_fail():
 
 # statistics and chips
 
+NOMINAL = Nominal(ratio=np.zeros(6), common=np.full(6, np.log(10.0)), offset=np.zeros(6))
+
+
 def synthetic_cells(count=4000, seed=5):
     rng = np.random.default_rng(seed)
     ratio = rng.normal(0.0, 0.6, count)
@@ -126,9 +129,9 @@ def test_fit_recovers_the_spread():
     ia, ib = synthetic_cells()
     offsets = np.outer(np.ones(len(MEASURED)), np.random.default_rng(2).normal(0.0, 0.5, 400))
     zero = np.zeros(len(MEASURED))
-    statistics = fit(ia, ib, offsets, zero, zero, np.full(len(MEASURED), 0.08 ** 2))
+    statistics = fit(ia, ib, offsets, zero, zero, np.full(len(MEASURED), 0.08 ** 2), NOMINAL)
     assert statistics.ratio_sigma == pytest.approx(0.6, rel=0.03)
-    assert statistics.ratio_mean[0] == pytest.approx(0.0, abs=0.03)
+    assert statistics.ratio_sample_mean[0] == pytest.approx(0.0, abs=0.03)
     assert np.sqrt(statistics.ratio_covariance[2, 2]) == pytest.approx(0.6 * 0.88, rel=0.03)
     assert np.exp(statistics.common_mean[0]) == pytest.approx(10.0, rel=0.01)
     assert statistics.offset_sigma_na == pytest.approx(0.5, rel=0.1)
@@ -139,7 +142,7 @@ def test_fit_rejects_a_dead_cell():
     ia[0, 3] = 0.0
     with pytest.raises(ValueError):
         zero = np.zeros(len(MEASURED))
-        fit(ia, ib, np.zeros((len(MEASURED), 4)), zero, zero, zero)
+        fit(ia, ib, np.zeros((len(MEASURED), 4)), zero, zero, zero, NOMINAL)
 
 
 def test_a_bit_is_the_sign_of_the_difference_plus_the_offset():
@@ -247,10 +250,10 @@ def test_a_common_offset_lowers_the_distance():
 
 def test_missing_or_garbled_outputs_fail(tmp_path):
     with pytest.raises(blocks.SimulationError):
-        blocks.readout_offsets(str(tmp_path))
-    (tmp_path / "readouts_centres.txt").write_text("0 0.1\n1 x\n")
+        blocks.readout_offsets(str(tmp_path), "readouts0", 2)
+    (tmp_path / "readouts0_centres.txt").write_text("0 0.1\n1 x\n")
     with pytest.raises(blocks.SimulationError):
-        blocks.readout_offsets(str(tmp_path))
+        blocks.readout_offsets(str(tmp_path), "readouts0", 2)
     with pytest.raises(blocks.SimulationError):
         blocks.noise_parts(str(tmp_path))
     (tmp_path / "noise_gain.txt").write_text("27C_1.80V\n")
@@ -259,3 +262,167 @@ def test_missing_or_garbled_outputs_fail(tmp_path):
     (tmp_path / "printed.txt").write_text("@m.xr0c0.xma.msky130_fd_pr__nfet_01v8[id] = 1.2e-08\nnot a value\n")
     with pytest.raises(blocks.SimulationError):
         blocks.printed_values(str(tmp_path / "printed.txt"))
+
+
+# systematic part, seeds and latches
+
+def offset_population(shift, readouts=16, seed=8):
+    """Cells and readouts whose sample means sit off the zero that their nominal run gives."""
+    ia, ib = synthetic_cells(count=256, seed=seed)
+    ia, ib = ia * np.exp(shift / 2), ib * np.exp(-shift / 2)
+    offsets = np.outer(np.ones(len(MEASURED)), np.random.default_rng(seed).normal(0.4, 0.45, readouts))
+    return ia, ib, offsets
+
+
+def test_the_nominal_run_sets_the_systematic_part():
+    ia, ib, offsets = offset_population(shift=0.1)
+    zero = np.zeros(len(MEASURED))
+    statistics = fit(ia, ib, offsets, zero, zero, zero, NOMINAL)
+    assert statistics.offset_sample_mean[0] > 0.2
+    assert statistics.ratio_sample_mean[0] > 0.05
+    assert np.array_equal(statistics.offset_mean, NOMINAL.offset)
+    assert np.array_equal(statistics.ratio_mean, NOMINAL.ratio)
+
+    # chips drawn about the nominal run are balanced, those drawn about the sample means are not
+    unbiased = population.read(population.draw_chips(statistics, 400, 2), statistics, ENROLMENT,
+                               np.random.default_rng(3))
+    assert unbiased.mean() == pytest.approx(0.5, abs=0.01)
+    sampled = Nominal(ratio=statistics.ratio_sample_mean, common=NOMINAL.common, offset=statistics.offset_sample_mean)
+    biased = fit(ia, ib, offsets, zero, zero, zero, sampled)
+    ones = population.read(population.draw_chips(biased, 400, 2), biased, ENROLMENT, np.random.default_rng(3))
+    assert ones.mean() > 0.52
+    assert metrics.pooled_entropy(unbiased) > metrics.pooled_entropy(ones)
+
+
+def test_a_nominal_offset_moves_every_chip():
+    ia, ib, offsets = offset_population(shift=0.0)
+    zero = np.zeros(len(MEASURED))
+    nominal = Nominal(ratio=np.zeros(6), common=np.full(6, np.log(10.0)), offset=np.full(6, -1.5))
+    statistics = fit(ia, ib, offsets, zero, zero, zero, nominal)
+    bits = population.read(population.draw_chips(statistics, 400, 2), statistics, ENROLMENT, np.random.default_rng(3))
+    assert bits.mean() < 0.45
+
+
+def test_nominal_part_of_alike_cells():
+    ia = np.full((6, 16), 10.0)
+    ib = np.full((6, 16), 9.0)
+    nominal = nominal_part(ia, ib, np.arange(6.0))
+    assert nominal.ratio == pytest.approx(np.full(6, np.log(10 / 9)))
+    assert nominal.common == pytest.approx(np.full(6, 0.5 * np.log(90)))
+    assert nominal.offset == pytest.approx(np.arange(6.0))
+    with pytest.raises(ValueError):
+        nominal_part(ia, ib, np.zeros(5))
+    with pytest.raises(ValueError):
+        nominal_part(ia, np.zeros((6, 16)), np.zeros(6))
+
+
+def test_sigma_error():
+    assert sigma_error(0.5, 17) == pytest.approx(0.5 / np.sqrt(32))
+    assert sigma_error(1.0, 2) > sigma_error(1.0, 100)
+
+
+HEADER = """* tt sample 3
+.param MC_MM_SWITCH=1
+.param mismatch_factor=1
+.option seed=3 
+.temp 27
+"""
+
+
+def test_every_deck_gets_its_own_seed(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    seeds = []
+    for index in range(4):
+        text = open(blocks.write_header(str(header), str(tmp_path), f"deck{index}", index)).read()
+        assert text.count(".option seed=") == 1 and ".param MC_MM_SWITCH=1" in text
+        seeds.append(blocks.sample_seed(text))
+    assert len(set(seeds)) == 4 and 3 not in seeds
+    assert seeds == [blocks.deck_seed(3, index) for index in range(4)]
+
+    # another sample's decks share none of these seeds
+    assert not set(seeds) & {blocks.deck_seed(4, index) for index in range(20)}
+
+    nominal = open(blocks.write_header(str(header), str(tmp_path), "nominal")).read()
+    assert ".param MC_MM_SWITCH=0" in nominal and "MC_MM_SWITCH=1" not in nominal
+
+
+@pytest.mark.parametrize("text", [HEADER.replace(".option seed=3 \n", ""),
+                                  HEADER + ".option seed=4\n",
+                                  HEADER.replace(".param MC_MM_SWITCH=1\n", ""),
+                                  HEADER.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0")])
+def test_a_header_without_one_seed_or_with_no_mismatch_fails(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(blocks.SimulationError):
+        blocks.write_header(str(header), str(tmp_path), "deck0", 0)
+
+
+def test_repeated_draws_fail():
+    first = np.array([[0.1, -0.3], [0.2, 0.4]])
+    blocks.distinct_draws([first, first + 0.01], "offsets")
+    with pytest.raises(blocks.SimulationError):
+        blocks.distinct_draws([np.array([[0.5, 0.1], [0.6, 0.2]]), first, first.copy()], "offsets")
+
+    # one shared quantised value is chance, not a repeated seed
+    blocks.distinct_draws([np.array([[0.3, -0.3]]), np.array([[0.7, -0.3]])], "thresholds")
+
+
+def write_latches(folder, stem, values):
+    for condition in MEASURED:
+        lines = [f"{j} {value}" for j, value in enumerate(values)]
+        (folder / f"{stem}_{condition.name}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_latch_thresholds_and_their_failures(tmp_path):
+    write_latches(tmp_path, "latches0", [0.012, -0.004])
+    thresholds = blocks.latch_thresholds(str(tmp_path), "latches0", 2)
+    assert thresholds.shape == (6, 2) and thresholds[3] == pytest.approx([0.012, -0.004])
+    with pytest.raises(blocks.SimulationError):
+        blocks.latch_thresholds(str(tmp_path), "latches0", 3)
+    write_latches(tmp_path, "latches1", [0.012, "unbracketed"])
+    with pytest.raises(blocks.SimulationError):
+        blocks.latch_thresholds(str(tmp_path), "latches1", 2)
+    write_latches(tmp_path, "latches2", [0.012, "x"])
+    with pytest.raises(blocks.SimulationError):
+        blocks.latch_thresholds(str(tmp_path), "latches2", 2)
+
+
+def write_sweeps(folder, stem, centres, crossings, slope=0.4):
+    """Amplifier outputs that cross zero at each readout's crossing about its centre."""
+    (folder / f"{stem}_centres.txt").write_text("".join(f"{j} {c}\n" for j, c in enumerate(centres)))
+    x = np.arange(-0.3, 0.31, 0.1)
+    for condition in MEASURED:
+        columns = []
+        for crossing in crossings:
+            columns += [x, slope * (x - crossing)]
+        np.savetxt(folder / f"{stem}_{condition.name}.txt", np.column_stack(columns))
+
+
+def test_a_readout_offset_is_minus_its_latch_decided_crossing(tmp_path):
+    write_sweeps(tmp_path, "readouts0", [0.5, -0.8], [0.05, -0.1])
+    amplifier = blocks.readout_offsets(str(tmp_path), "readouts0", 2)
+    assert amplifier[0] == pytest.approx([-0.55, 0.9])
+
+    # a latch that flips at +20 mV moves the crossing up by 20 mV over 0.4 V/nA, and one at -20 mV down
+    latch = np.tile([0.02, -0.02], (6, 1))
+    offsets = blocks.readout_offsets(str(tmp_path), "readouts0", 2, latch)
+    assert offsets[0] == pytest.approx([-0.6, 0.95])
+    latch = np.tile([-0.02, 0.02], (6, 1))
+    assert blocks.readout_offsets(str(tmp_path), "readouts0", 2, latch)[0] == pytest.approx([-0.5, 0.85])
+    with pytest.raises(blocks.SimulationError):
+        blocks.readout_offsets(str(tmp_path), "readouts0", 2, np.zeros((6, 3)))
+
+    # a latch threshold beyond the swept window fails
+    with pytest.raises(blocks.SimulationError):
+        blocks.readout_offsets(str(tmp_path), "readouts0", 2, np.tile([0.3, 0.0], (6, 1)))
+
+
+def test_output_common_modes(tmp_path):
+    for condition in MEASURED:
+        (tmp_path / f"nominal_readout_common_{condition.name}.txt").write_text(
+            f"(v(outp0)+v(outn0))/2 = {condition.vdd - 0.25}\n")
+    common = blocks.output_common_modes(str(tmp_path), "nominal_readout", 1)
+    assert common[:, 0] == pytest.approx([condition.vdd - 0.25 for condition in MEASURED])
+    with pytest.raises(blocks.SimulationError):
+        blocks.output_common_modes(str(tmp_path), "nominal_readout", 2)
