@@ -225,11 +225,11 @@ the same run.
      - 0.469 nA
      -
      - at most 0.2 of the cell figure
-   * - readout offset drift, 27 C to 70 C
+   * - readout offset drift, 27 C to 70 C, amplifier
      - ff_hot, sigma of 12 samples
      -
      -
-     - 0.025 nA
+     - 0.0129 nA
      - at most 0.055 nA
    * - OTA differential gain, 1 kHz
      - every corner
@@ -296,13 +296,14 @@ PUF statistics
 The response statistics come from the error-and-noise model (``python3 -m
 model``, the ``model`` bench), which CI runs at each corner with two mismatch
 samples. At the corner's process, resistor and capacitor models it simulates
-the 256 cells of the array, four readouts, the read path's noise and the 16
-cells of one read, then draws 1000 chips of 256 cells with a fixed seed. Each
-chip is enrolled with one read at 27 C and 1.8 V and read again at each of
-the eight conditions below. A bit is 1 when IA - IB, plus the chip's readout
-offset and the read's noise, is positive. Every figure in this section is a
-model figure from the CI run of commit 15b62c5, one value for each of the two
-mismatch samples.
+the 256 cells of the array, sixteen readouts with their latches, the read
+path's noise and the 16 cells of one read, each deck with its own seed, and
+mismatch-free copies of the cells, one readout and one latch. It then draws
+1000 chips of 256 cells with a fixed seed. Each chip is enrolled with one
+read at 27 C and 1.8 V and read again at each of the eight conditions below.
+A bit is 1 when IA - IB, plus the chip's readout offset and the read's
+noise, is positive. Every figure in this section is a model figure from the
+CI run of RUNREF, one value for each of the two mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -313,77 +314,120 @@ mismatch samples.
      - ff_hot
      - Limit
    * - mean inter-chip FHD, all pairs of 1000 chips
-     - 0.4968, 0.4999
-     - 0.4964, 0.4999
-     - 0.4972, 0.5000
+     - 0.49998, 0.50000
+     - 0.49998, 0.50000
+     - 0.49998, 0.49999
      - 0.48 to 0.52
    * - worst bit error rate over the eight conditions
-     - 0.79%, 0.70%
-     - 0.81%, 0.74%
-     - 0.75%, 0.68%
+     - 0.76%, 0.71%
+     - 0.79%, 0.73%
+     - 0.74%, 0.69%
      - at most 2% (stretch 0.5%)
    * - Shannon entropy of the pooled bits
-     - 0.99525, 0.99982
-     - 0.99473, 0.99983
-     - 0.99595, 0.99988
+     - 0.99997, 0.99998
+     - 0.99997, 0.99998
+     - 0.99997, 0.99998
      - stretch 0.9999
    * - amplifier-input error over the larger of 15% and 2 mV, 16 cells
-     - 0.055, 0.044
+     - 0.065, 0.052
+     - 0.072, 0.054
      - 0.061, 0.058
-     - 0.048, 0.041
      - at most 1
    * - error rate of the same chips read without noise
-     - 0.24%, 0.11%
-     - 0.23%, 0.12%
-     - 0.23%, 0.10%
+     - 0.15%, 0.11%
+     - 0.12%, 0.09%
+     - 0.13%, 0.11%
      -
    * - read noise of a typical cell, rms (estimate from .noise)
-     - 0.062, 0.071 nA
-     - 0.058, 0.066 nA
-     - 0.069, 0.079 nA
+     - 0.081, 0.080 nA
+     - 0.075, 0.074 nA
+     - 0.091, 0.089 nA
      -
+   * - spread of a chip's share of ones (independent bits: 0.031)
+     - 0.047, 0.039
+     - 0.049, 0.040
+     - 0.045, 0.038
+     -
+
+The spread behind these figures, each with its standard error, and the
+systematic part from the mismatch-free runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
    * - cell log-ratio sigma, ln(IA/IB), 256 cells
-     - 0.565, 0.584
-     - 0.553, 0.572
-     - 0.573, 0.591
-     -
-   * - readout offset sigma, four readouts
-     - 0.28, 0.17 nA
-     - 0.27, 0.16 nA
-     - 0.30, 0.19 nA
-     -
-   * - readout offset mean, four readouts
-     - 0.38, -0.12 nA
-     - 0.35, -0.12 nA
-     - 0.40, -0.12 nA
-     -
-   * - readout offset drift from 27 C to 70 C, sigma
-     - 0.004, 0.008 nA
-     - 0.004, 0.009 nA
-     - 0.004, 0.007 nA
-     -
+     - 0.546 +/- 0.024, 0.568 +/- 0.025
+     - 0.535 +/- 0.024, 0.557 +/- 0.025
+     - 0.553 +/- 0.024, 0.576 +/- 0.026
+   * - cell log-ratio, mismatch-free
+     - 0
+     - 0
+     - 0
+   * - cell log-ratio, sample mean
+     - -0.034 +/- 0.034, 0.024 +/- 0.036
+     - -0.034 +/- 0.033, 0.023 +/- 0.035
+     - -0.035 +/- 0.035, 0.024 +/- 0.036
+   * - cell current, mismatch-free
+     - 9.45 nA
+     - 8.53 nA
+     - 10.78 nA
+   * - readout offset sigma, sixteen readouts with their latches
+     - 0.435 +/- 0.079, 0.294 +/- 0.054 nA
+     - 0.412 +/- 0.075, 0.269 +/- 0.049 nA
+     - 0.458 +/- 0.084, 0.316 +/- 0.058 nA
+   * - readout offset, mismatch-free
+     - 0.0004 nA
+     - 0.0004 nA
+     - 0.0005 nA
+   * - readout offset, sample mean
+     - -0.016 +/- 0.109, 0.244 +/- 0.073 nA
+     - -0.018 +/- 0.103, 0.224 +/- 0.067 nA
+     - -0.019 +/- 0.115, 0.265 +/- 0.079 nA
+   * - latch's share of the offset, rms
+     - 0.045, 0.048 nA
+     - 0.042, 0.044 nA
+     - 0.043, 0.047 nA
+   * - readout offset drift from 27 C to 70 C at the corner's supply, sigma
+     - 0.0113 +/- 0.0021, 0.0092 +/- 0.0017 nA
+     - 0.0083 +/- 0.0015, 0.0075 +/- 0.0014 nA
+     - 0.0111 +/- 0.0020, 0.0093 +/- 0.0017 nA
 
 The cell model keeps, for every cell, the log-ratio ln(IA/IB) and the log
 common current at six operating conditions (27 C and 1.8 V, 0 C, 70 C,
 1.62 V, 1.98 V, and 70 C with 1.62 V) on one mismatch sample. It draws new
-cells from their joint Gaussian, means included, and carries them to any
-condition piecewise linearly in temperature and supply, with a bilinear
-cross term scaled from the 70 C, 1.62 V run. The readout offset of a chip is
-drawn the same way from the four readouts. The noise is an estimate from
-.noise of the read path (ngspice has no periodic noise analysis and its
-devices are silent in transient). Flicker noise is integrated from
-1/(2 pi x 10 years), which is 5.0e-10 Hz, because a bit is read years after
-enrolment. The flicker of the two entropy devices is about 74 to 83% of the
-noise power and is scaled with IA^2 + IB^2 of each drawn cell, their shot
-noise with IA + IB. The amplifier-input agreement carries the 16 cells of one
+cells from a joint Gaussian whose means are the mismatch-free run's and whose
+covariance is the sample's, and carries them to any condition piecewise
+linearly in temperature and supply, with a bilinear cross term scaled from
+the 70 C, 1.62 V run. The readout offset of a chip is drawn the same way from
+the sixteen readouts. A readout's offset is the input difference at which its
+amplifier's output equals its latch's threshold, so it holds the amplifier,
+the pseudo-resistors and the latch. The chip's replica is not drawn: every
+chip carries the mismatch-free cell current, where the two samples' own
+replicas put it 13% above and 22% below at tt, which moves the error rate by
+about 0.03 points. The amplifier-input agreement carries the 16 cells of one
 read from the six conditions to the corner's own supply and temperature and
 passes them through triode fits of the same readout's pseudo-resistors,
 V = Vov (1 - sqrt(1 - I/Isat)).
 
+The noise is an estimate from .noise of the read path, because ngspice has no
+periodic noise analysis and its devices are silent in transient. Flicker
+noise is integrated from 1/(2 pi x 10 years), which is 5.0e-10 Hz, because a
+bit is read years after enrolment. The flicker of the two entropy devices is
+81 to 86% of the noise power and is scaled with IA^2 + IB^2 of each drawn
+cell, their shot noise with IA + IB. The estimate leaves out three sources:
+random telegraph noise, which in entropy devices of 0.19 um2 can come from a
+few traps and is not Gaussian; the error of the BSIM flicker law carried nine
+decades below 1 Hz, where it was never fitted; and the latch's own noise at
+its decision.
+
 .. figure:: model_fhd.png
 
    Fractional Hamming distance over all 499,500 pairs of 1000 model chips,
-   first mismatch sample at each corner (CI run of commit 15b62c5, drawn by
+   first mismatch sample at each corner (CI run of RUNREF, drawn by
    ``make model_plots``, which runs ``tools/plot_model.py``).
 
 .. figure:: model_ber.png
@@ -392,12 +436,14 @@ V = Vov (1 - sqrt(1 - I/Isat)).
    and 1.8 V, first mismatch sample at each corner (same run and script).
 
 The error rate is nearly the same at every condition, so it is set by the
-read noise rather than by temperature or supply. The stretch figures are
-missed: the error rate is 0.68 to 0.81% against 0.5%, and the entropy
-is 0.99473 to 0.99988 against 0.9999. It is lowest in the first sample,
-whose four readouts have a mean offset of 0.35 to 0.40 nA (standard error
-0.14 nA), which the model takes as a systematic offset of every chip. In the
-second sample a mean of -0.12 nA still holds it just below.
+read noise rather than by temperature or supply. The entropy stretch is met
+at every corner and sample. The error-rate stretch is missed and is out of
+reach for this cell: the entropy devices' flicker noise and their threshold
+mismatch both scale as 1/sqrt(W L) in weak inversion, so neither their area
+nor their current moves the ratio that sets the error rate (design notes,
+Stretch error rate). A chip's bits share one readout offset, so the share of
+ones spreads from chip to chip by 0.038 to 0.049 against 0.031 for
+independent bits.
 
 Temperature drift
 -----------------
@@ -411,12 +457,13 @@ mobility and body terms that differ between the two devices, move cells that
 sit close to zero across it. The cell current itself is held near 10 nA at
 every corner by the replica, whose current comes from the reference (7.7 to
 12.3 nA over the corners). The readout adds little drift of its own: its
-input-referred offset moves by 0.025 nA (sigma over 12 samples at ff)
-between 27 C and 70 C, under half a percent of the cell sigma.
+input-referred offset moves by 0.0129 nA (sigma over 12 samples at ff_hot,
+amplifier alone) between 27 C and 70 C, a quarter of a percent of the cell
+sigma, and the latch adds a little (the model's figures above).
 
-Read without noise, the model's chips flip 0.10 to 0.24% of their bits at worst
+Read without noise, the model's chips flip 0.09 to 0.15% of their bits at worst
 over the eight conditions, which is what temperature and supply alone cost
-this weak-inversion cell. With noise the worst error rate is 0.81%. The
+this weak-inversion cell. With noise the worst error rate is 0.79%. The
 gate-tunneling original reports an average error rate of 0.0163% over 1.0 to
 1.3 V and 10 to 70 C, and 0.3418% at its worst (100 C, 1.2 V), on a 65 nm
 process (*QT-PUF: Quantum Tunneling Leakage Based PUF for Implantable IoMT
@@ -529,15 +576,15 @@ Known limits
   only the readout core is simulated from its extraction.
 - The read noise is dominated by the entropy devices' flicker noise, which
   .noise integrates down to a ten-year retention time. The error rate misses
-  the 0.5% stretch at every corner. A larger input capacitor lowers only the
-  thermal part.
-- The model's readout offsets come from operating points of four readouts
-  without the latch or the release of ``eq``, and their sigma is below the
-  offset bench's 0.469 nA. The cause is not found. The error rate depends on
-  the offset's drift, not its size.
-- Four readouts give the model's offset mean a standard error near half its
-  sigma, and the model takes the measured mean as a systematic offset of
-  every chip, which lowers its entropy below the 0.9999 stretch.
+  the 0.5% stretch at every corner, and neither the entropy devices' area,
+  their current nor an enrolment averaged over several reads brings it
+  there.
+- The model's readout offset takes the amplifier settled, while the offset
+  bench latches 12 us after ``eq`` is released. Over two samples of sixteen
+  readouts it gives 0.37 +/- 0.05 nA against the bench's 0.469 +/- 0.069 nA
+  at tt.
+- The model carries no chip-to-chip spread of the cell current from the
+  replica's own mismatch.
 - ``vccd`` must equal ``vdda`` (see Pins).
 - The sequencer's routed netlist has no LVS, and its power is an estimate
   with a default activity.

@@ -182,6 +182,18 @@ Split supplies
    supply, and its input stage draws about 40 nA at ff and 70 C (operating
    point of one buf_2). ``vccd`` must equal ``vdda``.
 
+Drift bench extrapolated through the origin
+   The drift bench took the offset at each temperature from two operating
+   points, at zero and at a 0.5 nA step, and extrapolated the line through
+   them. The amplifier compresses beyond 0.5 nA, so an offset of 0.55 nA
+   read as 1.07 nA, and because the compression changes with temperature
+   the drift of large offsets read about twice its size: 0.0254 nA sigma
+   over 12 samples at ff_hot, against 0.0129 nA from swept crossings of the
+   same samples. The bench now sweeps 3 nA either side in 0.25 nA steps,
+   centres a second sweep 0.05 nA either side in 0.005 nA steps on the
+   crossing, and interpolates there. The model had met the same failure
+   earlier (below, Offset from two points read high).
+
 Error-and-noise model
 ---------------------
 
@@ -207,10 +219,16 @@ Reset expands the netlist again
 Expansion time grows with the square of the device count
    ngspice's subcircuit expansion took 9.7 s for four readouts, 29 s for
    eight and 113 s for sixteen (the extracted pseudo-resistors and OTA with
-   their own reference), and 25 to 34 s for the 256 cells. Two decks with
-   the same instances draw the same mismatch, so the readouts can't be
-   split across runs. The model runs four readouts, not the sixteen of the
-   plan, to keep CI within its time.
+   their own reference), and 25 to 34 s for the 256 cells. The model
+   therefore runs its sixteen readouts as four decks of four.
+
+Decks of one sample repeated each other's draws
+   Every deck of a sample included the same corner header with its one
+   ``.option seed``, and mismatch is drawn in the order in which instances
+   are expanded, so four decks of four readouts would have been the same
+   four readouts four times. Each deck now writes its own copy of the
+   header with the seed 1000 x (sample's seed) + deck number + 1, which no
+   bench uses, and the model fails when two decks return the same figures.
 
 Offset from two points read high
    Two operating points, at zero and at a 0.5 nA step, gave offsets near
@@ -242,12 +260,113 @@ A moved cascode level did not move the model
    every cell towards A (mean ln(IA/IB) 0.18 against a sigma of 0.50 at tt)
    and drops the FHD near 0.46.
 
-Readout offset below the offset bench
-   The model's operating-point offsets had a sigma of 0.17 to 0.38 nA over
-   eight readouts a run in the CI run of commit 5202410, against 0.469 nA
-   from the offset bench (24 samples, a transient with ``eq`` released and
-   the latch deciding). The cause is not found yet. The error rate depends on the offset's drift, which is
-   under 0.01 nA, and not on its size.
+Sample means taken as systematic offsets
+   The model drew every chip about the sample means of its four readouts
+   and its cells. Four readouts have a mean with a standard error near half
+   their sigma, so in the CI run of commit 15b62c5 the first sample's mean
+   offset of 0.35 to 0.40 nA became an offset of every chip, 54% of the bits
+   were ones and the entropy fell to 0.99473. The systematic part now comes
+   from mismatch-free copies of the same decks (one row of cells, one
+   readout and one latch), and the samples give only the covariances. The
+   nominal offset is 0.0004 nA at every corner, against sample means of
+   -0.019 to 0.265 nA, and the entropy is 0.99997 to 0.99998 (CI run of
+   RUNREF).
+
+The latch's share of the offset
+   The latch was left out of the model because at an operating point it is
+   only gate load, but its threshold, referred through the amplifier, moves
+   the decision. In-situ bisections with four readouts and their latches
+   took 8.6 min for one deck, since every short transient evaluates the
+   whole readout. The latches now sit in decks of their own, driven as the
+   amplifier drives them (5 MOhm and 130 fF a side about the amplifier's
+   output common mode, taken at each condition from the mismatch-free
+   readout), and their thresholds are bisected to 0.3 mV in transients of
+   4 ns that start from the settled operating point. The in-situ
+   thresholds of the four readouts (3.3, -13.4, -8.2 and 19.0 mV) and those
+   of the latch decks (sigma 16 mV over eight) are of one size. Referred through the
+   amplifier (0.33 to 0.46 V/nA), the latch adds 0.042 to 0.048 nA rms to
+   the offset, and its threshold moves by up to 9 mV between 1.62 V and
+   1.98 V, so the latch also adds drift (0.0111 nA in all against 0.0097
+   nA for the amplifier alone at ff_hot, first sample, CI run of RUNREF).
+
+Readout offset against the offset bench
+   The model's offset sigma was 0.17 to 0.38 nA over four readouts, against
+   0.469 nA from the offset bench's 24 samples. With sixteen readouts and
+   their latches it is 0.435 +/- 0.079 and 0.294 +/- 0.054 nA at tt
+   (standard errors, CI run of RUNREF), and the two samples pooled give
+   0.371 +/- 0.047 nA, 1.2 combined standard errors below the bench. The
+   bench also differs in kind: it latches 12 us after ``eq`` is released,
+   while the model takes the settled amplifier. On the bench's seeds 1 to 8
+   at tt the offset was 0.547 nA rms with the latch clocked 12 us after
+   release, 0.517 nA with it clocked 39 us after release, and 0.477 nA
+   from the amplifier's swept crossing without the latch. The settled
+   latch thus adds 0.065 nA rms on those seeds, against 0.042 to 0.048 nA
+   from the model's latch decks, and the 12 us of the bench add about 5%.
+   Over seeds 1 to 24 the swept crossing without the latch has a sigma of
+   0.418 nA, against the bench's 0.469 nA with it.
+   The read itself latches 14 us (bit 0) and 17 us after release.
+
+Operating points after a change of condition
+   With ``itl1`` at 500 an operating point that would not converge spent 500
+   iterations before gmin stepping, and one readout deck took 35 to 41 s.
+   With ``itl1`` 100 and ``itl2`` 200 the same deck took 23 to 24 s and its
+   outputs moved by at most 3.4 uV.
+
+Threshold draws
+   Two offset draws read within 1e-4 nA of zero (the offset bench at seed 1
+   and one readout of the model), which looked like repeated draws.
+   ``make draws`` (``tools/threshold_draws.py``) prints the threshold
+   voltage of the four input devices of four amplifiers in one deck at
+   seeds 1 to 8, at an operating point. None of the 128 draws repeats (the
+   closest two differ by 0.07 uV), their spread about each device's mean is
+   1.241 +/- 0.079 mV against the kit's 3.356 mV um / sqrt(2 um x 4 um) =
+   1.187 mV, and the largest correlation between two seeds (0.44) and
+   between two instances (0.25) lie below what independent draws reach 95%
+   of the time (0.72 and 0.46). The draws are independent. The near-zero
+   offset at seed 1 is one draw seen in every bench whose readout
+   instances come in the same order (offset, drift and the former model
+   deck), and a swept copy of the bench gives it as 4.2e-5 nA at tt and
+   -0.018 nA at ff_hot.
+
+Stretch error rate
+   The worst error rate is 0.69 to 0.79% against the 0.5% stretch. Read
+   noise sets it, 81 to 86% of it the entropy devices' flicker noise, and
+   in weak inversion both that noise and the threshold mismatch that makes
+   the bit scale as 1/sqrt(W L) and with the current alike, so their ratio
+   does not move with the cell's size or bias. Four attempts were made,
+   each a model run at tt with two samples on a copy of the project (the
+   product's own figures in the same runs: 0.76 and 0.71%):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Worst error rate
+        - What moved
+      * - entropy devices and replica units at L 0.5 (spread 0.50, 0.52)
+        - 0.81, 0.76%
+        - the spread fell to 0.91 times, the noise only to 0.97 times
+      * - cell current 20 nA (eight 20 nA replica units, a 20 nA tune unit)
+        - 0.77, 0.73%
+        - flicker noise over the cell current stayed at 0.0078 to 0.0081
+      * - cell current 5 nA (two replica units, a 5 nA tune unit)
+        - 0.80, 0.77%
+        - the rest of the noise grew against the cell current, and the
+          flicker share fell to 0.71
+      * - enrolment from the mean of 8 reads, flicker shared between them
+        - 0.72, 0.69%
+        - only the non-flicker 15 to 19% of the noise averages out
+      * - enrolment from the mean of 64 reads, flicker independent
+        - 0.58, 0.53%
+        - a bound that no enrolment reaches, since reads a few ms apart
+          share their flicker noise
+
+   In the current attempts the model's readout decks still fed their
+   readouts 10 nA a side, so their offsets are not those of the changed
+   read. The averaged enrolments were drawn in the model alone, from the
+   block runs of the product's own tt run. No attempt meets the row, so the
+   product keeps its sizes and the row stands in ``signoff/pending`` as out
+   of reach.
 
 Layout
 ------
@@ -556,6 +675,21 @@ specification's limits, and the datasheet requires ``vccd`` to equal
 ``vdda``. With mismatch, the latch bench's 1 mV input is below the latch's
 own offset, so its mismatch runs decide wrongly two or three times in five
 and are not a measure of the time step (its row has no samples).
+
+Set-up
+------
+
+First command on a fresh clone
+   On a fresh clone with an empty HOME, ``make read``, the first command of
+   the README, stopped at ``make layout`` with ``ModuleNotFoundError: No
+   module named 'gdstk'``, because only ``.ci/run`` made the project's
+   virtual environment. The Makefile now makes ``.venv`` from
+   ``requirements.txt`` on first use and puts it ahead of ``PATH`` in every
+   recipe, and ``.ci/run`` calls ``make venv``. Run first on a fresh clone
+   of commit cf52498 with an empty HOME and a bare ``PATH``, ``make read``
+   made the environment from the registry, built the sequencer model and
+   the layout, and printed both samples' bits (0101000011011100 and
+   0111011010100011) in 2 min 19 s.
 
 Run times
 ---------

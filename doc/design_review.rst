@@ -406,3 +406,135 @@ readouts bound the drift's share of the noise to 0.1% (the model now runs
 four, which the error rate barely feels, because the drift is under 0.01 nA
 against a noise near 0.07 nA), and a single noisy enrolment read counts both
 reads' noise.
+
+Review of the drawn readout and the model
+-----------------------------------------
+
+The landed model, benches, netlists and layout plots were read, and short
+runs were made by a reviewer who had no part in them: the ``model`` bench at
+tt, the ``offset`` bench at the three corners, a swept copy of the offset
+bench on 24 seeds, mismatch-free copies of the offset and drift benches, and
+18 extracted reads at unused seeds, at sf and fs and at tune code 00. No
+judged cell of 231 was read with the wrong sign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R17
+     - The model centred every chip on the sample means of its four
+       readouts and its cells. At tt, sample 1, a mean offset of 0.375 nA
+       made 54.1% of all bits ones (entropy 0.99525), while the extracted
+       readout without mismatch has no offset.
+     - major
+     - The cell log-ratio, the common current and the readout offset at
+       each condition come from mismatch-free copies of the same decks
+       (the corner header with ``MC_MM_SWITCH=0``): one row of cells, one
+       readout and one latch. The samples give only the covariances. The
+       model prints the nominal and sample means side by side
+       (``cell_ratio_nominal``, ``offset_nominal_na``,
+       ``offset_sample_mean_na`` with its standard error).
+     - ``test_the_nominal_run_sets_the_systematic_part`` (a population
+       whose sample means sit off a zero nominal run draws chips with
+       50 +/- 1% ones) and ``test_a_nominal_offset_moves_every_chip``. The
+       ``fhd`` and ``entropy_stretch`` rows at every corner: entropy 0.99997
+       to 0.99998 and FHD 0.49998 to 0.50000 (CI run of RUNREF).
+   * - R18
+     - Four readouts gave the offset sigma three degrees of freedom (0.16
+       to 0.30 nA against the ``offset`` bench's 0.469 nA) and left the
+       latch out.
+     - minor
+     - Sixteen readouts in four decks of four, and sixteen latches in two
+       decks of eight, each driven like the amplifier's outputs (5 MOhm and
+       130 fF a side about the amplifier's own output common mode). Each
+       latch's threshold is bisected at every condition with short
+       transients, and each readout's offset is the input difference at
+       which its amplifier's output equals its latch's threshold.
+     - The model prints ``offset_sigma_na`` and ``offset_sigma_error_na``:
+       0.435 +/- 0.079 and 0.294 +/- 0.054 nA at tt against 0.469 +/- 0.069
+       nA from the bench's 24 samples (CI run of RUNREF). The design notes
+       give the comparison.
+   * - R19
+     - Two offset draws of about 30 read within 1e-4 nA of zero (offset
+       bench seed 1, model sample 2 readout 2).
+     - minor
+     - None needed. ``make draws`` prints the input pair's threshold draws
+       of four amplifiers in one deck at seeds 1 to 8: none of 128 repeats,
+       their spread is the kit's, and no two seeds or instances correlate
+       beyond chance. The seed-1 offset is one draw seen in every bench
+       whose instances come in the same order.
+     - The ``draws`` run, recorded in the design notes.
+   * - R20
+     - The error rate's noise estimate did not say what ``.noise`` leaves
+       out.
+     - minor
+     - The datasheet states it beside the error rate: random telegraph
+       noise of the 0.19 um2 entropy devices, the flicker law's
+       extrapolation nine decades below 1 Hz and the latch's own noise.
+     - Datasheet, PUF statistics.
+
+Review of the changed plan: model statistics
+--------------------------------------------
+
+The plan's sections on the model, the enrolment mode and the drawn macro
+were read against the specification alone by a reviewer who had no part in
+them, with short decks of the reviewer's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R21
+     - Small decks of one sample all include the same header with one
+       ``.option seed``, so they repeat the same draws (two decks of four
+       nfets at seed 1 gave identical currents).
+     - major
+     - Every deck of the model gets its own copy of the header, with the
+       seed 1000 x (sample's seed) + deck number + 1, clear of every
+       bench's own seeds. The model fails when two decks return the same
+       offsets or thresholds.
+     - ``test_every_deck_gets_its_own_seed``,
+       ``test_a_header_without_one_seed_or_with_no_mismatch_fails`` and
+       ``test_repeated_draws_fail``, and the check in every model run.
+   * - R22
+     - The model's readout deck gave a drift from 27 C to 70 C of 0.004 to
+       0.009 nA against the ``drift`` bench's 0.025 nA at ff, and a smaller
+       offset sigma than the ``offset`` bench.
+     - minor
+     - The bias was in the drift bench. It extrapolated a line through two
+       operating points at zero and 0.5 nA, and the amplifier compresses
+       beyond 0.5 nA, so an offset of 0.55 nA read as 1.07 nA and its
+       drift doubled. The bench now interpolates a sweep 0.005 nA fine
+       about the crossing: 0.0129 nA over the same 12 samples. The model's
+       decks now include the latch (its share is 0.042 to 0.048 nA rms).
+     - ``readout_offset_drift`` at ff_hot and the model's
+       ``offset_drift_hot_sigma_na`` with its standard error: 0.0111 +/-
+       0.0020 and 0.0093 +/- 0.0017 nA at ff_hot, of which the amplifier
+       alone gives 0.0097 and 0.0076 nA (CI run of RUNREF).
+   * - R23
+     - Leaf LVS cannot see a tile mirrored in alternate columns that swaps
+       ``bla`` and ``blb``.
+     - major
+     - Open. It applies to the drawn array, which is not built yet; the
+       abutted array then gets its own kind-analog configuration with LVS.
+     - None yet.
+   * - R24
+     - On a fresh clone with an empty HOME, ``make read`` stopped at
+       ``make layout`` for want of gdstk, because only ``.ci/run`` made the
+       project's virtual environment.
+     - minor
+     - The Makefile makes ``.venv`` from ``requirements.txt`` on first use
+       and puts it ahead of every recipe's ``PATH``; ``.ci/run`` calls
+       ``make venv``.
+     - ``make read`` run first on a fresh clone with an empty HOME
+       (design notes, First command).

@@ -45,18 +45,18 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and c
 | supply power during a read (4 samples) | at most 25 uW | 5.27 to 6.28 uW | | | met |
 | powered-down supply current at 70 C | at most 100 nA | 2.00 nA | 0.67 nA | 10.63 nA | met |
 | readout offset sigma as a current (24 samples) | | 0.469 nA | | | measured |
-| readout offset drift from 27 C to 70 C, sigma of 12 samples | at most 0.055 nA | | | 0.025 nA | met |
+| readout offset drift from 27 C to 70 C, sigma of 12 samples | at most 0.055 nA | | | 0.0129 nA | met |
 | cell current difference, rms of 32 cells (8 samples) | | 5.53 nA | | | measured |
 | readout offset over cell sigma | at most 0.2 | 0.085 | | | met |
 | entropy-device current, no mismatch | 5 to 20 nA | 9.45 nA | 7.69 nA | 12.26 nA | met |
 | reference start-up (supply ramp and both `en` edges) | at most 5 us | 1.15 us | 1.33 us | 0.98 us | met |
 | OTA differential gain at 1 kHz, latch load | at least 30 dB | 40.2 dB | 39.9 dB | 40.6 dB | met |
 | common-mode loop phase margin | at least 60 deg | 76.0 deg | 80.1 deg | 71.5 deg | met |
-| mean inter-chip FHD, 1000 model chips (2 samples) | 0.48 to 0.52 | 0.4968 to 0.4999 | 0.4964 to 0.4999 | 0.4972 to 0.5000 | met (model) |
-| worst bit error rate over 0 C, 70 C, 1.62 V, 1.98 V and their combinations | at most 2% | 0.70 to 0.79% | 0.74 to 0.81% | 0.68 to 0.75% | met (model) |
-| worst bit error rate, stretch | at most 0.5% | 0.70 to 0.79% | 0.74 to 0.81% | 0.68 to 0.75% | missed (model, stretch) |
-| Shannon entropy per bit, stretch | at least 0.9999 | 0.99525 to 0.99982 | 0.99473 to 0.99983 | 0.99595 to 0.99988 | missed (model, stretch) |
-| model amplifier input against 16 transistor cells, over the larger of 15% and 2 mV | at most 1 | 0.044 to 0.055 | 0.058 to 0.061 | 0.041 to 0.048 | met (model against transistors) |
+| mean inter-chip FHD, 1000 model chips (2 samples) | 0.48 to 0.52 | 0.49998 to 0.50000 | 0.49998 to 0.50000 | 0.49998 to 0.49999 | met (model) |
+| worst bit error rate over 0 C, 70 C, 1.62 V, 1.98 V and their combinations | at most 2% | 0.71 to 0.76% | 0.73 to 0.79% | 0.69 to 0.74% | met (model) |
+| worst bit error rate, stretch | at most 0.5% | 0.71 to 0.76% | 0.73 to 0.79% | 0.69 to 0.74% | out of reach (model, stretch) |
+| Shannon entropy per bit, stretch | at least 0.9999 | 0.99997 to 0.99998 | 0.99997 to 0.99998 | 0.99997 to 0.99998 | met (model, stretch) |
+| model amplifier input against 16 transistor cells, over the larger of 15% and 2 mV | at most 1 | 0.052 to 0.065 | 0.054 to 0.072 | 0.058 to 0.061 | met (model against transistors) |
 | sequencer testbench around the model, failed checks (of 263) | 0 | 0 | | | met |
 | sequencer outputs unknown after reset, Icarus | 0 | 0 | | | met |
 | sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 | 99.482 ns and 0.124 ns | | | met |
@@ -79,9 +79,9 @@ The drawn readout core, from the same run (`signoff/tattlepair_readout.toml`, SI
 | `tp_latch` | 188.6 um2 (20.9 x 9.0 um) |
 | readout core | 6820.1 um2, against an aim of 10,000 um2 |
 
-All four planted faults were caught by the same run: the OTA loads sized and drawn at L 0.5 dropped `ota_gain` to 18.4 to 25.3 dB, the pseudo-resistor segment joined to the wrong string failed LVS on `tp_pseudores`, the B entropy device left at L 0.5 dropped the model's FHD to 0.428 to 0.495 (four of six runs below 0.48), and the reversed shift-out failed 29 of the sequencer testbench's checks.
+All four planted faults were caught by the same run: the OTA loads sized and drawn at L 0.5 dropped `ota_gain` to 18.4 to 25.3 dB, the pseudo-resistor segment joined to the wrong string failed LVS on `tp_pseudores`, the B entropy device left at L 0.5 dropped the model's FHD to FAULTFHD, and the reversed shift-out failed 29 of the sequencer testbench's checks.
 
-The model's error rate is set by read noise, mostly the entropy devices' flicker noise integrated down to a ten-year retention time, which is an estimate from `.noise`. Read without noise the same chips flip at most 0.24% of their bits. The sequencer, routed on sky130_fd_sc_hd, has 350 cells in a 92.5 x 92.5 um die, and the flow estimates its power at 6.5 uW at tt with a default activity. The datasheet, `doc/datasheet.rst`, gives every figure with its conditions.
+The model's error rate is set by read noise, mostly the entropy devices' flicker noise integrated down to a ten-year retention time, which is an estimate from `.noise`. Read without noise the same chips flip at most 0.15% of their bits. The 0.5% stretch is out of reach for this cell: three recorded attempts (design notes, Stretch error rate) left it at BESTBER at best, because flicker noise and threshold mismatch scale alike with the entropy devices' area and bias. The sequencer, routed on sky130_fd_sc_hd, has 350 cells in a 92.5 x 92.5 um die, and the flow estimates its power at 6.5 uW at tt with a default activity. The datasheet, `doc/datasheet.rst`, gives every figure with its conditions.
 
 ## Use
 
@@ -90,13 +90,15 @@ The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45 with Ve
 Two commands do all the set-up:
 
 ```
-make read      # builds the sequencer model and the layout, runs two reads at tt and prints their 16 bits
-.ci/run        # installs the Python environment, builds from source and runs the tests: make check
+make read      # makes the Python environment, builds the sequencer model and the layout, runs two reads at tt and prints their 16 bits
+.ci/run        # installs what the build needs, builds from source and runs the tests: make check
 ```
 
-`make check` runs the project's tests (`pytest`) and then `signoff run` on each configuration in `signoff/`: `tattlepair.toml` (kind models, the whole macro with the readout core extracted, the error-and-noise model and the sequencer's own benches) and `tattlepair_readout.toml` (kind analog, the drawn readout core with its DRC, LVS, extraction and one row on each block alone). Other targets are `make model` (the error-and-noise model at the three corners, as CI runs it), `make model_plots` and `make plots` (the datasheet's plots, with matplotlib from `tools/requirements-plot.txt`), `make flow` (the sequencer through the stock OpenROAD flow on two cores, into `build/flow/`), `make layout` (draws the readout core into `build/gds/`, with the project's virtual environment on `PATH`), `make layout_plots` (the layout pictures in `doc/`), `make crossings` (each block's bench at the crossings of the supply, temperature, process and passive ranges, outside CI), `make arrays` (regenerates the array and replica netlists from their leaves), `make gmid` (regenerates the gm/ID sizing tables in `doc/gmid/`) and `make rtl`.
+The Makefile makes the project's virtual environment, `.venv`, from `requirements.txt` on first use and puts it ahead of `PATH` in every recipe, so `make read` works first on a fresh clone.
 
-The model is a Python package, `model/`, run as `python3 -m model` by `signoff` at each corner. It simulates its blocks through the corner's header and netlist, draws 1000 chips and prints `fhd`, `ber_pct`, `entropy` and `vin_error_ratio` with the figures behind them. Its noise is an estimate from `.noise`.
+`make check` runs the project's tests (`pytest`) and then `signoff run` on each configuration in `signoff/`: `tattlepair.toml` (kind models, the whole macro with the readout core extracted, the error-and-noise model and the sequencer's own benches) and `tattlepair_readout.toml` (kind analog, the drawn readout core with its DRC, LVS, extraction and one row on each block alone). Other targets are `make model` (the error-and-noise model at the three corners, as CI runs it), `make model_plots` and `make plots` (the datasheet's plots, with matplotlib from `tools/requirements-plot.txt`), `make flow` (the sequencer through the stock OpenROAD flow on two cores, into `build/flow/`), `make layout` (draws the readout core into `build/gds/`, with the project's virtual environment on `PATH`), `make layout_plots` (the layout pictures in `doc/`), `make crossings` (each block's bench at the crossings of the supply, temperature, process and passive ranges, outside CI), `make arrays` (regenerates the array and replica netlists from their leaves), `make gmid` (regenerates the gm/ID sizing tables in `doc/gmid/`), `make draws` (prints the readout amplifier's threshold draws at eight seeds, to show that they are independent) and `make rtl`.
+
+The model is a Python package, `model/`, run as `python3 -m model` by `signoff` at each corner. It simulates its blocks through the corner's header and netlist, each deck with its own seed: the 256 cells, sixteen readouts in four decks, sixteen latches in two, the read path's noise and one read's 16 cells, and mismatch-free copies of the cells, one readout and one latch, which give the systematic part. It draws 1000 chips about that systematic part with the sampled spread, and prints `fhd`, `ber_pct`, `entropy` and `vin_error_ratio` with the figures behind them, each spread with its standard error. Its noise is an estimate from `.noise`. One run takes about 3 minutes of CPU.
 
 ## Layout of the repository
 
