@@ -334,7 +334,7 @@ Stretch error rate
    in weak inversion both that noise and the threshold mismatch that makes
    the bit scale as 1/sqrt(W L) and with the current alike, so their ratio
    does not move with the cell's size or bias. Four attempts were made,
-   each a model run at tt with two samples on a copy of the project (the
+   each a model run at tt with two samples on a copy of commit cf52498 (the
    product's own figures in the same runs: 0.76 and 0.71%):
 
    .. list-table::
@@ -364,7 +364,8 @@ Stretch error rate
    In the current attempts the model's readout decks still fed their
    readouts 10 nA a side, so their offsets are not those of the changed
    read. The averaged enrolments were drawn in the model alone, from the
-   block runs of the product's own tt run. No attempt meets the row, so the
+   block runs of the product's own tt run (``make model`` at commit
+   cf52498). No attempt meets the row, so the
    product keeps its sizes and the row stands in ``signoff/pending`` as out
    of reach.
 

@@ -81,7 +81,7 @@ The drawn readout core, from the same run (`signoff/tattlepair_readout.toml`, SI
 
 All four planted faults were caught by the same run: the OTA loads sized and drawn at L 0.5 dropped `ota_gain` to 18.4 to 25.3 dB, the pseudo-resistor segment joined to the wrong string failed LVS on `tp_pseudores`, the B entropy device left at L 0.5 dropped the model's FHD to FAULTFHD, and the reversed shift-out failed 29 of the sequencer testbench's checks.
 
-The model's error rate is set by read noise, mostly the entropy devices' flicker noise integrated down to a ten-year retention time, which is an estimate from `.noise`. Read without noise the same chips flip at most 0.15% of their bits. The 0.5% stretch is out of reach for this cell: three recorded attempts (design notes, Stretch error rate) left it at BESTBER at best, because flicker noise and threshold mismatch scale alike with the entropy devices' area and bias. The sequencer, routed on sky130_fd_sc_hd, has 350 cells in a 92.5 x 92.5 um die, and the flow estimates its power at 6.5 uW at tt with a default activity. The datasheet, `doc/datasheet.rst`, gives every figure with its conditions.
+The model's error rate is set by read noise, mostly the entropy devices' flicker noise integrated down to a ten-year retention time, which is an estimate from `.noise`. Read without noise the same chips flip at most 0.15% of their bits. The 0.5% stretch is out of reach for this cell: three recorded attempts (design notes, Stretch error rate) left it at 0.69% at best, because flicker noise and threshold mismatch scale alike with the entropy devices' area and bias. The sequencer, routed on sky130_fd_sc_hd, has 350 cells in a 92.5 x 92.5 um die, and the flow estimates its power at 6.5 uW at tt with a default activity. The datasheet, `doc/datasheet.rst`, gives every figure with its conditions.
 
 ## Use
 
