@@ -165,8 +165,9 @@ Blocks
 Characteristics
 ---------------
 
-Figures from the CI run of commit 15b62c5 (``.ci/run`` on a clean clone), which
-gave the same transistor figures as the run of commit d05ae10 before it.
+Figures from the CI run of commit 298f1bf (``.ci/run`` on a clean clone), which
+gave the same transistor figures as the runs of commits d05ae10 and 15b62c5
+before it, except the drift, whose bench was mended (see Temperature drift).
 The pseudo-resistors, the OTA and the latch are simulated from their
 extracted layout (capacitance only), and the reference, the array and the kit
 buffers from their schematics with estimated wire loads. The read is run at
@@ -303,7 +304,7 @@ mismatch-free copies of the cells, one readout and one latch. It then draws
 read at 27 C and 1.8 V and read again at each of the eight conditions below.
 A bit is 1 when IA - IB, plus the chip's readout offset and the read's
 noise, is positive. Every figure in this section is a model figure from the
-CI run of RUNREF, one value for each of the two mismatch samples.
+CI run of commit 298f1bf, one value for each of the two mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -427,7 +428,7 @@ its decision.
 .. figure:: model_fhd.png
 
    Fractional Hamming distance over all 499,500 pairs of 1000 model chips,
-   first mismatch sample at each corner (CI run of RUNREF, drawn by
+   first mismatch sample at each corner (CI run of commit 298f1bf, drawn by
    ``make model_plots``, which runs ``tools/plot_model.py``).
 
 .. figure:: model_ber.png
@@ -527,7 +528,7 @@ on sky130_fd_sc_hd by the stock OpenROAD flow (``make flow``, which runs
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5%
 derate. The flow's ``lvs`` target is not run, because its sky130hd deck
 can't read a resistor of the cells' CDL, so the routed netlist has no LVS.
-Figures from the CI run of commit 15b62c5:
+Figures from the CI run of commit 298f1bf, the same as in that of 15b62c5:
 
 .. list-table::
    :header-rows: 1

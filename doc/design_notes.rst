@@ -270,7 +270,7 @@ Sample means taken as systematic offsets
    readout and one latch), and the samples give only the covariances. The
    nominal offset is 0.0004 nA at every corner, against sample means of
    -0.019 to 0.265 nA, and the entropy is 0.99997 to 0.99998 (CI run of
-   RUNREF).
+   commit 298f1bf).
 
 The latch's share of the offset
    The latch was left out of the model because at an operating point it is
@@ -287,13 +287,13 @@ The latch's share of the offset
    amplifier (0.33 to 0.46 V/nA), the latch adds 0.042 to 0.048 nA rms to
    the offset, and its threshold moves by up to 9 mV between 1.62 V and
    1.98 V, so the latch also adds drift (0.0111 nA in all against 0.0097
-   nA for the amplifier alone at ff_hot, first sample, CI run of RUNREF).
+   nA for the amplifier alone at ff_hot, first sample, CI run of commit 298f1bf).
 
 Readout offset against the offset bench
    The model's offset sigma was 0.17 to 0.38 nA over four readouts, against
    0.469 nA from the offset bench's 24 samples. With sixteen readouts and
    their latches it is 0.435 +/- 0.079 and 0.294 +/- 0.054 nA at tt
-   (standard errors, CI run of RUNREF), and the two samples pooled give
+   (standard errors, CI run of commit 298f1bf), and the two samples pooled give
    0.371 +/- 0.047 nA, 1.2 combined standard errors below the bench. The
    bench also differs in kind: it latches 12 us after ``eq`` is released,
    while the model takes the settled amplifier. On the bench's seeds 1 to 8
@@ -311,6 +311,14 @@ Operating points after a change of condition
    iterations before gmin stepping, and one readout deck took 35 to 41 s.
    With ``itl1`` 100 and ``itl2`` 200 the same deck took 23 to 24 s and its
    outputs moved by at most 3.4 uV.
+
+Decks rerun by hand drew other mismatch
+   A bench deck rerun with plain ``ngspice -b`` gave the offset bench's
+   fourth seed an offset of 0.273 nA where the ``signoff`` run had given
+   -0.617 nA. The start-up file that ``signoff`` points ngspice to
+   (``SPICE_USERINIT_DIR``) sets HSPICE compatibility, under which every
+   instance after the first draws other values. Decks are now rerun with
+   that variable set to the run's ``spice`` folder.
 
 Threshold draws
    Two offset draws read within 1e-4 nA of zero (the offset bench at seed 1
@@ -704,9 +712,14 @@ which was not timed alone. The models configuration runs 20 reads (8 for the
 locked rows, 12 for the tune codes). ``make crossings`` (13 crossings, 26
 reads) took about 40 minutes on 6 cores.
 
-One run of the model took 69 s alone, and 82 to 112 s of wall time with
-every core busy (same CI run). CI runs it six times for its rows and six more for the planted
-cell fault. The sequencer's flow takes 3.8 min on two cores, and its
+One run of the model took 69 s alone with four readouts (CI run of commit
+15b62c5). With sixteen readouts, sixteen latches and the mismatch-free decks
+it takes about 2.5 min of CPU at one corner and sample (293 s of user time
+for the two tt samples side by side on a copy of commit cf52498, with
+``/usr/bin/time``): 7 s for the cells, 18 to 39 s for each readout deck
+before the iteration limits were lowered and 23 to 24 s after, 15 to 17 s
+for each latch deck and about 10 s each for the noise and agreement runs.
+CI runs it six times for its rows and six more for the planted cell fault. The sequencer's flow takes 3.8 min on two cores, and its
 testbench and reset test a few seconds each.
 
 The whole of ``.ci/run`` on a clean clone with an empty HOME:
@@ -738,8 +751,17 @@ The whole of ``.ci/run`` on a clean clone with an empty HOME:
      - 32 min 41 s
      - 200 min
      - same figures, docs and a model refactor only
+   * - 298f1bf
+     - 16 min 25 s
+     - 82 min
+     - sixteen readouts and latches, mismatch-free decks; CPU by
+       ``/usr/bin/time``, user and system time of ``.ci/run`` and every
+       process it waited for
 
 The budget is 25 minutes. The run of 6a42042 did the same work as that of
 15b62c5 in 43% more CPU time, and one model run alone took 98 s just after
 it against 69 s an hour and a half earlier, so the host ran slower, not the
-project. The margin on a normal host is about 2 minutes.
+project. The run of 298f1bf did more work than that of 15b62c5 in less
+wall time, on the same kind of host, so host speed varies between runs by
+at least that much. Its 16 min 25 s leave the 30-minute aim a margin of
+13 minutes.

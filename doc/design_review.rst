@@ -83,8 +83,8 @@ is not built yet, the entry says so and the item stands in ``signoff/pending``.
      - major
      - Noise and leakage each held to 1% of the cell sigma, with the input
        capacitor sized against noise and settling.
-     - The model rows: worst error rate 0.68 to 0.81% (CI run of commit
-       15b62c5), so the noise budget is missed, with the 2% limit met.
+     - The model rows: worst error rate 0.69 to 0.79% (CI run of commit
+       298f1bf), so the noise budget is missed, with the 2% limit met.
    * - R9
      - Re-reading at single conditions misses the temperature and supply
        combinations.
@@ -292,8 +292,9 @@ own (ideal current sources for the cells).
        flicker of the entropy devices is 74 to 83% of the noise, and a
        larger capacitor lowers only the rest. The noise is 1.3 to 1.5% of
        the cell sigma and the 1% budget is missed.
-     - The model's ``ber`` row: 0.68 to 0.81% against 2% (CI run of commit
-       15b62c5). The 0.5% stretch stands in ``signoff/pending``.
+     - The model's ``ber`` row: 0.69 to 0.79% against 2% (CI run of commit
+       298f1bf). The 0.5% stretch stands in ``signoff/pending`` as out of
+       reach.
    * - C6
      - The plan named no tune code for the ``offset`` and ``drift`` benches.
        The offset as a current scales as 1/R, which is 1.5 times larger at
@@ -443,7 +444,7 @@ judged cell of 231 was read with the wrong sign.
        whose sample means sit off a zero nominal run draws chips with
        50 +/- 1% ones) and ``test_a_nominal_offset_moves_every_chip``. The
        ``fhd`` and ``entropy_stretch`` rows at every corner: entropy 0.99997
-       to 0.99998 and FHD 0.49998 to 0.50000 (CI run of RUNREF).
+       to 0.99998 and FHD 0.49998 to 0.50000 (CI run of commit 298f1bf).
    * - R18
      - Four readouts gave the offset sigma three degrees of freedom (0.16
        to 0.30 nA against the ``offset`` bench's 0.469 nA) and left the
@@ -457,7 +458,7 @@ judged cell of 231 was read with the wrong sign.
        which its amplifier's output equals its latch's threshold.
      - The model prints ``offset_sigma_na`` and ``offset_sigma_error_na``:
        0.435 +/- 0.079 and 0.294 +/- 0.054 nA at tt against 0.469 +/- 0.069
-       nA from the bench's 24 samples (CI run of RUNREF). The design notes
+       nA from the bench's 24 samples (CI run of commit 298f1bf). The design notes
        give the comparison.
    * - R19
      - Two offset draws of about 30 read within 1e-4 nA of zero (offset
@@ -520,7 +521,7 @@ them, with short decks of the reviewer's own.
      - ``readout_offset_drift`` at ff_hot and the model's
        ``offset_drift_hot_sigma_na`` with its standard error: 0.0111 +/-
        0.0020 and 0.0093 +/- 0.0017 nA at ff_hot, of which the amplifier
-       alone gives 0.0097 and 0.0076 nA (CI run of RUNREF).
+       alone gives 0.0097 and 0.0076 nA (CI run of commit 298f1bf).
    * - R23
      - Leaf LVS cannot see a tile mirrored in alternate columns that swaps
        ``bla`` and ``blb``.

@@ -26,8 +26,8 @@ NOMINAL_ROWS = 1
 
 def block_runs(header, netlist, folder, corner):
     """Every block run at the corner: each deck with its own seed, and the systematic part from
-    mismatch-free copies. Returns the cell currents, the readout offsets, the nominal part and
-    the readouts' figures behind the offsets."""
+    mismatch-free copies. Returns the cell currents, the readouts' offsets with their latches and
+    without, and the systematic part."""
     def copy(name, index=None):
         return blocks.write_header(header, folder, name, index)
 
@@ -46,6 +46,8 @@ def block_runs(header, netlist, folder, corner):
     nominal_offset = blocks.readout_offsets(folder, "nominal_readout", 1, nominal_latch)[:, 0]
 
     # readouts and latches, paired in order
+    if decks.READOUT_DECKS * decks.READOUTS_PER_DECK != decks.LATCH_DECKS * decks.LATCHES_PER_DECK:
+        raise blocks.SimulationError("the model needs one latch for every readout")
     amplifiers = []
     for k in range(decks.READOUT_DECKS):
         stem = f"readouts{k}"

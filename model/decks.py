@@ -186,8 +186,7 @@ def _decide(count):
 
 def _bisection(stem, condition, count):
     """q is high when inp is the higher, so each bracket must decide low at its lower end and
-    high at its upper end. Every variable is kept in parentheses, since a substituted negative
-    number after a minus sign is misread."""
+    high at its upper end."""
     half = condition.vdd / 2
     target = f"{stem}_{condition.name}.txt"
     lines = [f"set low{j} = {-BRACKET_V:g}" for j in range(count)]

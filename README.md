@@ -30,7 +30,7 @@ Each cell holds two small nfet_01v8 (W 0.42 um, L 0.45 um) biased in weak invers
 
 ## Results
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). All figures below come from the CI run of commit 15b62c5 (`.ci/run` on a clean clone with an empty HOME, 22 min 44 s on 8 cores, 140 min of CPU), which ended SIGNOFF PASS on both configurations. `signoff/pending` holds only the two stretch rows that the model misses, which gate nothing. The last CI run, of commit 6a42042 (the same figures), took 32 min 41 s and 200 min of CPU for the same work, on a host that ran slower at the time (see the design notes, Run times). The readout core (pseudo-resistors, OTA and latch) is simulated from its extracted layout in every bench. The reference, the array and the kit buffers have no layout yet and are simulated from their schematics, which is why `signoff` labels the rows "on the schematic". Mismatch rows use the seeds that `signoff` fixes for each sample. The read is run at tune code 11 unless a row names another.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). All figures below come from the CI run of commit 298f1bf (`.ci/run` on a clean clone with an empty HOME, 16 min 25 s on 8 cores, 82 min of CPU by `/usr/bin/time`), which ended SIGNOFF PASS on both configurations. `signoff/pending` holds the error-rate stretch row, out of reach after four recorded attempts, and the array's LVS, which comes with the drawn array; neither gates anything. The readout core (pseudo-resistors, OTA and latch) is simulated from its extracted layout in every bench. The reference, the array and the kit buffers have no layout yet and are simulated from their schematics, which is why `signoff` labels the rows "on the schematic". Mismatch rows use the seeds that `signoff` fixes for each sample. The read is run at tune code 11 unless a row names another.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The drawn readout core, from the same run (`signoff/tattlepair_readout.toml`, SI
 | `tp_latch` | 188.6 um2 (20.9 x 9.0 um) |
 | readout core | 6820.1 um2, against an aim of 10,000 um2 |
 
-All four planted faults were caught by the same run: the OTA loads sized and drawn at L 0.5 dropped `ota_gain` to 18.4 to 25.3 dB, the pseudo-resistor segment joined to the wrong string failed LVS on `tp_pseudores`, the B entropy device left at L 0.5 dropped the model's FHD to FAULTFHD, and the reversed shift-out failed 29 of the sequencer testbench's checks.
+All four planted faults were caught by the same run: the OTA loads sized and drawn at L 0.5 dropped `ota_gain` to 18.4 to 25.3 dB, the pseudo-resistor segment joined to the wrong string failed LVS on `tp_pseudores`, the B entropy device left at L 0.5 dropped the model's FHD to 0.450 to 0.493 (four of six runs below 0.48), and the reversed shift-out failed 29 of the sequencer testbench's checks.
 
 The model's error rate is set by read noise, mostly the entropy devices' flicker noise integrated down to a ten-year retention time, which is an estimate from `.noise`. Read without noise the same chips flip at most 0.15% of their bits. The 0.5% stretch is out of reach for this cell: three recorded attempts (design notes, Stretch error rate) left it at 0.69% at best, because flicker noise and threshold mismatch scale alike with the entropy devices' area and bias. The sequencer, routed on sky130_fd_sc_hd, has 350 cells in a 92.5 x 92.5 um die, and the flow estimates its power at 6.5 uW at tt with a default activity. The datasheet, `doc/datasheet.rst`, gives every figure with its conditions.
 
