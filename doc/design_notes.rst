@@ -714,9 +714,10 @@ reads) took about 40 minutes on 6 cores.
 
 One run of the model took 69 s alone with four readouts (CI run of commit
 15b62c5). With sixteen readouts, sixteen latches and the mismatch-free decks
-it takes about 2.5 min of CPU at one corner and sample (293 s of user time
-for the two tt samples side by side on a copy of commit cf52498, with
-``/usr/bin/time``): 7 s for the cells, 18 to 39 s for each readout deck
+it takes about 2 to 2.5 min of CPU at one corner and sample (236 s of user
+time for the two tt samples side by side at commit a70ac61 with the host
+otherwise idle, and 293 s on a copy of commit cf52498 while other runs
+shared the host): 7 s for the cells, 18 to 39 s for each readout deck
 before the iteration limits were lowered and 23 to 24 s after, 15 to 17 s
 for each latch deck and about 10 s each for the noise and agreement runs.
 CI runs it six times for its rows and six more for the planted cell fault. The sequencer's flow takes 3.8 min on two cores, and its

@@ -98,7 +98,7 @@ The Makefile makes the project's virtual environment, `.venv`, from `requirement
 
 `make check` runs the project's tests (`pytest`) and then `signoff run` on each configuration in `signoff/`: `tattlepair.toml` (kind models, the whole macro with the readout core extracted, the error-and-noise model and the sequencer's own benches) and `tattlepair_readout.toml` (kind analog, the drawn readout core with its DRC, LVS, extraction and one row on each block alone). Other targets are `make model` (the error-and-noise model at the three corners, as CI runs it), `make model_plots` and `make plots` (the datasheet's plots, with matplotlib from `tools/requirements-plot.txt`), `make flow` (the sequencer through the stock OpenROAD flow on two cores, into `build/flow/`), `make layout` (draws the readout core into `build/gds/`, with the project's virtual environment on `PATH`), `make layout_plots` (the layout pictures in `doc/`), `make crossings` (each block's bench at the crossings of the supply, temperature, process and passive ranges, outside CI), `make arrays` (regenerates the array and replica netlists from their leaves), `make gmid` (regenerates the gm/ID sizing tables in `doc/gmid/`), `make draws` (prints the readout amplifier's threshold draws at eight seeds, to show that they are independent) and `make rtl`.
 
-The model is a Python package, `model/`, run as `python3 -m model` by `signoff` at each corner. It simulates its blocks through the corner's header and netlist, each deck with its own seed: the 256 cells, sixteen readouts in four decks, sixteen latches in two, the read path's noise and one read's 16 cells, and mismatch-free copies of the cells, one readout and one latch, which give the systematic part. It draws 1000 chips about that systematic part with the sampled spread, and prints `fhd`, `ber_pct`, `entropy` and `vin_error_ratio` with the figures behind them, each spread with its standard error. Its noise is an estimate from `.noise`. One run takes about 3 minutes of CPU.
+The model is a Python package, `model/`, run as `python3 -m model` by `signoff` at each corner. It simulates its blocks through the corner's header and netlist, each deck with its own seed: the 256 cells, sixteen readouts in four decks, sixteen latches in two, the read path's noise and one read's 16 cells, and mismatch-free copies of the cells, one readout and one latch, which give the systematic part. It draws 1000 chips about that systematic part with the sampled spread, and prints `fhd`, `ber_pct`, `entropy` and `vin_error_ratio` with the figures behind them, each spread with its standard error. Its noise is an estimate from `.noise`. One run takes about 2 to 2.5 minutes of CPU.
 
 ## Layout of the repository
 
