@@ -48,11 +48,12 @@ def block_runs(header, netlist, folder, corner):
     # readouts and latches, paired in order
     if decks.READOUT_DECKS * decks.READOUTS_PER_DECK != decks.LATCH_DECKS * decks.LATCHES_PER_DECK:
         raise blocks.SimulationError("the model needs one latch for every readout")
-    amplifiers = []
+    sweeps = []
     for k in range(decks.READOUT_DECKS):
         stem = f"readouts{k}"
         blocks.simulate(stem, decks.readouts(copy(stem, 1 + k), netlist, stem), folder)
-        amplifiers.append(blocks.readout_offsets(folder, stem, decks.READOUTS_PER_DECK))
+        sweeps.append(blocks.amplifier_sweeps(folder, stem, decks.READOUTS_PER_DECK))
+    amplifiers = [blocks.offsets_from_sweeps(f"readouts{k}", *sweep) for k, sweep in enumerate(sweeps)]
     latches = []
     for k in range(decks.LATCH_DECKS):
         stem = f"latches{k}"
@@ -63,8 +64,8 @@ def block_runs(header, netlist, folder, corner):
 
     latch_v = np.concatenate(latches, axis=1)
     offsets, per = [], decks.READOUTS_PER_DECK
-    for k in range(decks.READOUT_DECKS):
-        offsets.append(blocks.readout_offsets(folder, f"readouts{k}", per, latch_v[:, k * per:(k + 1) * per]))
+    for k, sweep in enumerate(sweeps):
+        offsets.append(blocks.offsets_from_sweeps(f"readouts{k}", *sweep, latch_v[:, k * per:(k + 1) * per]))
     offsets, amplifiers = np.concatenate(offsets, axis=1), np.concatenate(amplifiers, axis=1)
 
     nominal = nominal_part(nominal_ia, nominal_ib, nominal_offset)

@@ -175,7 +175,12 @@ def readout_offsets(folder, stem, count, latch_v=None):
     readouts): the bit is 1 when IA - IB + offset > 0. The decision flips where the amplifier's
     output equals its latch's threshold (latch_v, conditions x readouts, in V; zero leaves the
     latch out), so the offset is minus that input difference."""
-    centres, tables = amplifier_sweeps(folder, stem, count)
+    return offsets_from_sweeps(stem, *amplifier_sweeps(folder, stem, count), latch_v)
+
+
+def offsets_from_sweeps(stem, centres, tables, latch_v=None):
+    """readout_offsets from sweeps already read by amplifier_sweeps."""
+    count = len(centres)
     if latch_v is None:
         latch_v = np.zeros((len(MEASURED), count))
     latch_v = np.asarray(latch_v, dtype=float)
