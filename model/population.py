@@ -42,12 +42,13 @@ def current_difference_na(chips, condition):
     return ia - ib
 
 
-def read(chips, statistics, condition, rng):
-    """One read of every chip: the sign of IA - IB plus the readout offset and noise."""
+def read(chips, statistics, condition, rng, margin_na=0.0):
+    """One read of every chip: the sign of IA - IB plus the readout offset and noise, with a
+    margin current sunk from ina (positive) or inb (negative)."""
     w = weights(condition)
     ia, ib = currents_na(chips, condition)
     noise = statistics.noise_na(ia, ib, w)
-    difference = ia - ib + (chips.offset @ w)[:, None]
+    difference = ia - ib + (chips.offset @ w)[:, None] + margin_na
     return difference + noise * rng.standard_normal(difference.shape) > 0.0
 
 
@@ -55,6 +56,14 @@ def settled_bits(chips, condition):
     """Every chip's bits without read noise."""
     w = weights(condition)
     return current_difference_na(chips, condition) + (chips.offset @ w)[:, None] > 0.0
+
+
+def chip_inputs(seed):
+    """One chip's IA - IB plus its readout offset at enrolment, in nA, at typical figures, as
+    rows x columns: the chip of chip_bits, without its read noise."""
+    chips = draw_chips(typical(), 1, seed)
+    inputs = current_difference_na(chips, ENROLMENT) + (chips.offset @ weights(ENROLMENT))[:, None]
+    return inputs[0].reshape(ROWS, COLUMNS)
 
 
 def chip_bits(seed):
