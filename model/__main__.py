@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from model import agreement, blocks, decks, metrics, population
+from model import agreement, blocks, decks, enrolment, metrics, population
 from model.conditions import ENROLMENT, MEASURED, READS, Condition, weights
 from model.statistics import fit, nominal_part, sigma_error
 
@@ -44,6 +44,7 @@ def block_runs(header, netlist, folder, corner):
     blocks.simulate("nominal_latch", decks.latches(copy("nominal_latch"), netlist, "nominal_latch", common_v, 1), folder)
     nominal_latch = blocks.latch_thresholds(folder, "nominal_latch", 1)
     nominal_offset = blocks.readout_offsets(folder, "nominal_readout", 1, nominal_latch)[:, 0]
+    tune_na = float(blocks.tune_currents(folder, "nominal_readout", 1)[0])
 
     # readouts and latches, paired in order
     if decks.READOUT_DECKS * decks.READOUTS_PER_DECK != decks.LATCH_DECKS * decks.LATCHES_PER_DECK:
@@ -72,7 +73,7 @@ def block_runs(header, netlist, folder, corner):
     index = 1 + decks.READOUT_DECKS + decks.LATCH_DECKS
     blocks.simulate("noise", decks.noise(copy("noise", index), netlist), folder)
     blocks.simulate("agreement", decks.agreement(copy("agreement", index + 1), netlist, corner), folder)
-    return ia, ib, offsets, amplifiers, nominal
+    return ia, ib, offsets, amplifiers, nominal, tune_na
 
 
 def amplifier_inputs(folder, corner):
@@ -94,20 +95,34 @@ def chips_and_reads(statistics):
     chips = population.draw_chips(statistics, CHIPS, CHIP_SEED)
     rng = np.random.default_rng(CHIP_SEED + 1)
     enrolled = population.read(chips, statistics, ENROLMENT, rng)
-    rates = {condition.name: metrics.bit_error_rate(enrolled, population.read(chips, statistics, condition, rng))
-             for condition in READS}
+    reads = {condition.name: population.read(chips, statistics, condition, rng) for condition in READS}
+    rates = {name: metrics.bit_error_rate(enrolled, bits) for name, bits in reads.items()}
 
     # the same chips read without noise: what temperature and supply alone cost
     settled = population.settled_bits(chips, ENROLMENT)
     drift = {condition.name: metrics.bit_error_rate(settled, population.settled_bits(chips, condition))
              for condition in READS}
-    return enrolled, rates, drift
+    return chips, enrolled, reads, rates, drift
+
+
+def kept_bits(chips, statistics, enrolled, reads, margin):
+    """The enrolment read's margin reads, with noise of their own, mark the stable cells; each
+    condition's error rate over the kept cells is the mean of their flip probabilities, with the
+    errors counted in the reads beside it."""
+    kept = enrolment.enrol(chips, statistics, margin, np.random.default_rng(CHIP_SEED + 2))[1]
+    share = kept.mean(axis=1)
+    rates, counted = {}, {}
+    for condition in READS:
+        probability = enrolment.flip_probability(chips, statistics, enrolled, condition)
+        rates[condition.name] = enrolment.kept_rate(probability, kept)
+        counted[condition.name] = int(np.count_nonzero((reads[condition.name] != enrolled) & kept))
+    return kept, float(share.mean()), float(np.std(share, ddof=1) / np.sqrt(len(share))), rates, counted
 
 
 def main():
     header, netlist, folder, corner = environment()
     try:
-        ia, ib, offsets, amplifiers, nominal = block_runs(header, netlist, folder, corner)
+        ia, ib, offsets, amplifiers, nominal, tune_na = block_runs(header, netlist, folder, corner)
         flicker, shot, rest, (mos, poly) = blocks.noise_parts(folder)
         if mos == 0 or poly == 0:
             raise blocks.SimulationError(f"the noise run shows {mos} noisy mos devices and {poly} noisy poly resistors")
@@ -117,7 +132,10 @@ def main():
         return 1
 
     statistics = fit(ia, ib, offsets, flicker, shot, rest, nominal)
-    enrolled, rates, drift_rates = chips_and_reads(statistics)
+    chips, enrolled, reads, rates, drift_rates = chips_and_reads(statistics)
+    margin = enrolment.margin_na(tune_na)
+    kept, kept_share, kept_share_error, kept_rates, kept_counted = kept_bits(chips, statistics, enrolled, reads, margin)
+    kept_worst = max(kept_rates, key=lambda name: kept_rates[name][0])
     worst_name, worst_rate = metrics.worst(rates)
     distances = metrics.inter_chip_fhd_values(enrolled)
 
@@ -162,6 +180,15 @@ def main():
         "noise_estimate_worst_na": max(noise),
         "noise_flicker_share": float(statistics.flicker[0] * 2 * typical_na[0] ** 2 / noise[0] ** 2),
         "drift_ber_pct": 100.0 * metrics.worst(drift_rates)[1],
+        "margin_na": margin,
+        "tune_unit_na": tune_na,
+        "kept_share": kept_share,
+        "kept_share_error": kept_share_error,
+        "kept_share_least": float(kept.mean(axis=1).min()),
+        "kept_ber_pct": 100.0 * kept_rates[kept_worst][0],
+        "kept_ber_error_pct": 100.0 * kept_rates[kept_worst][1],
+        "kept_errors_counted": kept_counted[kept_worst],
+        "kept_bits": int(np.count_nonzero(kept)),
         "noisy_mos_devices": mos,
         "noisy_poly_resistors": poly,
     }
@@ -172,6 +199,7 @@ def main():
           f".noise, with flicker counted from {decks.NOISE_LOW_HZ:.3g} Hz, a read "
           f"{decks.RETENTION_S / 3.15576e7:.0f} years after enrolment")
     print(f"worst condition: {worst_name}")
+    print(f"worst condition of the kept bits: {kept_worst}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -179,6 +207,8 @@ def main():
     with open(os.path.join(folder, "model.json"), "w") as handle:
         json.dump({"figures": figures, "worst_condition": worst_name,
                    "fhd_values": np.round(distances, 5).tolist(),
+                   "kept_ber_pct": {name: 100.0 * rate for name, (rate, _) in kept_rates.items()},
+                   "kept_errors_counted": kept_counted,
                    "offsets_na": offsets.tolist(), "amplifier_offsets_na": amplifiers.tolist(),
                    "pseudoresistor_a": side_a, "pseudoresistor_b": side_b,
                    "cells": cells.tolist(), "model_vin": model_v.tolist()}, handle)

@@ -210,6 +210,15 @@ def output_common_modes(folder, stem, count):
     return common
 
 
+def tune_currents(folder, stem, count):
+    """Each readout's tune unit at enrolment, in nA."""
+    path = os.path.join(folder, f"{stem}_tune.txt")
+    values = np.array(list(printed_values(path).values()))
+    if len(values) != count or not np.all(values > 0):
+        raise SimulationError(f"{path}: tune currents {values.tolist()} for {count} readouts")
+    return values
+
+
 def latch_thresholds(folder, stem, count):
     """Input difference in V at which each latch's decision flips (conditions x latches)."""
     thresholds = np.zeros((len(MEASURED), count))

@@ -6,6 +6,8 @@ ROWS = COLUMNS = 16
 READOUT_DECKS = 4
 READOUTS_PER_DECK = 4
 ENTROPY = "@m.{path}.xm{side}.msky130_fd_pr__nfet_01v8[id]"
+# the reference's tune output, which the pseudo-resistors and the margin mirror copy
+TUNE = "@m.{path}.xtune2.msky130_fd_pr__pfet_01v8[id]"
 
 # column lines sit about 0.1 V below vdda during a read
 COLUMN_DROP = 0.1
@@ -137,8 +139,11 @@ def readouts(header, netlist, stem, count=READOUTS_PER_DECK):
 
     # every readout then sits near its own crossing, where its output stays linear, so a short
     # sweep at each condition needs no gmin stepping
+    tunes = " ".join(f"abs({TUNE.format(path=f'xreference{j}')})*1e9" for j in range(count))
     for condition in MEASURED:
         lines += _condition(condition)
+        if condition == MEASURED[0]:
+            lines += ["op", f"print {tunes} > {stem}_tune.txt"]
         lines += ["op", f"print {common} > {stem}_common_{condition.name}.txt",
                   f"dc vsweep {-WINDOW_NA:g} {WINDOW_NA:g} {WINDOW_STEP_NA:g}",
                   f"wrdata {stem}_{condition.name}.txt {outputs}", ""]

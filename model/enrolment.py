@@ -1,7 +1,9 @@
+import math
+
 import numpy as np
 
 from model import population
-from model.conditions import ENROLMENT
+from model.conditions import ENROLMENT, weights
 
 # the margin mirror is this many series units of the tune diode, so its current is the tune
 # unit over this count at every corner
@@ -37,3 +39,30 @@ def chip_enrolment(seed, margin=None):
     inputs = population.chip_inputs(seed)
     return (population.chip_bits(seed),
             margin_read(inputs, margin, True, False) == margin_read(inputs, margin, False, True))
+
+
+def _tail(z):
+    """Probability that a standard normal draw exceeds z."""
+    return 0.5 * np.frompyfunc(math.erfc, 1, 1)(np.asarray(z) / math.sqrt(2.0)).astype(float)
+
+
+def flip_probability(chips, statistics, enrolled, condition):
+    """Each cell's probability that a read at this condition disagrees with its enrolled bit,
+    over the read's noise."""
+    w = weights(condition)
+    ia, ib = population.currents_na(chips, condition)
+    settled = ia - ib + (chips.offset @ w)[:, None]
+    noise = statistics.noise_na(ia, ib, w)
+    towards = np.where(enrolled, settled, -settled)
+    return _tail(towards / np.maximum(noise, 1e-12))
+
+
+def kept_rate(values, kept):
+    """Mean of values over the kept cells of every chip, and its standard error from the chips'
+    own spread (a ratio estimate over chips)."""
+    values, kept = np.asarray(values, dtype=float), np.asarray(kept, dtype=bool)
+    totals, counts = (values * kept).sum(axis=1), kept.sum(axis=1)
+    rate = totals.sum() / counts.sum()
+    residual = totals - rate * counts
+    error = np.std(residual, ddof=1) / (counts.mean() * np.sqrt(len(counts)))
+    return float(rate), float(error)
