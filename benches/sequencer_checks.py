@@ -1,5 +1,7 @@
 from dataclasses import dataclass
 
+from model.enrolment import margin_read
+
 WIDTH = 16
 ALL_COLUMNS_OFF = (1 << WIDTH) - 1
 
@@ -12,13 +14,21 @@ POWER_DOWN_CYCLE = WIDTH * COLUMN_CYCLES
 SHIFT_CYCLE = POWER_DOWN_CYCLE + 1
 IDLE_CYCLE = SHIFT_CYCLE + WIDTH
 
+# enrolment: a plain read and two margin reads a column, then the response and the mask
+ENROL_READS = 3
+ENROL_COLUMN_CYCLES = ENROL_READS * COLUMN_CYCLES
+ENROL_POWER_DOWN_CYCLE = WIDTH * ENROL_COLUMN_CYCLES
+ENROL_SHIFT_CYCLE = ENROL_POWER_DOWN_CYCLE + 1
+ENROL_IDLE_CYCLE = ENROL_SHIFT_CYCLE + 2 * WIDTH
+
 # what the analog macro needs, whatever the schedule
 # column 0 settles for 14 cycles, the shortest of the schedule, and the read bench holds bit 0 to it
 SETTLE_MIN_CYCLES = LATCH_PHASE - FIRST_EQ_CYCLES
 EQ_MIN_CYCLES = NEXT_EQ_CYCLES
 
-CONTROLS = ("en", "eq", "latch_clk", "row_sel", "col_sel_n")
-SCHEDULED = ("en", "eq", "latch_clk", "row_sel", "col_sel_n", "dout_valid", "busy")
+CONTROLS = ("en", "eq", "latch_clk", "row_sel", "col_sel_n", "mode_enrol", "margin_a", "margin_b")
+SCHEDULED = ("en", "eq", "latch_clk", "row_sel", "col_sel_n", "mode_enrol", "margin_a", "margin_b",
+             "dout_valid", "busy")
 
 
 @dataclass(frozen=True)
@@ -32,6 +42,9 @@ class Sample:
     dout: int | None = 0
     dout_valid: int | None = 0
     busy: int | None = 0
+    mode_enrol: int | None = 0
+    margin_a: int | None = 0
+    margin_b: int | None = 0
 
 
 def one_hot(value):
@@ -51,8 +64,8 @@ def bit_string(bits):
     return "".join("1" if bit else "0" for bit in bits)
 
 
-def response_error(shifted, expected):
-    """Why a shifted response, column 0 first, is not the expected row, or None."""
+def response_error(shifted, expected, name="response"):
+    """Why a shifted response (or mask), column 0 first, is not the expected row, or None."""
     shifted = [None if bit is None else int(bit) for bit in shifted]
     expected = [int(bool(bit)) for bit in expected]
     if len(shifted) != len(expected):
@@ -61,34 +74,44 @@ def response_error(shifted, expected):
         return f"bit {shifted.index(None)} was unknown"
     wrong = [column for column, (got, want) in enumerate(zip(shifted, expected)) if got != want]
     if wrong:
-        return (f"response {bit_string(shifted)} against {bit_string(expected)}, "
+        return (f"{name} {bit_string(shifted)} against {bit_string(expected)}, "
                 f"wrong in columns {', '.join(map(str, wrong))}")
     return None
 
 
-def expected_sample(cycle, row):
+def idle_cycle(enrol=False):
+    return ENROL_IDLE_CYCLE if enrol else IDLE_CYCLE
+
+
+def expected_sample(cycle, row, enrol=False):
     """The outputs in a cycle of a read of this row, counted from the synchronised wake edge."""
-    if cycle < 0 or cycle >= IDLE_CYCLE:
+    column_cycles = ENROL_COLUMN_CYCLES if enrol else COLUMN_CYCLES
+    power_down = ENROL_POWER_DOWN_CYCLE if enrol else POWER_DOWN_CYCLE
+    shift = ENROL_SHIFT_CYCLE if enrol else SHIFT_CYCLE
+    if cycle < 0 or cycle >= idle_cycle(enrol):
         return Sample()
-    if cycle >= POWER_DOWN_CYCLE:
-        return Sample(dout_valid=int(cycle >= SHIFT_CYCLE), busy=1)
-    column, phase = divmod(cycle, COLUMN_CYCLES)
+    if cycle >= power_down:
+        return Sample(dout_valid=int(cycle >= shift), busy=1)
+    column, step = divmod(cycle, column_cycles)
+    read, phase = divmod(step, COLUMN_CYCLES)
     equalise = FIRST_EQ_CYCLES if column == 0 else NEXT_EQ_CYCLES
-    return Sample(en=1, eq=int(phase < equalise), latch_clk=int(phase == LATCH_PHASE),
-                  row_sel=1 << row, col_sel_n=ALL_COLUMNS_OFF & ~(1 << column), busy=1)
+    return Sample(en=1, eq=int(read == 0 and phase < equalise), latch_clk=int(phase == LATCH_PHASE),
+                  row_sel=1 << row, col_sel_n=ALL_COLUMNS_OFF & ~(1 << column), busy=1,
+                  mode_enrol=int(enrol), margin_a=int(read == 1), margin_b=int(read == 2))
 
 
-def schedule_errors(trace, row):
+def schedule_errors(trace, row, enrol=False):
     """The first departure of each output from the timing table, for a trace that starts at cycle 0.
 
     The trace must run at least one cycle past the read, so that the falling edges are judged too.
     """
     errors = []
-    if len(trace) <= IDLE_CYCLE:
-        errors.append(f"the read was watched for {len(trace)} cycles, not {IDLE_CYCLE + 1}")
+    end = idle_cycle(enrol)
+    if len(trace) <= end:
+        errors.append(f"the read was watched for {len(trace)} cycles, not {end + 1}")
     for name in SCHEDULED:
-        for cycle, sample in enumerate(trace[:IDLE_CYCLE + 1]):
-            got, want = getattr(sample, name), getattr(expected_sample(cycle, row), name)
+        for cycle, sample in enumerate(trace[:end + 1]):
+            got, want = getattr(sample, name), getattr(expected_sample(cycle, row, enrol), name)
             if got != want:
                 shown = "unknown" if got is None else f"{got:#x}"
                 errors.append(f"{name} is {shown} in cycle {cycle}, not {want:#x}")
@@ -101,15 +124,27 @@ def shifted_bits(trace):
     return [sample.dout for sample in trace if sample.dout_valid]
 
 
+def enrolment_errors(shifted, response, mask):
+    """Why the 32 bits of an enrolment read are not this response followed by this mask."""
+    if len(shifted) != 2 * WIDTH:
+        return [f"{len(shifted)} bits were shifted out, not {2 * WIDTH}"]
+    errors = [response_error(shifted[:WIDTH], response), response_error(shifted[WIDTH:], mask, "mask")]
+    return [error for error in errors if error is not None]
+
+
 class AnalogMacro:
     """Stand-in of the analog macro: answers latch_clk from a chip's bits and checks its controls.
 
-    Call cycle() once in every clock cycle with the outputs of that cycle, and answer() when
-    latch_clk rises. Each broken rule is reported once in each read.
+    A plain read answers the chip's bits, and a read with a margin line high answers the settled
+    margin read of the cell's input (IA - IB plus offset, nA). Call cycle() once in every clock
+    cycle with the outputs of that cycle, and answer() when latch_clk rises. Each broken rule is
+    reported once in each read.
     """
 
-    def __init__(self, bits):
+    def __init__(self, bits, inputs=None, margin=None):
         self.bits = bits
+        self.inputs = inputs
+        self.margin = margin
         self.broken = {}
         self.latches = 0
         self._reset_state()
@@ -119,6 +154,8 @@ class AnalogMacro:
         self.column = None
         self.eq_cycles = 0
         self.settle_cycles = 0
+        self.sinks = (0, 0)
+        self.enrolling = None
         self.was_latching = False
         self.was_on = False
 
@@ -144,8 +181,10 @@ class AnalogMacro:
             return
 
         if not sample.en:
-            if sample.eq or sample.latch_clk or sample.row_sel or sample.col_sel_n != ALL_COLUMNS_OFF:
-                self._break("control while off", f"en is low with eq, latch_clk or a select active{where}")
+            if (sample.eq or sample.latch_clk or sample.row_sel or sample.col_sel_n != ALL_COLUMNS_OFF
+                    or sample.mode_enrol or sample.margin_a or sample.margin_b):
+                self._break("control while off",
+                            f"en is low with eq, latch_clk, a select, mode_enrol or a margin line active{where}")
             self._reset_state()
             return
 
@@ -159,11 +198,27 @@ class AnalogMacro:
         if not self.was_on:
             self.row = row
 
+        if self.was_on and sample.mode_enrol != self.enrolling:
+            self._break("mode changed", f"mode_enrol went from {self.enrolling} to {sample.mode_enrol} "
+                                        f"during the read{where}")
+        self.enrolling = sample.mode_enrol
+        sinks = (sample.margin_a, sample.margin_b)
+        if any(sinks):
+            if not sample.mode_enrol:
+                self._break("margin without mode_enrol", f"a margin line is high with mode_enrol low{where}")
+            if all(sinks):
+                self._break("both margins", f"margin_a and margin_b are both high{where}")
+            if sample.eq:
+                self._break("margin during eq", f"a margin line is high with eq high{where}")
+
         if column != self.column:
             if not sample.eq:
                 self._break("column without eq", f"column {column} was selected with eq low{where}")
             self.column = column
             self.eq_cycles = 0
+            self.settle_cycles = 0
+        if sinks != self.sinks:
+            self.sinks = sinks
             self.settle_cycles = 0
         if sample.eq:
             if self.settle_cycles:
@@ -186,9 +241,14 @@ class AnalogMacro:
         self.was_latching = bool(sample.latch_clk)
         self.was_on = True
 
-    def answer(self, row_sel, col_sel_n):
-        """The latch decision for the selected cell, or None where no single cell is selected."""
+    def answer(self, row_sel, col_sel_n, margin_a=0, margin_b=0):
+        """The latch decision for the selected cell, or None where no single cell is selected or
+        both margin lines are high."""
         row, column = one_hot(row_sel), one_cold(col_sel_n)
-        if row is None or column is None:
+        if row is None or column is None or margin_a is None or margin_b is None or (margin_a and margin_b):
             return None
-        return int(bool(self.bits[row][column]))
+        if not (margin_a or margin_b):
+            return int(bool(self.bits[row][column]))
+        if self.inputs is None:
+            return None
+        return int(bool(margin_read(self.inputs[row][column], self.margin, margin_a, margin_b)))

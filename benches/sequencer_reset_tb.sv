@@ -2,15 +2,16 @@
 
 module sequencer_reset_tb;
 
-    localparam int OUTPUTS = 8;
+    localparam int OUTPUTS = 11;
 
     logic        clk = 1'b0;
     logic        clock_on = 1'b0;
     logic        rst_n = 1'b1;
     logic        wake = 1'b0;
     logic [3:0]  challenge = 4'd0;
+    logic        enrol = 1'b0;
     logic        q = 1'b0;
-    logic        en, eq, latch_clk, dout, dout_valid, busy;
+    logic        en, eq, latch_clk, mode_enrol, margin_a, margin_b, dout, dout_valid, busy;
     logic [15:0] row_sel, col_sel_n;
 
     logic [OUTPUTS-1:0] found = '0;
@@ -35,6 +36,9 @@ module sequencer_reset_tb;
         note(5, "dout", $isunknown(dout), moment);
         note(6, "dout_valid", $isunknown(dout_valid), moment);
         note(7, "busy", $isunknown(busy), moment);
+        note(8, "mode_enrol", $isunknown(mode_enrol), moment);
+        note(9, "margin_a", $isunknown(margin_a), moment);
+        note(10, "margin_b", $isunknown(margin_b), moment);
     endtask
 
     initial begin

@@ -7,22 +7,27 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, SimTimeoutError, Timer, with_timeout
 from cocotb.types import Logic, LogicArray
 
-from model.population import chip_bits
-from sequencer_checks import (ALL_COLUMNS_OFF, IDLE_CYCLE, WIDTH, AnalogMacro, Sample, response_error,
-                              schedule_errors, shifted_bits)
+from model.enrolment import chip_enrolment, margin_na
+from model.population import chip_bits, chip_inputs
+from sequencer_checks import (ALL_COLUMNS_OFF, ENROL_IDLE_CYCLE, ENROL_READS, IDLE_CYCLE, WIDTH, AnalogMacro,
+                              Sample, enrolment_errors, idle_cycle, response_error, schedule_errors, shifted_bits)
 
 PERIOD_NS = 1000
 LATCH_DELAY_NS = 10
-READ_TIMEOUT_NS = (IDLE_CYCLE + 20) * PERIOD_NS
 QUIET_CYCLES = IDLE_CYCLE + 40
 START_CYCLES = 6
 LAST_BUSY_CYCLE = IDLE_CYCLE - 1
+ENROL_LAST_BUSY_CYCLE = ENROL_IDLE_CYCLE - 1
 
 # first decision after the wake pin, with a synchroniser of one to two cycles
 FIRST_DECISION_NS = (21 * PERIOD_NS, 22 * PERIOD_NS)
 
 CHIP = int(os.environ.get("SEQUENCER_CHIP", "1"))
 CHECK_FILE = os.environ.get("SEQUENCER_CHECKS", "sequencer_checks.jsonl")
+
+
+def read_timeout_ns(enrol):
+    return (idle_cycle(enrol) + 20) * PERIOD_NS
 
 
 def level(signal):
@@ -37,9 +42,11 @@ class Bench:
         self.dut = dut
         self.name = name
         self.bits = chip_bits(CHIP)
-        self.macro = AnalogMacro(self.bits)
+        self.response, self.mask = chip_enrolment(CHIP)
+        self.macro = AnalogMacro(self.bits, chip_inputs(CHIP), margin_na())
         self.trace = []
         self.latch_times = []
+        self.woken = 0
         self.checks = 0
         self.failed = []
 
@@ -60,13 +67,15 @@ class Bench:
         dut = self.dut
         return Sample(en=level(dut.en), eq=level(dut.eq), latch_clk=level(dut.latch_clk),
                       row_sel=level(dut.row_sel), col_sel_n=level(dut.col_sel_n), dout=level(dut.dout),
-                      dout_valid=level(dut.dout_valid), busy=level(dut.busy))
+                      dout_valid=level(dut.dout_valid), busy=level(dut.busy), mode_enrol=level(dut.mode_enrol),
+                      margin_a=level(dut.margin_a), margin_b=level(dut.margin_b))
 
     async def start(self):
         dut = self.dut
         dut.rst_n.value = 0
         dut.wake.value = 0
         dut.challenge.value = 0
+        dut.enrol.value = 0
         dut.q.value = 0
         Clock(dut.clk, PERIOD_NS, unit="ns").start(start_high=False)
 
@@ -92,30 +101,33 @@ class Bench:
             await RisingEdge(dut.latch_clk)
             self.latch_times.append(get_sim_time("ns"))
             await Timer(LATCH_DELAY_NS, "ns")
-            decision = self.macro.answer(level(dut.row_sel), level(dut.col_sel_n))
+            decision = self.macro.answer(level(dut.row_sel), level(dut.col_sel_n), level(dut.margin_a),
+                                         level(dut.margin_b))
             dut.q.value = Logic("X") if decision is None else decision
 
     def _macro_errors(self):
         self.check_all(self.macro.take_errors(), "analog protocol")
 
-    async def wake(self, challenge, offset_ns=300, width_ns=3 * PERIOD_NS):
+    async def wake(self, challenge, offset_ns=300, width_ns=3 * PERIOD_NS, enrol=False):
         """Raise wake offset_ns after a rising clock edge, and lower it width_ns later."""
         dut = self.dut
         await RisingEdge(dut.clk)
         await Timer(offset_ns, "ns")
         dut.challenge.value = challenge
+        dut.enrol.value = int(enrol)
         dut.wake.value = 1
         cocotb.start_soon(self.release_wake(width_ns))
-        return get_sim_time("ns")
+        self.woken = get_sim_time("ns")
+        return self.woken
 
     async def release_wake(self, width_ns):
         await Timer(width_ns, "ns")
         self.dut.wake.value = 0
 
-    async def wait_read(self):
+    async def wait_read(self, enrol=False):
         """Until busy has fallen, or it never rose; False after a read that never ends."""
         try:
-            await with_timeout(self._through_read(), READ_TIMEOUT_NS, "ns")
+            await with_timeout(self._through_read(), read_timeout_ns(enrol), "ns")
         except SimTimeoutError:
             return False
         return True
@@ -131,21 +143,22 @@ class Bench:
         while level(dut.busy) != 0:
             await FallingEdge(dut.clk)
 
-    async def read(self, challenge, offset_ns=300, width_ns=3 * PERIOD_NS, label=None):
+    async def read(self, challenge, offset_ns=300, width_ns=3 * PERIOD_NS, label=None, enrol=False):
         """One read, judged against the chip's row."""
         self.begin()
-        woken = await self.wake(challenge, offset_ns, width_ns)
-        ended = await self.wait_read()
+        woken = await self.wake(challenge, offset_ns, width_ns, enrol)
+        ended = await self.wait_read(enrol)
         await FallingEdge(self.dut.clk)
-        self.judge_read(challenge, woken, ended, label or f"challenge {challenge}")
+        mode = "enrolment" if enrol else "challenge"
+        self.judge_read(challenge, woken, ended, label or f"{mode} {challenge}", enrol)
 
     def begin(self):
         self._macro_errors()
         self.trace = []
         self.latch_times = []
 
-    def judge_read(self, row, woken, ended, label):
-        self.check(ended, f"{label}: busy still high {READ_TIMEOUT_NS / 1000:.0f} us after wake")
+    def judge_read(self, row, woken, ended, label, enrol=False):
+        self.check(ended, f"{label}: busy still high {read_timeout_ns(enrol) / 1000:.0f} us after wake")
         samples = [sample for _, sample in self.trace]
         busy = [sample.busy for sample in samples]
         if 1 not in busy:
@@ -153,16 +166,35 @@ class Bench:
             return
         first = busy.index(1)
         read = samples[first:]
-        self.check_all(schedule_errors(read, row), label)
-        error = response_error(shifted_bits(read), self.bits[row])
-        self.check(error is None, f"{label}: {error}")
-        self.check(len(self.latch_times) == WIDTH, f"{label}: {len(self.latch_times)} latch decisions, not {WIDTH}")
+        self.check_all(schedule_errors(read, row, enrol), label)
+        if enrol:
+            self.check_all(enrolment_errors(shifted_bits(read), self.response[row], self.mask[row]), label)
+        else:
+            error = response_error(shifted_bits(read), self.bits[row])
+            self.check(error is None, f"{label}: {error}")
+        latches = WIDTH * (ENROL_READS if enrol else 1)
+        self.check(len(self.latch_times) == latches,
+                   f"{label}: {len(self.latch_times)} latch decisions, not {latches}")
         if self.latch_times:
             delay = self.latch_times[0] - woken
             low, high = FIRST_DECISION_NS
             self.check(low <= delay <= high,
                        f"{label}: first decision {delay / 1000:.3f} us after wake, not {low / 1000:.0f} to {high / 1000:.0f} us")
         self._macro_errors()
+
+    def since_wake(self):
+        """The samples after the last wake edge, and the latch_clk edges, in ns after it."""
+        samples = [sample for time, sample in self.trace if time > self.woken]
+        return samples, [time - self.woken for time in self.latch_times]
+
+    @staticmethod
+    def first_difference(first, second):
+        for cycle, (one, other) in enumerate(zip(first, second)):
+            if one != other:
+                return f" in cycle {cycle} after wake, {other} against {one}"
+        if len(first) != len(second):
+            return f", {len(second)} cycles against {len(first)}"
+        return ""
 
     async def expect_nothing(self, label, cycles=QUIET_CYCLES):
         """No read may start for this many cycles."""
@@ -184,7 +216,8 @@ class Bench:
 
 def off_errors(sample):
     """Which controls are still active, with rst_n low."""
-    active = [name for name in ("en", "eq", "latch_clk", "busy", "dout_valid") if getattr(sample, name) != 0]
+    active = [name for name in ("en", "eq", "latch_clk", "mode_enrol", "margin_a", "margin_b", "busy", "dout_valid")
+              if getattr(sample, name) != 0]
     if sample.row_sel != 0:
         active.append("row_sel")
     if sample.col_sel_n != ALL_COLUMNS_OFF:
@@ -353,5 +386,139 @@ async def reset_during_read(dut):
             await bench.expect_nothing(f"after reset with {name}", cycles=5)
 
             await bench.read(challenge ^ 5, label=f"read after reset with {name}")
+    finally:
+        bench.finish()
+
+
+@cocotb.test(timeout_time=30, timeout_unit="ms")
+async def enrolment_challenges(dut):
+    bench = Bench(dut, "enrolment_challenges")
+    await bench.start()
+    try:
+        rows = (4, 5, 14, 15, 0, 9)
+        bench.check(any(not bench.mask[row].all() for row in rows),
+                    f"rows {', '.join(map(str, rows))} of chip {CHIP} have no unstable cell, so the test shows nothing")
+        for index, row in enumerate(rows):
+            offset = 80 + (index * 370) % 900
+            width = (2 + index % 3) * PERIOD_NS + 100
+            await bench.read(row, offset, width, enrol=True)
+    finally:
+        bench.finish()
+
+
+@cocotb.test(timeout_time=30, timeout_unit="ms")
+async def enrol_toggled(dut):
+    bench = Bench(dut, "enrol_toggled")
+    await bench.start()
+    try:
+        for row, enrol in ((3, False), (3, True), (12, True), (12, False), (5, True), (8, False), (8, True)):
+            await bench.read(row, enrol=enrol)
+    finally:
+        bench.finish()
+
+
+@cocotb.test(timeout_time=30, timeout_unit="ms")
+async def wake_during_enrolment(dut):
+    bench = Bench(dut, "wake_during_enrolment")
+    await bench.start()
+    try:
+        # pulses in column 7 and in the mask shift-out, then wake held high from one of the last
+        # three busy cycles, with enrol low and high
+        for held, enrol in ((ENROL_LAST_BUSY_CYCLE - 2, False), (ENROL_LAST_BUSY_CYCLE - 1, True),
+                            (ENROL_LAST_BUSY_CYCLE, False)):
+            bench.begin()
+            woken = await bench.wake(14, enrol=True)
+            await RisingEdge(dut.busy)
+
+            await ClockCycles(dut.clk, 450)
+            await bench.wake(13, width_ns=4 * PERIOD_NS)
+            await ClockCycles(dut.clk, 980 - 451)
+            await bench.wake(1, width_ns=4 * PERIOD_NS, enrol=True)
+            await ClockCycles(dut.clk, held - 981)
+            await Timer(300, "ns")
+            dut.challenge.value = 6
+            dut.enrol.value = int(enrol)
+            dut.wake.value = 1
+
+            label = f"wake edges during an enrolment read, held from cycle {held}"
+            ended = await bench.wait_read(enrol=True)
+            await FallingEdge(dut.clk)
+            bench.judge_read(14, woken, ended, label, enrol=True)
+            cocotb.start_soon(bench.release_wake(5 * PERIOD_NS))
+            await bench.expect_nothing(f"after a read with {label}")
+    finally:
+        bench.finish()
+
+
+@cocotb.test(timeout_time=30, timeout_unit="ms")
+async def reset_during_enrolment(dut):
+    bench = Bench(dut, "reset_during_enrolment")
+    await bench.start()
+    try:
+        points = ((159, "latch_clk and margin_a high", 4), (345, "margin_b high", 15), (540, "eq high", 5),
+                  (982, "mask shift-out", 14))
+        for cycle, name, challenge in points:
+            bench.begin()
+            await bench.wake(challenge, enrol=True)
+            await RisingEdge(dut.busy)
+            await ClockCycles(dut.clk, cycle)
+            await Timer(PERIOD_NS // 2 + 30, "ns")
+
+            dut.rst_n.value = 0
+            await ReadOnly()
+            active = off_errors(bench.outputs())
+            bench.check(not active, f"reset with {name}: {', '.join(active)} still active")
+            bench.macro.power_down()
+            await ClockCycles(dut.clk, 3)
+            await Timer(PERIOD_NS // 4, "ns")
+            dut.rst_n.value = 1
+            await bench.expect_nothing(f"after reset with {name}", cycles=5)
+
+            await bench.read(challenge ^ 3, label=f"enrolment after reset with {name}", enrol=True)
+            await bench.read(challenge ^ 6, label=f"read after reset with {name}")
+    finally:
+        bench.finish()
+
+
+@cocotb.test(timeout_time=30, timeout_unit="ms")
+async def plain_after_enrolment(dut):
+    bench = Bench(dut, "plain_after_enrolment")
+    await bench.start()
+    try:
+        for row, enrolled, offset in ((6, 6, 300), (10, 3, 700)):
+            await bench.read(row, offset)
+            before = bench.since_wake()
+            await bench.read(enrolled, enrol=True)
+            await bench.read(row, offset)
+            after = bench.since_wake()
+            label = f"read of row {row} after an enrolment of row {enrolled}"
+            bench.check(len(before[0]) > IDLE_CYCLE and before[0] == after[0],
+                        f"{label}: outputs differ from the read before it{bench.first_difference(before[0], after[0])}")
+            bench.check(before[1] == after[1],
+                        f"{label}: latch_clk rose at {after[1]} ns after wake, not {before[1]}")
+    finally:
+        bench.finish()
+
+
+@cocotb.test(timeout_time=30, timeout_unit="ms")
+async def enrol_change(dut):
+    bench = Bench(dut, "enrol_change")
+    await bench.start()
+    try:
+        for row, enrol in ((5, True), (4, False)):
+            bench.begin()
+            woken = await bench.wake(row, enrol=enrol)
+            await RisingEdge(dut.busy)
+            await Timer(1, "ns")
+            dut.enrol.value = int(not enrol)
+            await ClockCycles(dut.clk, 150)
+            dut.enrol.value = int(enrol)
+            await ClockCycles(dut.clk, 150)
+            dut.enrol.value = int(not enrol)
+            ended = await bench.wait_read(enrol)
+            await FallingEdge(dut.clk)
+            mode = "enrolment" if enrol else "plain read"
+            bench.judge_read(row, woken, ended, f"{mode} with enrol changed after busy rose", enrol)
+            await ClockCycles(dut.clk, 5)
     finally:
         bench.finish()

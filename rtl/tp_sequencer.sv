@@ -3,12 +3,16 @@ module tp_sequencer (
     input  logic        rst_n,
     input  logic        wake,
     input  logic [3:0]  challenge,
+    input  logic        enrol,
     input  logic        q,
     output logic        en,
     output logic        eq,
     output logic        latch_clk,
     output logic [15:0] row_sel,
     output logic [15:0] col_sel_n,
+    output logic        mode_enrol,
+    output logic        margin_a,
+    output logic        margin_b,
     output logic        dout,
     output logic        dout_valid,
     output logic        busy
@@ -21,11 +25,18 @@ module tp_sequencer (
 
     typedef enum logic [1:0] {IDLE, READ, POWER_DOWN, SHIFT} state_t;
 
+    // the three reads of a column in enrolment, the plain one alone otherwise
+    typedef enum logic [1:0] {PLAIN, SINK_A, SINK_B} pass_t;
+
     state_t      state, next_state;
+    pass_t       pass, next_pass;
     logic [4:0]  phase, next_phase;
     logic [3:0]  column, next_column;
     logic [3:0]  row, next_row;
-    logic [15:0] bits;
+    logic        enrolling, next_enrolling;
+    logic        shift_mask, next_shift_mask;
+    logic [15:0] response, mask, bits;
+    logic        read_a;
 
     // reset: asserted at once, released in step with clk
     logic reset_meta, reset_n;
@@ -70,39 +81,56 @@ module tp_sequencer (
     // cycles after busy falls, and is dropped
     assign start = wake_sync && !wake_last && state == IDLE && busy_history == '0;
 
-    // read sequence: 20 cycles a column, one cycle powered down, 16 cycles of shifting
+    // read sequence: 20 cycles a read, one read a column (three in enrolment), one cycle
+    // powered down, 16 cycles of shifting (32 in enrolment)
     always_comb begin
-        next_state  = state;
-        next_phase  = phase;
-        next_column = column;
-        next_row    = start ? challenge : row;
+        next_state      = state;
+        next_pass       = pass;
+        next_phase      = phase;
+        next_column     = column;
+        next_row        = start ? challenge : row;
+        next_enrolling  = start ? enrol : enrolling;
+        next_shift_mask = shift_mask;
 
         case (state)
             IDLE:
                 if (start) begin
                     next_state  = READ;
+                    next_pass   = PLAIN;
                     next_phase  = '0;
                     next_column = '0;
                 end
             READ:
                 if (phase == LATCH_PHASE) begin
                     next_phase = '0;
-                    if (column == LAST_COLUMN)
-                        next_state = POWER_DOWN;
-                    else
-                        next_column = column + 4'd1;
+                    if (enrolling && pass == PLAIN) begin
+                        next_pass = SINK_A;
+                    end else if (enrolling && pass == SINK_A) begin
+                        next_pass = SINK_B;
+                    end else begin
+                        next_pass = PLAIN;
+                        if (column == LAST_COLUMN)
+                            next_state = POWER_DOWN;
+                        else
+                            next_column = column + 4'd1;
+                    end
                 end else begin
                     next_phase = phase + 5'd1;
                 end
             POWER_DOWN: begin
-                next_state  = SHIFT;
-                next_column = '0;
+                next_state      = SHIFT;
+                next_column     = '0;
+                next_shift_mask = 1'b0;
             end
             SHIFT:
-                if (column == LAST_COLUMN)
-                    next_state = IDLE;
-                else
+                if (column != LAST_COLUMN) begin
                     next_column = column + 4'd1;
+                end else if (enrolling && !shift_mask) begin
+                    next_column     = '0;
+                    next_shift_mask = 1'b1;
+                end else begin
+                    next_state = IDLE;
+                end
             default:
                 next_state = IDLE;
         endcase
@@ -110,15 +138,21 @@ module tp_sequencer (
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            state  <= IDLE;
-            phase  <= '0;
-            column <= '0;
-            row    <= '0;
+            state      <= IDLE;
+            pass       <= PLAIN;
+            phase      <= '0;
+            column     <= '0;
+            row        <= '0;
+            enrolling  <= 1'b0;
+            shift_mask <= 1'b0;
         end else begin
-            state  <= next_state;
-            phase  <= next_phase;
-            column <= next_column;
-            row    <= next_row;
+            state      <= next_state;
+            pass       <= next_pass;
+            phase      <= next_phase;
+            column     <= next_column;
+            row        <= next_row;
+            enrolling  <= next_enrolling;
+            shift_mask <= next_shift_mask;
         end
     end
 
@@ -131,32 +165,54 @@ module tp_sequencer (
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            en        <= 1'b0;
-            eq        <= 1'b0;
-            latch_clk <= 1'b0;
-            row_sel   <= '0;
-            col_sel_n <= '1;
+            en         <= 1'b0;
+            eq         <= 1'b0;
+            latch_clk  <= 1'b0;
+            row_sel    <= '0;
+            col_sel_n  <= '1;
+            mode_enrol <= 1'b0;
+            margin_a   <= 1'b0;
+            margin_b   <= 1'b0;
         end else begin
-            en        <= reading;
-            eq        <= reading && next_phase < (next_column == '0 ? FIRST_EQ_CYCLES : NEXT_EQ_CYCLES);
-            latch_clk <= reading && next_phase == LATCH_PHASE;
-            row_sel   <= reading ? 16'(1) << next_row : '0;
-            col_sel_n <= reading ? ~(16'(1) << next_column) : '1;
+            en         <= reading;
+            eq         <= reading && next_pass == PLAIN
+                          && next_phase < (next_column == '0 ? FIRST_EQ_CYCLES : NEXT_EQ_CYCLES);
+            latch_clk  <= reading && next_phase == LATCH_PHASE;
+            row_sel    <= reading ? 16'(1) << next_row : '0;
+            col_sel_n  <= reading ? ~(16'(1) << next_column) : '1;
+            mode_enrol <= reading && next_enrolling;
+            margin_a   <= reading && next_pass == SINK_A;
+            margin_b   <= reading && next_pass == SINK_B;
         end
     end
 
-    // response capture as latch_clk falls, then shift-out
+    // capture as latch_clk falls, a cell is stable when its two margin reads agree
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            bits       <= '0;
+            response <= '0;
+            mask     <= '0;
+            read_a   <= 1'b0;
+        end else if (start) begin
+            response <= '0;
+            mask     <= '0;
+            read_a   <= 1'b0;
+        end else if (latch_clk) begin
+            case (pass)
+                PLAIN:   response[column] <= q;
+                SINK_A:  read_a <= q;
+                default: mask[column] <= q == read_a;
+            endcase
+        end
+    end
+
+    // shift-out, the response and then the mask
+    assign bits = next_shift_mask ? mask : response;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             dout       <= 1'b0;
             dout_valid <= 1'b0;
         end else begin
-            if (start)
-                bits <= '0;
-            else if (latch_clk)
-                bits[column] <= q;
-
             dout_valid <= next_state == SHIFT;
             dout       <= next_state == SHIFT && bits[next_column];
         end

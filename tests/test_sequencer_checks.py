@@ -7,8 +7,9 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import sequencer_tb  # noqa: E402
-from sequencer_checks import (ALL_COLUMNS_OFF, IDLE_CYCLE, AnalogMacro, Sample, expected_sample,  # noqa: E402
-                              one_cold, one_hot, response_error, schedule_errors, shifted_bits)
+from sequencer_checks import (ALL_COLUMNS_OFF, ENROL_IDLE_CYCLE, IDLE_CYCLE, AnalogMacro, Sample,  # noqa: E402
+                              enrolment_errors, expected_sample, one_cold, one_hot, response_error,
+                              schedule_errors, shifted_bits)
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases", "sequencer")
@@ -20,16 +21,24 @@ def recorded_read(name):
     with open(os.path.join(CASES, name)) as handle:
         for line in handle:
             fields = line.split()
-            if not fields or fields[0] == "#":
+            if not fields or fields[0] in ("#", "mask"):
                 continue
             if fields[0] == "row":
                 row, bits = int(fields[1]), [character == "1" for character in fields[2]]
                 continue
-            cycle, en, eq, latch_clk, row_sel, col_sel_n, dout, dout_valid, busy = fields
+            cycle, en, eq, latch_clk, row_sel, col_sel_n, *others = fields
             if int(cycle) >= 0:
                 samples.append(Sample(int(en), int(eq), int(latch_clk), int(row_sel, 16), int(col_sel_n, 16),
-                                      int(dout), int(dout_valid), int(busy)))
+                                      *map(int, others)))
     return row, bits, samples
+
+
+def recorded_mask(name):
+    with open(os.path.join(CASES, name)) as handle:
+        for line in handle:
+            if line.startswith("mask "):
+                return [character == "1" for character in line.split()[1]]
+    return None
 
 
 def bits_of(pattern):
@@ -108,6 +117,49 @@ def test_macro_accepts_schedule():
     assert errors == [] and macro.latches == 16
 
 
+def test_recorded_enrolment_passes():
+    row, bits, samples = recorded_read("enrol_row5.txt")
+    mask = recorded_mask("enrol_row5.txt")
+    assert not all(mask)
+    assert schedule_errors(samples, row, enrol=True) == []
+    assert enrolment_errors(shifted_bits(samples), bits, mask) == []
+
+
+def test_recorded_reads_judged_in_the_wrong_mode():
+    row, _, plain = recorded_read("read_row5.txt")
+    _, _, enrolment = recorded_read("enrol_row5.txt")
+    assert any(error.startswith("mode_enrol") for error in schedule_errors(plain, row, enrol=True))
+    assert any(error.startswith("mode_enrol") for error in schedule_errors(enrolment, row))
+
+
+def test_recorded_enrolment_margins_swapped():
+    row, _, samples = recorded_read("enrol_row5.txt")
+    swapped = [dataclasses.replace(sample, margin_a=sample.margin_b, margin_b=sample.margin_a) for sample in samples]
+    errors = schedule_errors(swapped, row, enrol=True)
+    assert [error.split()[0] for error in errors] == ["margin_a", "margin_b"]
+
+
+def test_enrolment_errors():
+    mask = bits_of("1111011111111001")
+    shifted = [int(bit) for bit in ROW + mask]
+    assert enrolment_errors(shifted, ROW, mask) == []
+    errors = enrolment_errors(shifted[:16] + shifted[16:][::-1], ROW, mask)
+    assert len(errors) == 1 and errors[0].startswith("mask")
+    errors = enrolment_errors(shifted[16:] + shifted[:16], ROW, mask)
+    assert [error.split()[0] for error in errors] == ["response", "mask"]
+    assert "16 bits" in enrolment_errors(shifted[:16], ROW, mask)[0]
+
+
+def test_enrolment_schedule():
+    samples = [expected_sample(cycle, 2, enrol=True) for cycle in range(ENROL_IDLE_CYCLE + 1)]
+    assert sum(sample.latch_clk for sample in samples) == 48
+    assert [cycle for cycle, sample in enumerate(samples) if sample.latch_clk][:4] == [19, 39, 59, 79]
+    assert sum(sample.eq for sample in samples) == 5 + 15 * 2
+    assert sum(sample.margin_a for sample in samples) == sum(sample.margin_b for sample in samples) == 16 * 20
+    assert samples[960].en == 0 and samples[960].busy == 1 and samples[961].dout_valid == 1
+    assert samples[992].dout_valid == 1 and samples[993] == Sample()
+
+
 def test_macro_answers_selected_cell():
     bits = chip()
     macro = AnalogMacro(bits)
@@ -135,6 +187,51 @@ def test_macro_answers_selected_cell():
 ])
 def test_macro_catches(fault, rule):
     samples = [fault(cycle, expected_sample(cycle, 4)) for cycle in range(IDLE_CYCLE + 2)]
+    _, errors = macro_errors(samples, chip())
+    assert any(error.startswith(rule) for error in errors), errors
+
+
+def inputs():
+    return [[(row - 7.5) * 0.3 + (column - 7.5) * 0.1 for column in range(16)] for row in range(16)]
+
+
+def test_macro_accepts_enrolment():
+    samples = [expected_sample(cycle, 4, enrol=True) for cycle in range(-3, ENROL_IDLE_CYCLE + 3)]
+    macro, errors = macro_errors(samples, chip())
+    assert errors == [] and macro.latches == 48
+
+
+def test_macro_answers_margin_reads():
+    macro = AnalogMacro(chip(), inputs(), 0.5)
+    selected = (1 << 7, ALL_COLUMNS_OFF & ~(1 << 6))
+    # the cell's input is -0.3 nA, so the two margin reads disagree
+    assert macro.answer(*selected, margin_a=1) == 1
+    assert macro.answer(*selected, margin_b=1) == 0
+    assert macro.answer(*selected) == int(chip()[7][6])
+    assert macro.answer(*selected, margin_a=1, margin_b=1) is None
+    assert AnalogMacro(chip()).answer(*selected, margin_a=1) is None
+
+
+@pytest.mark.parametrize("fault, rule", [
+    (lambda cycle, sample: dataclasses.replace(sample, margin_b=1) if cycle == 30 else sample,
+     "both margins"),
+    (lambda cycle, sample: dataclasses.replace(sample, margin_a=1) if cycle == 61 else sample,
+     "margin during eq"),
+    (lambda cycle, sample: dataclasses.replace(sample, mode_enrol=0) if 300 <= cycle < 960 else sample,
+     "mode changed"),
+    (lambda cycle, sample: dataclasses.replace(sample, mode_enrol=0) if 0 <= cycle < 960 else sample,
+     "margin without mode_enrol"),
+    (lambda cycle, sample: dataclasses.replace(sample, margin_b=1) if cycle == 960 else sample,
+     "control while off"),
+    (lambda cycle, sample: dataclasses.replace(sample, mode_enrol=1) if cycle == 961 else sample,
+     "control while off"),
+    (lambda cycle, sample: dataclasses.replace(sample, margin_a=int(30 <= cycle < 40)) if cycle < 60 else sample,
+     "latch too early"),
+    (lambda cycle, sample: dataclasses.replace(sample, margin_a=None) if cycle == 100 else sample,
+     "unknown control"),
+])
+def test_macro_catches_in_enrolment(fault, rule):
+    samples = [fault(cycle, expected_sample(cycle, 4, enrol=True)) for cycle in range(ENROL_IDLE_CYCLE + 2)]
     _, errors = macro_errors(samples, chip())
     assert any(error.startswith(rule) for error in errors), errors
 

@@ -11,7 +11,7 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_load 0.01 [all_outputs]
 
-set controls [get_ports {rst_n challenge[*]}]
+set controls [get_ports {rst_n challenge[*] enrol}]
 set_input_delay -max [expr {0.2 * $period}] -clock clk $controls
 set_input_delay -min 0.0 -clock clk $controls
 
