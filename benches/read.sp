@@ -23,6 +23,7 @@ vchallenge0 challenge0 0 {challenge0*vccd}
 vchallenge1 challenge1 0 {challenge1*vccd}
 vchallenge2 challenge2 0 {challenge2*vccd}
 vchallenge3 challenge3 0 {challenge3*vccd}
+venrol enrol 0 0
 vtune0 tune0_pin 0 {tune0*vccd}
 vtune1 tune1_pin 0 {tune1*vccd}
 rtune0 tune0_pin tune0_in 1k
@@ -50,12 +51,12 @@ vpick14 pick_n14 0 dc {vccd}
 vpick15 pick_n15 0 dc {vccd}
 
 * sequencer
-apins [q_out challenge3 challenge2 challenge1 challenge0 wake rst_n clk] [d_q d_challenge3 d_challenge2 d_challenge1 d_challenge0 d_wake d_rst_n d_clk] to_logic
+apins [enrol q_out challenge3 challenge2 challenge1 challenge0 wake rst_n clk] [d_enrol d_q d_challenge3 d_challenge2 d_challenge1 d_challenge0 d_wake d_rst_n d_clk] to_logic
 apick [force force_n force_eq pick_n0 pick_n1 pick_n2 pick_n3 pick_n4 pick_n5 pick_n6 pick_n7 pick_n8 pick_n9 pick_n10 pick_n11 pick_n12 pick_n13 pick_n14 pick_n15]
 + [d_force d_force_n d_force_eq d_pick_n0 d_pick_n1 d_pick_n2 d_pick_n3 d_pick_n4 d_pick_n5 d_pick_n6 d_pick_n7 d_pick_n8 d_pick_n9 d_pick_n10 d_pick_n11 d_pick_n12 d_pick_n13 d_pick_n14 d_pick_n15] to_logic
 .model to_logic adc_bridge in_low={0.5*vccd} in_high={0.5*vccd} rise_delay=1e-10 fall_delay=1e-10
-asequencer [d_q d_challenge3 d_challenge2 d_challenge1 d_challenge0 d_wake d_rst_n d_clk]
-+ [seq_row d_busy d_dout_valid d_dout
+asequencer [d_enrol d_q d_challenge3 d_challenge2 d_challenge1 d_challenge0 d_wake d_rst_n d_clk]
++ [seq_margin_b seq_margin_a seq_enrol seq_row d_busy d_dout_valid d_dout
 + seq_col15 seq_col14 seq_col13 seq_col12 seq_col11 seq_col10 seq_col9 seq_col8 seq_col7 seq_col6 seq_col5 seq_col4 seq_col3 seq_col2 seq_col1 seq_col0
 + seq_latch_clk seq_eq seq_en] sequencer
 .model sequencer d_cosim simulation="$ROOT/build/rtl/tp_sequencer_cosim.so"
@@ -67,6 +68,9 @@ arow [row_seq d_force] d_row_sel or2
 aeq_seq [seq_eq d_force_n] eq_seq and2
 aeq [eq_seq d_force_eq] d_eq or2
 alatch [seq_latch_clk d_force_n] d_latch_clk and2
+aenrol [seq_enrol d_force_n] d_enrol_line and2
+amargin_a [seq_margin_a d_force_n] d_margin_a and2
+amargin_b [seq_margin_b d_force_n] d_margin_b and2
 acol_seq0 [seq_col0 d_force_n] col_seq0 and2
 acol0 [col_seq0 d_pick_n0] d_col0 or2
 acol_seq1 [seq_col1 d_force_n] col_seq1 and2
@@ -102,9 +106,12 @@ acol15 [col_seq15 d_pick_n15] d_col15 or2
 .model or2 d_or rise_delay=1e-10 fall_delay=1e-10
 .model and2 d_and rise_delay=1e-10 fall_delay=1e-10
 
-acontrols [d_en d_eq d_latch_clk d_row_sel d_col0 d_col1 d_col2 d_col3 d_col4 d_col5 d_col6 d_col7 d_col8 d_col9 d_col10 d_col11 d_col12 d_col13 d_col14 d_col15 d_dout d_dout_valid d_busy]
-+ [en_src eq_src latch_clk_src row_sel_src col_src0 col_src1 col_src2 col_src3 col_src4 col_src5 col_src6 col_src7 col_src8 col_src9 col_src10 col_src11 col_src12 col_src13 col_src14 col_src15 dout dout_valid busy] to_analog
+acontrols [d_enrol_line d_margin_a d_margin_b d_en d_eq d_latch_clk d_row_sel d_col0 d_col1 d_col2 d_col3 d_col4 d_col5 d_col6 d_col7 d_col8 d_col9 d_col10 d_col11 d_col12 d_col13 d_col14 d_col15 d_dout d_dout_valid d_busy]
++ [enrol_src margin_a_src margin_b_src en_src eq_src latch_clk_src row_sel_src col_src0 col_src1 col_src2 col_src3 col_src4 col_src5 col_src6 col_src7 col_src8 col_src9 col_src10 col_src11 col_src12 col_src13 col_src14 col_src15 dout dout_valid busy] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vccd} t_rise=1n t_fall=1n
+renrol enrol_src enrol_in 1k
+rmargin_a margin_a_src margin_a_in 1k
+rmargin_b margin_b_src margin_b_in 1k
 ren en_src en_in 1k
 req eq_src eq_in 1k
 rlatch latch_clk_src latch_clk_in 1k
@@ -133,7 +140,7 @@ rmark mark 0 1meg
 * macro, challenge row 5
 xdut vdda vccd 0 en_in eq_in latch_clk_in row_sel_in
 + col_in0 col_in1 col_in2 col_in3 col_in4 col_in5 col_in6 col_in7 col_in8 col_in9 col_in10 col_in11 col_in12 col_in13 col_in14 col_in15
-+ tune0_in tune1_in q_out tattlepair_analog
++ tune0_in tune1_in enrol_in margin_a_in margin_b_in q_out tattlepair_analog
 
 .control
 set noaskquit
@@ -253,6 +260,13 @@ let power_uw = -(i_analog * v(vdda)[0] + i_logic * v(vccd)[0]) * 1e6
 echo "power_uw = $&power_uw"
 let logic_na = -i_logic*1e9
 echo "logic_current_na = $&logic_na"
+
+* energy from the wake pin to the last shifted bit, the sequencer's own logic left out
+meas tran t_shifted when v(dout_valid)=$&half fall=1
+meas tran charge_analog integ i(vvdda) from=$&t_pin to=$&t_shifted
+meas tran charge_logic integ i(vvccd) from=$&t_pin to=$&t_shifted
+let energy_nj = -(charge_analog * v(vdda)[0] + charge_logic * v(vccd)[0]) * 1e9
+echo "energy_nj = $&energy_nj"
 
 * shifted response, sampled mid-bit
 meas tran t_valid when v(dout_valid)=$&half rise=1

@@ -1,6 +1,6 @@
 .subckt tattlepair_analog vdda vccd vss en_in eq_in latch_clk_in row_sel_in
 + col_sel_n_in0 col_sel_n_in1 col_sel_n_in2 col_sel_n_in3 col_sel_n_in4 col_sel_n_in5 col_sel_n_in6 col_sel_n_in7 col_sel_n_in8 col_sel_n_in9 col_sel_n_in10 col_sel_n_in11 col_sel_n_in12 col_sel_n_in13 col_sel_n_in14 col_sel_n_in15
-+ tune0_in tune1_in q_out
++ tune0_in tune1_in enrol_in margin_a_in margin_b_in q_out
 
 * control line drivers
 xdrive_en en_in vss vss vccd vccd en sky130_fd_sc_hd__buf_2
@@ -9,6 +9,9 @@ xdrive_latch_clk latch_clk_in vss vss vccd vccd latch_clk sky130_fd_sc_hd__buf_2
 xdrive_row_sel row_sel_in vss vss vccd vccd row_sel sky130_fd_sc_hd__buf_2
 xdrive_tune0 tune0_in vss vss vccd vccd tune0 sky130_fd_sc_hd__buf_2
 xdrive_tune1 tune1_in vss vss vccd vccd tune1 sky130_fd_sc_hd__buf_2
+xdrive_enrol enrol_in vss vss vccd vccd enrol sky130_fd_sc_hd__buf_2
+xdrive_margin_a margin_a_in vss vss vccd vccd margin_a sky130_fd_sc_hd__buf_2
+xdrive_margin_b margin_b_in vss vss vccd vccd margin_b sky130_fd_sc_hd__buf_2
 xdrive_col0 col_sel_n_in0 vss vss vccd vccd col_sel_n0 sky130_fd_sc_hd__buf_2
 xdrive_col1 col_sel_n_in1 vss vss vccd vccd col_sel_n1 sky130_fd_sc_hd__buf_2
 xdrive_col2 col_sel_n_in2 vss vss vccd vccd col_sel_n2 sky130_fd_sc_hd__buf_2
@@ -36,6 +39,9 @@ xarray vdda vss en icell row_sel
 
 * readout
 xpseudores vdda vss en eq tune0 tune1 itune ina inb tp_pseudores
+
+* enrolment margin, a copy of the tune unit sunk from either input
+xmargin vss enrol margin_a margin_b itune ina inb tp_margin
 
 * a larger ia pulls ina lower, so inb is the positive input
 xota vdda vss en iota inb ina outp outn tp_ota
