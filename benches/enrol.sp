@@ -175,15 +175,15 @@ set unit = $&unit
 setplot const
 let columns = 6
 let band_na = 0.24
-let units = 20
+let share = 0.05
 let inputs = 0*vector(6)
 let margin_a = 0
 let margin_b = 0
 
-* the design's margin: the reference's tune unit over the mirror's series units
-let margin_na = $unit/units
+* the design's margin, a share of the reference's tune unit
+let margin_na = $unit*share
 echo "tune $unit" >> enrol_checks.txt
-echo "units $&units" >> enrol_checks.txt
+echo "share $&share" >> enrol_checks.txt
 echo "band $&band_na" >> enrol_checks.txt
 
 * jobs: column 0 plainly, with the margin on ina and on inb, then each other column plainly,

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.enrolment import MARGIN_UNITS  # noqa: E402
+from model.enrolment import MARGIN_SHARE  # noqa: E402
 
 # the latch's threshold, which the operating points can't see, as an input current: 0.065 nA rms
 # in place on the read bench's seeds 1 to 8, taken as 0.08 nA
@@ -70,8 +70,8 @@ def parse_searches(text):
 
 
 def parse_checks(text):
-    """The margin as the amplifier sees it on each input (nA), the tune unit (nA), and the series
-    units and band that the deck placed its cells with."""
+    """The margin as the amplifier sees it on each input (nA), the tune unit (nA), and the share
+    of it and the band that the deck placed its cells with."""
     found = {}
     for line in _rows(text):
         tag = line.split()[0]
@@ -79,17 +79,18 @@ def parse_checks(text):
             raise EnrolError(f"{tag} given twice")
         if tag == "margin":
             found[tag] = tuple(_fields(line, "margin", 3))
-        elif tag in ("tune", "band", "units"):
+        elif tag in ("tune", "band", "share"):
             (found[tag],) = _fields(line, tag, 2)
         else:
             raise EnrolError(f"unparsed line: {line!r}")
-    for tag in ("margin", "tune", "band", "units"):
+    for tag in ("margin", "tune", "band", "share"):
         if tag not in found:
             raise EnrolError(f"no {tag} line")
     if found["tune"] <= 0:
         raise EnrolError("no tune current")
-    if found["units"] != MARGIN_UNITS:
-        raise EnrolError(f"the deck placed its cells for {found['units']:g} units, not {MARGIN_UNITS}")
+    if abs(found["share"] - MARGIN_SHARE) > 1e-9:
+        raise EnrolError(f"the deck placed its cells for a margin of {found['share']:g} of the tune unit, "
+                         f"not {MARGIN_SHARE}")
     return found["margin"], found["tune"], found["band"]
 
 
@@ -165,7 +166,7 @@ def main():
     except (OSError, EnrolError) as error:
         print(f"enrol_post: {error}", file=sys.stderr)
         return 1
-    design = tune / MARGIN_UNITS
+    design = tune * MARGIN_SHARE
     seen = (margin_a + margin_b) / 2
     stable, unstable, wrong = judge(cells, decisions, design, band_na)
     print(f"wrong_marks = {wrong}")

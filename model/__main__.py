@@ -105,18 +105,26 @@ def chips_and_reads(statistics):
     return chips, enrolled, reads, rates, drift
 
 
-def kept_bits(chips, statistics, enrolled, reads, margin):
-    """The enrolment read's margin reads, with noise of their own, mark the stable cells; each
-    condition's error rate over the kept cells is the mean of their flip probabilities, with the
-    errors counted in the reads beside it."""
-    kept = enrolment.enrol(chips, statistics, margin, np.random.default_rng(CHIP_SEED + 2))[1]
-    share = kept.mean(axis=1)
-    rates, counted = {}, {}
-    for condition in READS:
-        probability = enrolment.flip_probability(chips, statistics, enrolled, condition)
-        rates[condition.name] = enrolment.kept_rate(probability, kept)
-        counted[condition.name] = int(np.count_nonzero((reads[condition.name] != enrolled) & kept))
-    return kept, float(share.mean()), float(np.std(share, ddof=1) / np.sqrt(len(share))), rates, counted
+# margins beside the design's, as shares of the tune unit, to show what the choice trades
+MARGIN_SHARES = (0.03, 0.04, 0.05, 0.06, 0.07)
+
+
+def kept_bits(chips, statistics, enrolled, reads, margins):
+    """For each margin, the enrolment read's margin reads, with noise of their own, mark the
+    stable cells; each condition's error rate over the kept cells is the mean of their flip
+    probabilities, with the errors counted in the reads beside it. Every margin sees the same
+    noise draws."""
+    probabilities = {condition.name: enrolment.flip_probability(chips, statistics, enrolled, condition)
+                     for condition in READS}
+    results = []
+    for margin in margins:
+        kept = enrolment.enrol(chips, statistics, margin, np.random.default_rng(CHIP_SEED + 2))[1]
+        share = kept.mean(axis=1)
+        rates = {name: enrolment.kept_rate(probability, kept) for name, probability in probabilities.items()}
+        counted = {name: int(np.count_nonzero((bits != enrolled) & kept)) for name, bits in reads.items()}
+        results.append((kept, float(share.mean()), float(np.std(share, ddof=1) / np.sqrt(len(share))),
+                        rates, counted))
+    return results
 
 
 def main():
@@ -134,7 +142,8 @@ def main():
     statistics = fit(ia, ib, offsets, flicker, shot, rest, nominal)
     chips, enrolled, reads, rates, drift_rates = chips_and_reads(statistics)
     margin = enrolment.margin_na(tune_na)
-    kept, kept_share, kept_share_error, kept_rates, kept_counted = kept_bits(chips, statistics, enrolled, reads, margin)
+    trade = kept_bits(chips, statistics, enrolled, reads, [margin] + [share * tune_na for share in MARGIN_SHARES])
+    kept, kept_share, kept_share_error, kept_rates, kept_counted = trade[0]
     kept_worst = max(kept_rates, key=lambda name: kept_rates[name][0])
     worst_name, worst_rate = metrics.worst(rates)
     distances = metrics.inter_chip_fhd_values(enrolled)
@@ -193,6 +202,10 @@ def main():
         "noisy_poly_resistors": poly,
     }
     figures.update({f"ber_pct_{name.replace('.', 'p')}": 100.0 * rate for name, rate in rates.items()})
+    for share, (_, other_share, _, other_rates, _) in zip(MARGIN_SHARES, trade[1:]):
+        label = f"{share:.2f}".replace(".", "p")
+        figures[f"kept_share_margin_{label}"] = other_share
+        figures[f"kept_ber_pct_margin_{label}"] = 100.0 * max(rate for rate, _ in other_rates.values())
 
     print(f"model of {CHIPS} chips from block runs at this corner ({cells_count} cells, {readouts} readouts "
           f"with their latches, systematic part from a mismatch-free run); the noise is an estimate from "

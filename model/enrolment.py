@@ -5,16 +5,15 @@ import numpy as np
 from model import population
 from model.conditions import ENROLMENT, weights
 
-# the margin mirror is this many series units of the tune diode, so its current is the tune
-# unit over this count at every corner
-MARGIN_UNITS = 20
+# the margin mirror copies this share of the tune unit at every corner
+MARGIN_SHARE = 0.05
 
 # the typical chip's tune unit, the nominal cell current
 TYPICAL_TUNE_NA = 10.0
 
 
 def margin_na(tune_na=TYPICAL_TUNE_NA):
-    return tune_na / MARGIN_UNITS
+    return tune_na * MARGIN_SHARE
 
 
 def enrol(chips, statistics, margin, rng):

@@ -90,13 +90,13 @@ def test_a_missing_file_fails(tmp_path, name):
     assert run(tmp_path).returncode == 1
 
 
-def test_a_deck_placed_for_other_units_fails(tmp_path):
+def test_a_deck_placed_for_another_margin_fails(tmp_path):
     copy_case(tmp_path)
-    text = (tmp_path / "enrol_checks.txt").read_text().replace(f"units {enrolment.MARGIN_UNITS}", "units 7")
+    text = (tmp_path / "enrol_checks.txt").read_text().replace("share 0.05", "share 0.07")
     (tmp_path / "enrol_checks.txt").write_text(text)
     result = run(tmp_path)
     assert result.returncode == 1
-    assert "units" in result.stderr
+    assert "of the tune unit" in result.stderr
 
 
 def test_margin_reads_mask_cells_inside_the_margin():
