@@ -13,6 +13,7 @@ BLOCKS = {
     "tp_pseudores": "layout.pseudores",
     "tp_ota": "layout.ota",
     "tp_latch": "layout.latch",
+    "tp_margin": "layout.margin",
 }
 
 
