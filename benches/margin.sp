@@ -18,13 +18,14 @@ vtune1 tune1_src 0 {tune1*vccd}
 rtune1 tune1_src tune1 1k
 
 * enrolment controls, dc values for the operating points
-* in the transient enrol rises at 10 us, margin_a at 40 us, and margin_b takes over at 120 us
-* enrol leads by 30 us because the long mirror stack takes that long to settle at ss_cold
-venrol enrol_src 0 dc 0 pwl(0 0 10u 0 10.001u {vccd})
+* in the transient enrol rises with en, as the sequencer raises them, margin_a at 20 us and
+* margin_b takes over at 100 us
+* the first margin read comes 20 us after enrol, while the long mirror stack is still settling
+venrol enrol_src 0 dc 0 pwl(0 0 1n 0 1.001n {vccd})
 renrol enrol_src enrol 1k
-vmargin_a margin_a_src 0 dc 0 pwl(0 0 40u 0 40.001u {vccd} 120u {vccd} 120.001u 0)
+vmargin_a margin_a_src 0 dc 0 pwl(0 0 20u 0 20.001u {vccd} 100u {vccd} 100.001u 0)
 rmargin_a margin_a_src margin_a 1k
-vmargin_b margin_b_src 0 dc 0 pwl(0 0 120u 0 120.001u {vccd})
+vmargin_b margin_b_src 0 dc 0 pwl(0 0 100u 0 100.001u {vccd})
 rmargin_b margin_b_src margin_b 1k
 
 * bias, with the array replica on icell and the ota's bias diode on iota
@@ -83,13 +84,13 @@ echo "margin_mismatch = $&mismatch"
 alter venrol dc = 0
 alter vmargin_b dc = 0
 option abstol=1e-12
-tran 20n 200u 0 100n
+tran 20n 180u 0 100n
 let difference = v(ina) - v(inb)
-meas tran idle_difference find difference at=39.99u
-meas tran a_difference_19us find difference at=59u
-meas tran a_difference find difference at=119.99u
-meas tran b_difference_19us find difference at=139u
-meas tran b_difference find difference at=200u
+meas tran idle_difference find difference at=19.99u
+meas tran a_difference_19us find difference at=39u
+meas tran a_difference find difference at=99.99u
+meas tran b_difference_19us find difference at=119u
+meas tran b_difference find difference at=180u
 let step_mv = (a_difference - idle_difference)*1e3
 echo "margin_step_mv = $&step_mv"
 let settle_a = abs(a_difference_19us - a_difference)/abs(a_difference - idle_difference)
