@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Draw each readout cell's GDS to a small PNG with the kit's layer colours."""
+"""Draw each drawn cell's GDS to a small PNG with the kit's layer colours."""
 import argparse
 import os
 
 import klayout.lay as lay
 
-CELLS = ["tp_pseudores", "tp_ota", "tp_latch"]
+CELLS = ["tp_pseudores", "tp_ota", "tp_latch", "tp_margin"]
 
 # layers that hide the devices under them when drawn
 HIDDEN = {"areaid", "prBoundary", "pwell", "hvtp", "npc"}
