@@ -46,7 +46,7 @@ cb inb 0 100f
 xpr vdda 0 en eq tune0 tune1 itune ina inb tp_pseudores
 vsense_a ina ina_margin 0
 vsense_b inb inb_margin 0
-xmargin 0 enrol margin_a margin_b itune ina_margin inb_margin tp_margin
+xmargin vdda 0 enrol margin_a margin_b itune ina_margin inb_margin tp_margin
 
 .control
 save ina inb vsense_a#branch vsense_b#branch vtune_out#branch

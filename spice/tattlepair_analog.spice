@@ -41,7 +41,7 @@ xarray vdda vss en icell row_sel
 xpseudores vdda vss en eq tune0 tune1 itune ina inb tp_pseudores
 
 * enrolment margin, a copy of the tune unit sunk from either input
-xmargin vss enrol margin_a margin_b itune ina inb tp_margin
+xmargin vdda vss enrol margin_a margin_b itune ina inb tp_margin
 
 * a larger ia pulls ina lower, so inb is the positive input
 xota vdda vss en iota inb ina outp outn tp_ota
