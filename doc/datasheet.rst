@@ -23,6 +23,10 @@ latch resolves the amplified difference and the bit is taken from ``q`` as
 and the 16 bits leave on ``dout``, column 0 first, while ``dout_valid`` is
 high.
 
+With ``enrol`` high at the ``wake`` edge the macro makes an enrolment read,
+which marks the cells whose bits may flip later (see Enrolment mode) and
+shifts out 16 mask bits after the 16 response bits.
+
 A bit is 1 when the current of device A exceeds that of device B. The larger
 current pulls its pseudo-resistor input lower, so the OTA takes ``inb`` on its
 positive input.
@@ -61,9 +65,14 @@ Pins
    * - ``tune[1:0]``
      - input
      - pseudo-resistor saturation current, 4 to 7 times the cell current
+   * - ``enrol``
+     - input
+     - sampled with ``challenge`` at the ``wake`` edge; high selects an
+       enrolment read
    * - ``dout``
      - output
-     - response bits, column 0 first
+     - response bits, column 0 first, then in an enrolment read the mask
+       bits, column 0 first
    * - ``dout_valid``
      - output
      - high while ``dout`` carries a bit
@@ -101,6 +110,39 @@ Timing
 
 The synchroniser adds one to two cycles, so the first decision comes 21 to
 22 us after the pin. ``clk`` must run until ``busy`` falls.
+
+An enrolment read gives each column three 20-cycle reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle after the synchronised ``wake`` edge, ``enrol`` high
+     - Action
+   * - 0
+     - ``en``, ``eq``, the row select and the margin mirror's enable rise,
+       column 0 is selected
+   * - 60k
+     - column k is selected and ``eq`` is high for two cycles (five for
+       column 0)
+   * - 60k + 19
+     - the plain read of cell k is latched
+   * - 60k + 20
+     - the margin current is sunk from ``ina``
+   * - 60k + 39
+     - the first margin read is latched
+   * - 60k + 40
+     - the margin current is sunk from ``inb``
+   * - 60k + 59
+     - the second margin read is latched
+   * - 960
+     - ``en``, the margin enable and every select fall
+   * - 961 to 992
+     - ``dout_valid`` is high, ``dout`` carries the 16 response bits and
+       then the 16 mask bits
+
+A read with ``enrol`` low keeps the plain timing above, bit for bit and
+cycle for cycle. ``enrol`` is sampled once, with ``challenge``, and a change
+after the edge has no effect on the read under way.
 
 ``rst_n`` clears every register at once, so ``en``, ``eq``, ``latch_clk`` and
 every select fall as soon as it is asserted. Its release passes a two-flop
@@ -154,6 +196,11 @@ Blocks
    * - latch
      - ``spice/tp_latch.spice``
      - StrongARM with NMOS input pair and a NAND SR latch
+   * - margin mirror
+     - ``spice/tp_margin.spice``
+     - 24 series units of the tune diode (nfet_01v8 W 1 L 4) give 0.05 of
+       the tune unit, under an enable foot on ``enrol``, with two keepers
+       and two steering switches (W 0.42 L 0.5) to ``ina`` and ``inb``
    * - reference
      - ``spice/tp_reference.spice``
      - beta multiplier (K = 8, res_high_po) with start-up, mirrors for 80 nA
@@ -470,6 +517,134 @@ gate-tunneling original reports an average error rate of 0.0163% over 1.0 to
 process (*QT-PUF: Quantum Tunneling Leakage Based PUF for Implantable IoMT
 Devices*, Results, 64x64 PUF Array Evaluation), because tunneling current
 barely depends on temperature.
+
+Enrolment mode
+--------------
+
+A host derives its key from the macro's bits, so it must use only bits that
+never flip. An enrolment read marks them once. Each cell is read plainly,
+then with a margin current sunk from ``ina``, which moves the decision as a
+larger IA would, then with it sunk from ``inb``. The two margin reads agree
+only when the cell's input, IA - IB plus the readout offset, exceeds the
+margin, and then the cell's mask bit is 1. The margin is 0.05 of the
+reference's tune unit (about 0.5 nA at tt), so it tracks the cell current at
+every corner, and one mirror feeds both switches, so its mismatch scales the
+margin and never offsets it.
+
+At enrolment the host reads each of the 16 rows with ``enrol`` high and
+stores the 16 response bits and the 16 mask bits of each row. Later it reads
+with ``enrol`` low and uses only the bits whose mask bit is 1. The mask
+holds no response bit, only which cells lie near their decision threshold.
+
+The model's figures come from the CI run of commit bfc226c (1000 chips
+enrolled at 27 C and 1.8 V and read at the eight conditions of PUF
+statistics, two mismatch samples a corner). The kept bits' error rate is the
+mean, over the kept cells, of each cell's probability that the read's noise
+flips it, with its standard error from the chips' spread; the flips counted
+in the same draws are given beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - margin, mismatch-free reference
+     - 0.545 nA
+     - 0.494 nA
+     - 0.619 nA
+     -
+   * - share of cells kept
+     - 0.9130, 0.9165 (+/- 0.0006)
+     - 0.9111, 0.9146 (+/- 0.0006)
+     - 0.9144, 0.9181 (+/- 0.0006)
+     - at least 0.90
+   * - worst error rate of the kept bits over the eight conditions
+     - 0.00014 +/- 0.00004%, 0.00008 +/- 0.00002%
+     - 0.00011 +/- 0.00003%, 0.00013 +/- 0.00004%
+     - 0.00022 +/- 0.00009%, 0.00005 +/- 0.00002%
+     - at most 0.01%
+   * - kept bits flipped in the draws, worst condition, of about 233,000
+     - 1, 0
+     - 2, 0
+     - 1, 0
+
+The kept share and the error rate trade against each other through the
+margin, and the figure below shows it. A margin of 0.04 of the tune unit
+keeps about 0.93 of the cells with an error rate near 0.001%, and 0.06
+keeps too few.
+
+.. figure:: model_margin.png
+
+   Share of cells kept and worst error rate of the kept bits against the
+   margin, 1000 model chips at each corner's first mismatch sample (CI run
+   of commit bfc226c, drawn by ``make model_plots``, which runs
+   ``tools/plot_model.py``). The dotted line is the design's margin, the
+   dashed lines the limits.
+
+The ``enrol`` bench runs the whole circuit, with the sequencer co-simulated,
+in an enrolment read of the first six columns, which takes about as long as
+a plain read (2.8 min of CPU). Each read cell's input as the amplifier sees
+it is measured at operating points, and a bench sink places columns 2 to 5
+at chosen distances from the margin, because random cells rarely fall inside
+it. A cell must be kept with the right bit when its input exceeds the
+design's margin by three sigmas of the latch threshold (3 x 0.08 nA), and
+masked when it lies inside the margin by as much. Figures from the same CI
+run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - wrong marks, six columns, 2 samples
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0
+   * - cells judged stable, unstable
+     - 4 and 2, 3 and 2
+     - 4 and 2, 3 and 2
+     - 4 and 2, 3 and 2
+     - at least 3 and 2
+   * - margin seen by the amplifier over the tune unit
+     - 0.0526, 0.0514
+     - 0.0519, 0.0506
+     - 0.0536, 0.0525
+     - 0.045 to 0.055
+   * - difference of the margins on ``ina`` and ``inb``, over the margin
+     - -0.0037, -0.0015
+     - -0.0050, -0.0025
+     - -0.0025, -0.0007
+     -
+
+On the margin leaf alone (``signoff/tattlepair_readout.toml``, extracted,
+same CI run) the margin is 0.0498, 0.0489 and 0.0511 of the tune unit at tt,
+ss_cold and ff_hot, with a sigma of 0.0024 over eight mismatch samples at
+tt. The off switches draw at most 3.7 pA from an input at ff_hot, and 19 us
+after each margin edge the input difference is within 6.5% of its settled
+step at ss_cold and tune code 00. That worst case is the first margin read
+of column 0, which comes 20 us after the mirror is enabled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Energy at tt, two mismatch samples
+     - Value
+   * - plain read, wake pin to the last shifted bit
+     - 1.77, 1.83 nJ
+   * - enrolment read, from its first six columns
+     - 5.52, 5.33 nJ
+
+The enrolment read's energy is that of its first column, wake-up included,
+plus fifteen times the mean of columns 1 to 5. Both figures leave out the
+sequencer's own logic (see Sequencer) and the enrolment read's 32 shift
+cycles, in which only the logic runs.
 
 Readout core layout
 -------------------

@@ -377,6 +377,72 @@ Stretch error rate
    product keeps its sizes and the row stands in ``signoff/pending`` as out
    of reach.
 
+Enrolment mode
+--------------
+
+Margin size
+   The margin is a share of the reference's tune unit, so it tracks the
+   cell current at every corner. The model prints the kept share and the
+   kept bits' worst error rate at five shares with the same noise draws.
+   Over the six model runs of CI at commit bfc226c a share of 0.04 kept
+   0.929 to 0.935 of the cells at 0.0009 to 0.0015% error, 0.05 kept 0.911
+   to 0.918 at 0.00005 to 0.0002%, and 0.06 kept 0.893 to 0.901, below the
+   0.9 row at some corners. The kept share depends only on the margin over
+   the cell sigma, while the error rate falls by about ten for each 0.01
+   of share, so 0.05 leaves the kept-share row 0.011 and the error-rate row
+   a factor of 50. The error rate is the one that the noise left out of the
+   estimate (random telegraph noise, the latch's own) would move.
+
+Mirror stack stronger than its count
+   Twenty series units of the tune diode gave 0.0585 to 0.061 of the tune
+   unit at the three corners, not 0.05 (the leaf's bench on its extraction).
+   A sweep of the stack alone showed the kit's models make a series stack
+   about 18% stronger than its unit count, which a long-channel model would
+   not. The mirror now has 24 units (0.0489 to 0.0511), and the margin's
+   share is held by rows on the leaf alone and in the enrolment bench.
+
+Mirror collapse between margin reads
+   With both switches off, the stack pulled its shared drain to ``vss``,
+   and the switch that closed next took the node's charge from its input,
+   which left 12% of the margin step 19 us later at tt. Two diode-connected
+   keepers from ``enrol`` now hold the node up between margin reads, and
+   pass under 0.1 pA while a switch conducts.
+
+Stack settling after enrol
+   The stack's 24 nodes settle slowly after ``enrol`` rises, and the first
+   margin read of column 0 comes 20 us later. With that timing the leaf's
+   bench leaves 6.5% of the margin step at ss_cold and tune code 00 after
+   19 us (0.1 allowed), against 3% with a 30 us lead. Later columns see a
+   settled stack.
+
+Marks judged against an unknown offset
+   Judged as the read bench judges its bits, against three readout-offset
+   sigmas (3 x 0.52 nA) about the margin, no cell could ever be judged
+   unstable with a margin near 0.5 nA, and a margin wide enough for that
+   (above 1.56 nA) would keep only about 0.75 of the cells. The bench
+   therefore measures each cell's input as the amplifier sees
+   it, IA - IB plus the offset ahead of the latch, as the sink on ``ina``
+   at which the amplifier's outputs cross (secant steps over operating
+   points), and judges against three sigmas of what it can't see, the
+   latch's threshold (0.065 nA rms in place on the read bench's seeds 1 to
+   8, taken as 0.08 nA). Random cells rarely fall inside the margin, so a
+   bench sink places columns 2 to 5 at the margin plus 1.5 bands, at half
+   the margin less the band, and at their negatives.
+
+Margin seen against the design's margin
+   Judged against the margin that the amplifier sees, the enrolment bench
+   would pass a macro whose two switches share one select, because that
+   margin is then zero, no cell is judged unstable and no mark is wrong.
+   The marks are therefore judged against
+   the design's margin (0.05 of the tune unit, read from the reference's
+   operating point), and the margin seen is held to 0.045 to 0.055 of the
+   tune unit by its own row.
+
+Vectors that start counting
+   In ngspice ``vector(n)`` holds 0 to n - 1, not zeros, so the bench's job
+   table forced a margin line and a placement in jobs that had none. Every
+   table now starts as ``0*vector(n)``.
+
 Layout
 ------
 

@@ -15,7 +15,7 @@ xpin pcopy pcopy vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16
 xpout mgate pcopy vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
 * local diode, five w 2 l 4 units in parallel
-* 1 nA/um, gm/id 25, nfet_01v8 L 4 table; w 2 halves the threshold spread's area term
+* 1 nA/um, gm/id 25, nfet_01v8 L 4 table; w 2 for a threshold spread 0.7 times a w 1 unit's
 xdiode1 mgate mgate s0 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xdiode2 mgate mgate s0 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xdiode3 mgate mgate s0 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
@@ -23,7 +23,7 @@ xdiode4 mgate mgate s0 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 xdiode5 mgate mgate s0 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * mirror gates held at vss while enrol is low, so that every margin read starts the stack from
-* the same state; left floating, its inner nodes sat up to 0.17 V high and drained slowly
+* the same state; left floating, the inner nodes of a 24-unit stack sat up to 0.17 V high
 xinvp enrol_n enrol vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xinvn enrol_n enrol vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xclamp mgate enrol_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
