@@ -110,15 +110,16 @@ MARGIN_SHARES = (0.03, 0.04, 0.05, 0.06, 0.07)
 
 
 def kept_bits(chips, statistics, enrolled, reads, margins):
-    """For each margin, the enrolment read's margin reads, with noise of their own, mark the
-    stable cells; each condition's error rate over the kept cells is the mean of their flip
-    probabilities, with the errors counted in the reads beside it. Every margin sees the same
-    noise draws."""
+    """For each margin, drawn for each chip with the mirror's spread, the enrolment read's margin
+    reads, with noise of their own, mark the stable cells. Each condition's error rate over the
+    kept cells is the mean of their flip probabilities, with the errors counted in the reads
+    beside it. Every margin sees the same noise and spread draws."""
     probabilities = {condition.name: enrolment.flip_probability(chips, statistics, enrolled, condition)
                      for condition in READS}
     results = []
     for margin in margins:
-        kept = enrolment.enrol(chips, statistics, margin, np.random.default_rng(CHIP_SEED + 2))[1]
+        per_chip = enrolment.chip_margins(margin, len(enrolled), np.random.default_rng(CHIP_SEED + 3))
+        kept = enrolment.enrol(chips, statistics, per_chip, np.random.default_rng(CHIP_SEED + 2))[1]
         share = kept.mean(axis=1)
         rates = {name: enrolment.kept_rate(probability, kept) for name, probability in probabilities.items()}
         counted = {name: int(np.count_nonzero((bits != enrolled) & kept)) for name, bits in reads.items()}

@@ -5,8 +5,10 @@ import numpy as np
 from model import population
 from model.conditions import ENROLMENT, weights
 
-# the margin mirror copies this share of the tune unit at every corner
+# the margin mirror copies this share of the tune unit at every corner, and its chip-to-chip
+# spread, relative, from the margin leaf's bench over eight mismatch samples at tt
 MARGIN_SHARE = 0.05
+MARGIN_SPREAD = 0.09
 
 # the typical chip's tune unit, the nominal cell current
 TYPICAL_TUNE_NA = 10.0
@@ -16,9 +18,14 @@ def margin_na(tune_na=TYPICAL_TUNE_NA):
     return tune_na * MARGIN_SHARE
 
 
+def chip_margins(margin, count, rng):
+    """Each chip's margin in nA (chips x 1), drawn about the design's with the mirror's spread."""
+    return margin * (1.0 + MARGIN_SPREAD * rng.standard_normal((count, 1)))
+
+
 def enrol(chips, statistics, margin, rng):
     """An enrolment read of every chip: the plain read's bits, and the mask of cells whose two
-    margin reads agree, each read with its own noise."""
+    margin reads agree, each read with its own noise. The margin is one value or one a chip."""
     bits = population.read(chips, statistics, ENROLMENT, rng)
     sunk_from_a = population.read(chips, statistics, ENROLMENT, rng, margin)
     sunk_from_b = population.read(chips, statistics, ENROLMENT, rng, -margin)

@@ -127,3 +127,10 @@ def test_flip_probability_against_the_noise():
     far = np.abs(difference) > 1.0
     assert np.all(probability[far] < 1e-6)
     assert np.all(probability <= 0.5 + 1e-12)
+
+
+def test_chip_margins_spread_about_the_design():
+    margins = enrolment.chip_margins(0.5, 4000, np.random.default_rng(2))
+    assert margins.shape == (4000, 1)
+    assert np.mean(margins) == pytest.approx(0.5, rel=0.01)
+    assert np.std(margins) / 0.5 == pytest.approx(enrolment.MARGIN_SPREAD, rel=0.05)
