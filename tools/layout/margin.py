@@ -7,23 +7,32 @@ EDGE = 0.5
 TAP_HEIGHT = 0.41
 COLUMN_WIDTH = p.MCON_SIZE + 2 * p.MET1_MCON_ENCLOSURE
 TRACK_WIDTH = p.TRACK_WIDTH
+TRACK_PITCH = 0.5
 
-# mirror row, its gate contacts facing the rail
-UNITS = 24
-UNIT_W = 1
+# mirror row, diode and stack units interleaved between two dummies, gate contacts facing the rail
+UNIT_W = 2
 UNIT_L = 4
+COPY_W = 1
 ROW_BOTTOM = 1.4
+ROW_ORDER = ["dummy", "d1", "u1", "d2", "u2", "d3", "u3", "d4", "u4", "d5", "u5", "dummy"]
 
-# small devices: the foot in the mirror row, the keepers and switches in a row above
+# met2 tracks above the mirror row, one net a track
+CHANNEL_BOTTOM = 3.9
+CHANNEL_NETS = ["chain", "s0", "mgate", "sink", "vss", "vdda"]
+
+# small devices above the channel, each group centred over the gap of one mirror unit
 SMALL_W = 0.42
 SMALL_L = 0.5
-UPPER_BOTTOM = 4.0
-PAIR_GAP = 1.0
-PORT_RISE = 0.45
+UPPER_BOTTOM = 7.0
+GATE_SPACE = {0.15: 0.25, 0.5: p.LICON_GATE_SPACE}
+GROUPS = {7: ("xswa", "xswb"), 8: ("xkeep1", "xkeep2"), 9: ("xfoot", "xinvn"), 10: ("xclamp",)}
+GATE_TRACKS = {"enrol": 1.45, "enrol_n": 1.95}
 
-# met2 tracks between the rows: s0 and sink on the lower one, enrol along the upper one
-LOWER_TRACK = 2.9
-UPPER_TRACK = 3.4
+# pmos mirror, xpin and xpout interdigitated as abba in four w 4 fingers
+MIRROR_W = 4
+MIRROR_L = 2
+MIRROR_COLUMNS = ["pcopy", "vdda", "mgate", "vdda", "pcopy"]
+WELL_TAP_SPACE = 0.4
 
 
 def gate_centre(device):
@@ -36,113 +45,187 @@ def stub(cell, x, start, end):
     p.via(cell, "met1", x, end, horizontal=False)
 
 
-def bridge(cell, left, right):
-    """met1 across the diffusion gap between two neighbouring columns."""
-    x0, low, high = left
-    x1 = right[0]
-    middle = (low + high) / 2
-    p.rect(cell, "met1", x0, middle - COLUMN_WIDTH / 2, x1, middle + COLUMN_WIDTH / 2)
+def track(cell, xs, y):
+    if len(xs) > 1:
+        p.wire(cell, "met2", (min(xs), y), (max(xs), y), TRACK_WIDTH)
 
 
-def diode(cell, device):
-    """Gate to the left column, over the gate contact."""
-    x, low, high = device.source[0]
-    p.wire(cell, "met1", (x, high - COLUMN_WIDTH / 2), (x, device.gate[2]), COLUMN_WIDTH)
-    p.wire(cell, "met1", (x, device.gate[2]), (gate_centre(device), device.gate[2]), COLUMN_WIDTH)
+def tie_gate(cell, device, column):
+    """Gate pad to one of the device's own columns, over the gate contact."""
+    x, low, high = column
+    y = device.gate[2]
+    p.wire(cell, "met1", (x, high - COLUMN_WIDTH / 2), (x, y), COLUMN_WIDTH)
+    edge = device.gate[0] if x < device.gate[0] else device.gate[1]
+    p.wire(cell, "met1", (x, y), (edge, y), COLUMN_WIDTH)
 
 
 def draw(library):
     cell = library.new_cell(NAME)
-    nfet = "nfet_01v8"
+    nfet, pfet = "nfet_01v8", "pfet_01v8"
     unit_length = p.mosfet_length(UNIT_L)
-    small_length = p.mosfet_length(SMALL_L)
-    row_top = ROW_BOTTOM + UNIT_W
-
-    # enable foot at the left end, gate contact facing the channel
-    foot = p.mosfet(cell, nfet, SMALL_W, SMALL_L, x=EDGE, y=ROW_BOTTOM)
-
-    # mirror row, u1 to u24 from the left between two dummies
-    start = foot.diff[2] + p.DIFF_SPACE
     pitch = unit_length + p.DIFF_SPACE
-    row = [p.mosfet(cell, nfet, UNIT_W, UNIT_L, x=start + k * pitch, y=row_top, flip=True)
-           for k in range(UNITS + 2)]
-    dummies, units = (row[0], row[-1]), row[1:-1]
-    right = row[-1].diff[2]
+    row_top = ROW_BOTTOM + UNIT_W
+    channel = {net: CHANNEL_BOTTOM + k * TRACK_PITCH for k, net in enumerate(CHANNEL_NETS)}
+    reach = {net: [] for net in CHANNEL_NETS}
+
+    def rise(column, net):
+        x, _, high = column
+        stub(cell, x, high - COLUMN_WIDTH / 2, channel[net])
+        reach[net].append(x)
+
+    def drop(column, net):
+        x, low, _ = column
+        stub(cell, x, low + COLUMN_WIDTH / 2, channel[net])
+        reach[net].append(x)
+
+    # mirror row, with the tune copy beside its right dummy
+    slots = [EDGE + k * pitch for k in range(len(ROW_ORDER) + 1)]
+    row = {}
+    dummies = []
+    for name, x in zip(ROW_ORDER, slots):
+        device = p.mosfet(cell, nfet, UNIT_W, UNIT_L, x=x, y=row_top, flip=True)
+        if name == "dummy":
+            dummies.append(device)
+        else:
+            row[name] = device
+    copy = p.mosfet(cell, nfet, COPY_W, UNIT_L, x=slots[-1], y=ROW_BOTTOM + COPY_W, flip=True)
+    right = copy.diff[2]
     p.rect(cell, "nsdm", EDGE - p.IMPLANT_ENCLOSURE, ROW_BOTTOM - p.IMPLANT_ENCLOSURE,
            right + p.IMPLANT_ENCLOSURE, row_top + p.IMPLANT_ENCLOSURE)
 
-    # substrate rail
-    vss = p.tap(cell, "ptap", EDGE, 0, right, TAP_HEIGHT)
-    rail = vss[2]
-
-    # foot source and the dummies onto the rail
-    x, low, _ = foot.source[0]
-    p.wire(cell, "met1", (x, low + COLUMN_WIDTH / 2), (x, rail), COLUMN_WIDTH)
-    bus_y = units[0].gate[2]
+    # substrate rail, the dummies on it
+    rail = p.tap(cell, "ptap", EDGE, 0, right, TAP_HEIGHT)[2]
+    bus_y = row["d1"].gate[2]
     for device in dummies:
         for x, _, high in (device.source[0], device.drain[0]):
             p.wire(cell, "met1", (x, high - COLUMN_WIDTH / 2), (x, rail), COLUMN_WIDTH)
         p.wire(cell, "met1", (gate_centre(device), bus_y), (gate_centre(device), rail), COLUMN_WIDTH)
+    rise(dummies[0].source[0], "vss")
 
-    # unit gates on one met2 bus, each unit's drain to the next one's source
+    # mgate bus under the row, the diode drains dropping onto it
+    units = [row[name] for name in ROW_ORDER if name != "dummy"]
     for device in units:
         p.via(cell, "met1", gate_centre(device), bus_y)
     p.wire(cell, "met2", (gate_centre(units[0]), bus_y), (gate_centre(units[-1]), bus_y), TRACK_WIDTH)
-    for lower, upper in zip(units, units[1:]):
-        bridge(cell, lower.drain[0], upper.source[0])
+    for k in range(1, 6):
+        diode = row[f"d{k}"]
+        x, low, _ = diode.drain[0]
+        p.wire(cell, "met1", (x, low + COLUMN_WIDTH / 2), (x, bus_y), COLUMN_WIDTH)
+        p.via(cell, "met1", x, bus_y, horizontal=False)
+        rise(diode.source[0], "s0")
+    rise(row["d5"].drain[0], "mgate")
 
-    # s0, from the foot's drain to u1's source
-    foot_drain = foot.drain[0]
-    first = units[0].source[0]
-    stub(cell, foot_drain[0], foot_drain[2] - COLUMN_WIDTH / 2, LOWER_TRACK)
-    stub(cell, first[0], first[2] - COLUMN_WIDTH / 2, LOWER_TRACK)
-    p.wire(cell, "met2", (foot_drain[0], LOWER_TRACK), (first[0], LOWER_TRACK), TRACK_WIDTH)
+    # stack from s0 up to sink, s1 to s4 as short pieces of one track
+    stack = [row[f"u{k}"] for k in range(1, 6)]
+    rise(stack[0].source[0], "s0")
+    for lower, upper in zip(stack, stack[1:]):
+        start, end = lower.drain[0], upper.source[0]
+        for column in (start, end):
+            stub(cell, column[0], column[2] - COLUMN_WIDTH / 2, channel["chain"])
+        p.wire(cell, "met2", (start[0], channel["chain"]), (end[0], channel["chain"]), TRACK_WIDTH)
+    rise(stack[-1].drain[0], "sink")
+    rise(copy.source[0], "s0")
 
-    # upper row at the right end: the two keepers, then the switch pair about its shared drain
-    x_switch_b = right - small_length
-    x_switch_a = x_switch_b - p.DIFF_SPACE - small_length
-    x_keep2 = x_switch_a - PAIR_GAP - small_length
-    x_keep1 = x_keep2 - p.DIFF_SPACE - small_length
-    keep1, keep2, switch_a, switch_b = (p.mosfet(cell, nfet, SMALL_W, SMALL_L, x=x, y=UPPER_BOTTOM)
-                                        for x in (x_keep1, x_keep2, x_switch_a, x_switch_b))
-    p.rect(cell, "nsdm", x_keep1 - p.IMPLANT_ENCLOSURE, UPPER_BOTTOM - p.IMPLANT_ENCLOSURE,
-           right + p.IMPLANT_ENCLOSURE, UPPER_BOTTOM + SMALL_W + p.IMPLANT_ENCLOSURE)
+    # small nmos devices over the unit gaps
+    small = {}
+    for slot, names in GROUPS.items():
+        lengths = [p.mosfet_length(0.15 if name == "xinvn" else SMALL_L,
+                                   gate_space=GATE_SPACE[0.15 if name == "xinvn" else SMALL_L]) for name in names]
+        width = sum(lengths) + p.DIFF_SPACE * (len(names) - 1)
+        x = p.snap(slots[slot] + unit_length / 2 - width / 2)
+        for name, length in zip(names, lengths):
+            l = 0.15 if name == "xinvn" else SMALL_L
+            small[name] = p.mosfet(cell, nfet, SMALL_W, l, x=x, y=UPPER_BOTTOM, gate_space=GATE_SPACE[l])
+            x += length + p.DIFF_SPACE
+        first, last = small[names[0]], small[names[-1]]
+        p.rect(cell, "nsdm", first.diff[0] - p.IMPLANT_ENCLOSURE, first.diff[1] - p.IMPLANT_ENCLOSURE,
+               last.diff[2] + p.IMPLANT_ENCLOSURE, last.diff[3] + p.IMPLANT_ENCLOSURE)
+    gate_y = {net: UPPER_BOTTOM + offset for net, offset in GATE_TRACKS.items()}
+    gate_reach = {net: [] for net in GATE_TRACKS}
 
-    # keep, between the two diodes
-    diode(cell, keep1)
-    diode(cell, keep2)
-    bridge(cell, keep1.drain[0], keep2.source[0])
+    def to_gate_track(x, start, net):
+        stub(cell, x, start, gate_y[net])
+        gate_reach[net].append(x)
 
-    # sink: u24's drain, the lower keeper and the switches' shared drain
-    last = units[-1].drain[0]
-    stub(cell, last[0], last[2] - COLUMN_WIDTH / 2, LOWER_TRACK)
-    x, low, _ = keep2.drain[0]
-    stub(cell, x, low + COLUMN_WIDTH / 2, LOWER_TRACK)
+    # foot, inverter and clamp
+    foot, invn, clamp = small["xfoot"], small["xinvn"], small["xclamp"]
+    drop(foot.source[0], "vss")
+    drop(foot.drain[0], "s0")
+    drop(invn.source[0], "vss")
+    drop(clamp.source[0], "vss")
+    drop(clamp.drain[0], "mgate")
+    to_gate_track(gate_centre(foot), foot.gate[2], "enrol")
+    to_gate_track(gate_centre(invn), invn.gate[2], "enrol")
+    x, _, high = invn.drain[0]
+    to_gate_track(x, high - COLUMN_WIDTH / 2, "enrol_n")
+    to_gate_track(gate_centre(clamp), clamp.gate[2], "enrol_n")
+
+    # keepers, keep between the two diodes
+    keep1, keep2 = small["xkeep1"], small["xkeep2"]
+    tie_gate(cell, keep1, keep1.source[0])
+    tie_gate(cell, keep2, keep2.source[0])
+    x0, low, high = keep1.drain[0]
+    middle = (low + high) / 2
+    p.rect(cell, "met1", x0, middle - COLUMN_WIDTH / 2, keep2.source[0][0], middle + COLUMN_WIDTH / 2)
+    to_gate_track(gate_centre(keep1), keep1.gate[2], "enrol")
+    drop(keep2.drain[0], "sink")
+
+    # switch pair about its shared sink
+    switch_a, switch_b = small["xswa"], small["xswb"]
     x0, low, high = switch_a.drain[0]
     x1 = switch_b.source[0][0]
     p.rect(cell, "met1", x0 - COLUMN_WIDTH / 2, low, x1 + COLUMN_WIDTH / 2, high)
-    shared = p.snap((x0 + x1) / 2)
-    stub(cell, shared, low + COLUMN_WIDTH / 2, LOWER_TRACK)
-    p.wire(cell, "met2", (last[0], LOWER_TRACK), (shared, LOWER_TRACK), TRACK_WIDTH)
+    drop((p.snap((x0 + x1) / 2), low, high), "sink")
 
-    # enrol, from the foot's gate to the upper keeper's drain
-    stub(cell, gate_centre(foot), foot.gate[2], UPPER_TRACK)
-    x, low, _ = keep1.source[0]
-    stub(cell, x, low + COLUMN_WIDTH / 2, UPPER_TRACK)
-    p.wire(cell, "met2", (gate_centre(foot), UPPER_TRACK), (x, UPPER_TRACK), TRACK_WIDTH)
+    # inverter pmos and the mirror pair in one well, the well tap on the right
+    pair_x = p.snap(copy.drain[0][0] - (len(MIRROR_COLUMNS) - 1) * (MIRROR_L + 2 * p.LICON_GATE_SPACE
+                                                                     + p.LICON_SIZE)
+                    - (p.LICON_DIFF_END + p.LICON_SIZE / 2))
+    pair = p.mosfet(cell, pfet, MIRROR_W, MIRROR_L, fingers=4, x=pair_x, y=UPPER_BOTTOM)
+    invp_length = p.mosfet_length(0.15, gate_space=GATE_SPACE[0.15])
+    invp = p.mosfet(cell, pfet, SMALL_W, 0.15, x=pair_x - p.DIFF_SPACE - invp_length, y=UPPER_BOTTOM,
+                    gate_space=GATE_SPACE[0.15])
+    p.rect(cell, "psdm", invp.diff[0] - p.IMPLANT_ENCLOSURE, invp.diff[1] - p.IMPLANT_ENCLOSURE,
+           pair.diff[2] + p.IMPLANT_ENCLOSURE, invp.diff[3] + p.IMPLANT_ENCLOSURE)
+    tap_x = pair.diff[2] + WELL_TAP_SPACE
+    well_tap = p.tap(cell, "ntap", tap_x, UPPER_BOTTOM, tap_x + TAP_HEIGHT, UPPER_BOTTOM + MIRROR_W)
+    p.rect(cell, "nwell", invp.diff[0] - p.NWELL_PDIFF_ENCLOSURE, UPPER_BOTTOM - p.NWELL_PDIFF_ENCLOSURE,
+           tap_x + TAP_HEIGHT + p.NWELL_NTAP_ENCLOSURE, UPPER_BOTTOM + MIRROR_W + p.NWELL_PDIFF_ENCLOSURE)
+    drop(invp.source[0], "vdda")
+    x, _, high = invp.drain[0]
+    to_gate_track(x, high - COLUMN_WIDTH / 2, "enrol_n")
+    to_gate_track(gate_centre(invp), invp.gate[2], "enrol")
+    x, low, _ = well_tap
+    stub(cell, x, low + COLUMN_WIDTH / 2, channel["vdda"])
+    reach["vdda"].append(x)
 
-    # inputs rise beside the switch gates
-    port_y = switch_a.gate[2] + PORT_RISE
-    for column in (switch_a.source[0], switch_b.drain[0]):
-        x, _, high = column
-        p.wire(cell, "met1", (x, high - COLUMN_WIDTH / 2), (x, port_y), COLUMN_WIDTH)
+    # pair columns, pcopy at both ends tied to the shared gate
+    columns = sorted(pair.source + pair.drain)
+    for column, net in zip(columns, MIRROR_COLUMNS):
+        if net == "pcopy":
+            tie_gate(cell, pair, column)
+        else:
+            drop(column, net)
+
+    # pcopy straight down to the copy's drain, under the pair's right column
+    x, low, _ = columns[-1]
+    copy_drain = copy.drain[0]
+    p.wire(cell, "met1", (x, copy_drain[2] - COLUMN_WIDTH / 2), (x, low + COLUMN_WIDTH / 2), COLUMN_WIDTH)
+
+    # tracks
+    for net, xs in reach.items():
+        if net != "chain":
+            track(cell, xs, channel[net])
+    for net, xs in gate_reach.items():
+        track(cell, xs, gate_y[net])
 
     # ports
     p.label(cell, "met1", "vss", EDGE + 1.0, rail)
-    p.label(cell, "met2", "itune", gate_centre(units[0]), bus_y)
-    p.label(cell, "met2", "enrol", gate_centre(foot), UPPER_TRACK)
+    p.label(cell, "met1", "vdda", well_tap[0], (well_tap[1] + well_tap[2]) / 2)
+    p.label(cell, "met2", "enrol", min(gate_reach["enrol"]), gate_y["enrol"])
+    p.label(cell, "met1", "itune", gate_centre(copy), copy.gate[2])
     p.label(cell, "met1", "margin_a", gate_centre(switch_a), switch_a.gate[2])
     p.label(cell, "met1", "margin_b", gate_centre(switch_b), switch_b.gate[2])
-    p.label(cell, "met1", "ina", switch_a.source[0][0], port_y)
-    p.label(cell, "met1", "inb", switch_b.drain[0][0], port_y)
+    p.label(cell, "met1", "ina", switch_a.source[0][0], (switch_a.source[0][1] + switch_a.source[0][2]) / 2)
+    p.label(cell, "met1", "inb", switch_b.drain[0][0], (switch_b.drain[0][1] + switch_b.drain[0][2]) / 2)
     return cell
