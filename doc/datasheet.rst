@@ -198,9 +198,11 @@ Blocks
      - StrongARM with NMOS input pair and a NAND SR latch
    * - margin mirror
      - ``spice/tp_margin.spice``
-     - 24 series units of the tune diode (nfet_01v8 W 1 L 4) give 0.05 of
-       the tune unit, under an enable foot on ``enrol``, with two keepers
-       and two steering switches (W 0.42 L 0.5) to ``ina`` and ``inb``
+     - a one-unit copy of the tune diode feeds a pmos mirror and a bank of
+       five nfet_01v8 W 2 L 4 diodes, against which a stack of five such
+       units in series gives 0.05 of the tune unit; an enable foot and a
+       gate clamp on ``enrol``, two keepers, and two steering switches
+       (W 0.42 L 0.5) to ``ina`` and ``inb``
    * - reference
      - ``spice/tp_reference.spice``
      - beta multiplier (K = 8, res_high_po) with start-up, mirrors for 80 nA
@@ -528,8 +530,10 @@ larger IA would, then with it sunk from ``inb``. The two margin reads agree
 only when the cell's input, IA - IB plus the readout offset, exceeds the
 margin, and then the cell's mask bit is 1. The margin is 0.05 of the
 reference's tune unit (about 0.5 nA at tt), so it tracks the cell current at
-every corner, and one mirror feeds both switches, so its mismatch scales the
-margin and never offsets it.
+every corner. One mirror feeds both switches, so its mismatch scales the
+margin and never offsets it. The mirror is enabled with ``en`` at the start
+of an enrolment read and draws nothing in a plain read, whose timing it
+leaves unchanged.
 
 At enrolment the host reads each of the 16 rows with ``enrol`` high and
 stores the 16 response bits and the 16 mask bits of each row. Later it reads

@@ -384,22 +384,46 @@ Margin size
    The margin is a share of the reference's tune unit, so it tracks the
    cell current at every corner. The model prints the kept share and the
    kept bits' worst error rate at five shares with the same noise draws.
-   Over the six model runs of CI at commit bfc226c a share of 0.04 kept
-   0.929 to 0.935 of the cells at 0.0009 to 0.0015% error, 0.05 kept 0.911
-   to 0.918 at 0.00005 to 0.0002%, and 0.06 kept 0.893 to 0.901, below the
-   0.9 row at some corners. The kept share depends only on the margin over
-   the cell sigma, while the error rate falls by about ten for each 0.01
-   of share, so 0.05 leaves the kept-share row 0.011 and the error-rate row
-   a factor of 50. The error rate is the one that the noise left out of the
-   estimate (random telegraph noise, the latch's own) would move.
+   Over the six model runs of the CI run of commit 8d3f0e1, a share of 0.04
+   kept 0.929 to 0.935 of the cells at 0.0011 to 0.0028% error, 0.05 kept
+   0.911 to 0.918 at 0.0001 to 0.0003%, and 0.06 kept 0.893 to 0.902, below
+   the 0.9 row at most corners. The kept share depends only on the margin
+   over the cell sigma, while the error rate falls by about ten for each
+   0.01 of share, so 0.05 leaves the kept-share row 0.011 and the
+   error-rate row a factor of 30. The error rate is the figure that the
+   noise left out of the estimate (random telegraph noise, the latch's own)
+   would move.
+
+Mirror gates on the tune node
+   The first margin mirror was a stack of series units of the tune diode
+   with their gates on the tune diode itself. The CI run of commit bfc226c
+   failed ``bit0_settling`` at ss_cold at every tune code (1.18 to 2.11
+   against 0.1, where it had been 0.010 to 0.035), because the 24 gates
+   made the tune node about four times slower to charge at wake, and bit 0
+   was latched before the pseudo-resistors had their tune current. The
+   leaf now puts one unit on the tune node, a copy whose 10 nA a pmos
+   mirror hands to a local diode bank, and the mirror's gates hang on that.
+   The same read at ss_cold then gave 0.017 and 0.018 (scratch run on the
+   schematic).
 
 Mirror stack stronger than its count
    Twenty series units of the tune diode gave 0.0585 to 0.061 of the tune
-   unit at the three corners, not 0.05 (the leaf's bench on its extraction).
-   A sweep of the stack alone showed the kit's models make a series stack
-   about 18% stronger than its unit count, which a long-channel model would
-   not. The mirror now has 24 units (0.0489 to 0.0511), and the margin's
-   share is held by rows on the leaf alone and in the enrolment bench.
+   unit at the three corners, not 0.05 (the leaf's bench on its
+   extraction). The kit's models make a series stack about 18 to 30%
+   stronger than its unit count, which a long-channel model would not. The
+   mirror now sets its ratio as five series units against five in
+   parallel, a twenty-fifth by count, which gave 0.047 to 0.053.
+
+Long stack slow to start
+   A stack of 24 units (L 96 um in all) carried only 7% of its current
+   19 us after it was switched to an input 20 us after ``enrol`` rose, at
+   ss_cold and tune code 00, and took 40 to 60 us to settle, because its
+   channel charges through its own length at 0.5 nA. With a 30 us lead it
+   had looked settled (3%), but the sequencer gives column 0 only 20 us.
+   The five-unit stack left 0.2% (four units) to 5.7% (five units, the
+   design) in the same bench, which now runs with the sequencer's timing.
+   Its gates are held at ``vss`` while ``enrol`` is low, because the inner
+   nodes of a floating stack sat up to 0.17 V high and drained slowly.
 
 Mirror collapse between margin reads
    With both switches off, the stack pulled its shared drain to ``vss``,
@@ -408,35 +432,36 @@ Mirror collapse between margin reads
    keepers from ``enrol`` now hold the node up between margin reads, and
    pass under 0.1 pA while a switch conducts.
 
-Stack settling after enrol
-   The stack's 24 nodes settle slowly after ``enrol`` rises, and the first
-   margin read of column 0 comes 20 us later. With that timing the leaf's
-   bench leaves 6.5% of the margin step at ss_cold and tune code 00 after
-   19 us (0.1 allowed), against 3% with a 30 us lead. Later columns see a
-   settled stack.
+Mirror spread
+   The copy, the pmos mirror and the diode bank each add their threshold
+   spread to the margin, 0.0043 of the tune unit (0.09 of the margin) over
+   eight samples at tt on the schematic, against 0.0024 for the stack on
+   the tune node. The model draws each chip's margin with that spread, the
+   margin rows take the window in which the model's enrolment rows hold
+   (0.04 to 0.06 of the tune unit), and the stretch row on the spread
+   takes 0.005, at which a chip two sigmas off stays in that window.
 
 Marks judged against an unknown offset
    Judged as the read bench judges its bits, against three readout-offset
    sigmas (3 x 0.52 nA) about the margin, no cell could ever be judged
    unstable with a margin near 0.5 nA, and a margin wide enough for that
    (above 1.56 nA) would keep only about 0.75 of the cells. The bench
-   therefore measures each cell's input as the amplifier sees
-   it, IA - IB plus the offset ahead of the latch, as the sink on ``ina``
-   at which the amplifier's outputs cross (secant steps over operating
-   points), and judges against three sigmas of what it can't see, the
-   latch's threshold (0.065 nA rms in place on the read bench's seeds 1 to
-   8, taken as 0.08 nA). Random cells rarely fall inside the margin, so a
-   bench sink places columns 2 to 5 at the margin plus 1.5 bands, at half
-   the margin less the band, and at their negatives.
+   therefore measures each cell's input as the amplifier sees it, IA - IB
+   plus the offset ahead of the latch, as the sink on ``ina`` at which the
+   amplifier's outputs cross (secant steps over operating points), and
+   judges against three sigmas of what it can't see, the latch's threshold
+   (0.065 nA rms in place on the read bench's seeds 1 to 8, taken as
+   0.08 nA). Random cells rarely fall inside the margin, so a bench sink
+   places columns 2 to 5 at the margin plus 1.5 bands, at half the margin
+   less the band, and at their negatives.
 
 Margin seen against the design's margin
    Judged against the margin that the amplifier sees, the enrolment bench
    would pass a macro whose two switches share one select, because that
    margin is then zero, no cell is judged unstable and no mark is wrong.
-   The marks are therefore judged against
-   the design's margin (0.05 of the tune unit, read from the reference's
-   operating point), and the margin seen is held to 0.045 to 0.055 of the
-   tune unit by its own row.
+   The marks are therefore judged against the design's margin (0.05 of the
+   tune unit, read from the reference's operating point), and the margin
+   seen is held to 0.04 to 0.06 of the tune unit by its own row.
 
 Vectors that start counting
    In ngspice ``vector(n)`` holds 0 to n - 1, not zeros, so the bench's job

@@ -10,11 +10,14 @@ TRACK_WIDTH = p.TRACK_WIDTH
 TRACK_PITCH = 0.5
 
 # mirror row, diode and stack units interleaved between two dummies, gate contacts facing the rail
-UNIT_W = 2
+UNIT_W = 1
 UNIT_L = 4
+DIODES = 10
+UNITS = 5
 COPY_W = 1
 ROW_BOTTOM = 1.4
-ROW_ORDER = ["dummy", "d1", "u1", "d2", "u2", "d3", "u3", "d4", "u4", "d5", "u5", "dummy"]
+ROW_ORDER = (["dummy"] + [name for k in range(UNITS) for name in (f"d{2 * k + 1}", f"d{2 * k + 2}", f"u{k + 1}")]
+             + ["dummy"])
 
 # met2 tracks above the mirror row, one net a track
 CHANNEL_BOTTOM = 3.9
@@ -28,10 +31,10 @@ GATE_SPACE = {0.15: 0.25, 0.5: p.LICON_GATE_SPACE}
 GROUPS = {7: ("xswa", "xswb"), 8: ("xkeep1", "xkeep2"), 9: ("xfoot", "xinvn"), 10: ("xclamp",)}
 GATE_TRACKS = {"enrol": 1.45, "enrol_n": 1.95}
 
-# pmos mirror, xpin and xpout interdigitated as abba in four w 4 fingers
+# pmos mirror in six w 4 fingers, xpin's two at the ends about xpout1 and xpout2's four
 MIRROR_W = 4
 MIRROR_L = 2
-MIRROR_COLUMNS = ["pcopy", "vdda", "mgate", "vdda", "pcopy"]
+MIRROR_COLUMNS = ["pcopy", "vdda", "mgate", "vdda", "mgate", "vdda", "pcopy"]
 WELL_TAP_SPACE = 0.4
 
 
@@ -107,16 +110,16 @@ def draw(library):
     for device in units:
         p.via(cell, "met1", gate_centre(device), bus_y)
     p.wire(cell, "met2", (gate_centre(units[0]), bus_y), (gate_centre(units[-1]), bus_y), TRACK_WIDTH)
-    for k in range(1, 6):
+    for k in range(1, DIODES + 1):
         diode = row[f"d{k}"]
         x, low, _ = diode.drain[0]
         p.wire(cell, "met1", (x, low + COLUMN_WIDTH / 2), (x, bus_y), COLUMN_WIDTH)
         p.via(cell, "met1", x, bus_y, horizontal=False)
         rise(diode.source[0], "s0")
-    rise(row["d5"].drain[0], "mgate")
+    rise(row[f"d{DIODES}"].drain[0], "mgate")
 
     # stack from s0 up to sink, s1 to s4 as short pieces of one track
-    stack = [row[f"u{k}"] for k in range(1, 6)]
+    stack = [row[f"u{k}"] for k in range(1, UNITS + 1)]
     rise(stack[0].source[0], "s0")
     for lower, upper in zip(stack, stack[1:]):
         start, end = lower.drain[0], upper.source[0]
@@ -181,23 +184,27 @@ def draw(library):
     pair_x = p.snap(copy.drain[0][0] - (len(MIRROR_COLUMNS) - 1) * (MIRROR_L + 2 * p.LICON_GATE_SPACE
                                                                      + p.LICON_SIZE)
                     - (p.LICON_DIFF_END + p.LICON_SIZE / 2))
-    pair = p.mosfet(cell, pfet, MIRROR_W, MIRROR_L, fingers=4, x=pair_x, y=UPPER_BOTTOM)
+    pair = p.mosfet(cell, pfet, MIRROR_W, MIRROR_L, fingers=len(MIRROR_COLUMNS) - 1, x=pair_x, y=UPPER_BOTTOM)
     invp_length = p.mosfet_length(0.15, gate_space=GATE_SPACE[0.15])
     invp = p.mosfet(cell, pfet, SMALL_W, 0.15, x=pair_x - p.DIFF_SPACE - invp_length, y=UPPER_BOTTOM,
                     gate_space=GATE_SPACE[0.15])
     p.rect(cell, "psdm", invp.diff[0] - p.IMPLANT_ENCLOSURE, invp.diff[1] - p.IMPLANT_ENCLOSURE,
            pair.diff[2] + p.IMPLANT_ENCLOSURE, invp.diff[3] + p.IMPLANT_ENCLOSURE)
+    # a tap at each end of the well, because the six-finger pair puts the inverter more than 15 um
+    # from the right one
     tap_x = pair.diff[2] + WELL_TAP_SPACE
     well_tap = p.tap(cell, "ntap", tap_x, UPPER_BOTTOM, tap_x + TAP_HEIGHT, UPPER_BOTTOM + MIRROR_W)
-    p.rect(cell, "nwell", invp.diff[0] - p.NWELL_PDIFF_ENCLOSURE, UPPER_BOTTOM - p.NWELL_PDIFF_ENCLOSURE,
+    left_x = invp.diff[0] - WELL_TAP_SPACE - TAP_HEIGHT
+    left_tap = p.tap(cell, "ntap", left_x, UPPER_BOTTOM, left_x + TAP_HEIGHT, UPPER_BOTTOM + MIRROR_W)
+    p.rect(cell, "nwell", left_x - p.NWELL_NTAP_ENCLOSURE, UPPER_BOTTOM - p.NWELL_PDIFF_ENCLOSURE,
            tap_x + TAP_HEIGHT + p.NWELL_NTAP_ENCLOSURE, UPPER_BOTTOM + MIRROR_W + p.NWELL_PDIFF_ENCLOSURE)
     drop(invp.source[0], "vdda")
     x, _, high = invp.drain[0]
     to_gate_track(x, high - COLUMN_WIDTH / 2, "enrol_n")
     to_gate_track(gate_centre(invp), invp.gate[2], "enrol")
-    x, low, _ = well_tap
-    stub(cell, x, low + COLUMN_WIDTH / 2, channel["vdda"])
-    reach["vdda"].append(x)
+    for x, low, _ in (well_tap, left_tap):
+        stub(cell, x, low + COLUMN_WIDTH / 2, channel["vdda"])
+        reach["vdda"].append(x)
 
     # pair columns, pcopy at both ends tied to the shared gate
     columns = sorted(pair.source + pair.drain)
