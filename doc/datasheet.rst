@@ -214,11 +214,10 @@ Blocks
 Characteristics
 ---------------
 
-Figures from the CI run of commit 298f1bf (``.ci/run`` on a clean clone), which
-gave the same transistor figures as the runs of commits d05ae10 and 15b62c5
-before it, except the drift, whose bench was mended (see Temperature drift).
-The pseudo-resistors, the OTA and the latch are simulated from their
-extracted layout (capacitance only), and the reference, the array and the kit
+Figures from the CI run of commit 3f4514e (``.ci/run`` on a clean clone).
+Since the margin mirror was added, the whole-circuit benches' mismatch
+samples draw other cells than in earlier runs (their judged counts differ). The pseudo-resistors, the OTA, the latch and the
+margin mirror are simulated from their extracted layout (capacitance only), and the reference, the array and the kit
 buffers from their schematics with estimated wire loads. The read is run at
 tune code 11 unless a condition names another code. The pseudo-resistance
 comes from the pseudo-resistor bench on the drawn pair alone at code 00, in
@@ -241,9 +240,9 @@ the same run.
      - at most 25 us
    * - supply power during a read
      - tt, 4 samples
-     - 5.27 uW
+     - 5.62 uW
      -
-     - 6.28 uW
+     - 6.44 uW
      - at most 25 uW
    * - powered-down supply current
      - 70 C, every corner
@@ -307,9 +306,9 @@ the same run.
      -
    * - bit 0 settling at its latch clock
      - ss_cold, every tune code
-     - 0.010
+     - 0.004
      -
-     - 0.035
+     - 0.045
      - at most 0.1
    * - judged cells read wrong
      - every corner and tune code, 2 to 4 samples
@@ -321,7 +320,7 @@ the same run.
 A cell is judged when its current difference exceeds three times 0.52 nA,
 the readout offset sigma that the read is held to (1.11 times the measured
 0.469 nA at code 11, the code with the lowest resistance and so the largest
-offset current). Between 9 and 11 of the 16 cells of a read were judged, and
+offset current). Between 8 and 11 of the 16 cells of a read were judged, and
 every one of them was read with the sign of its current difference.
 
 .. figure:: read_tt.png
@@ -353,7 +352,8 @@ mismatch-free copies of the cells, one readout and one latch. It then draws
 read at 27 C and 1.8 V and read again at each of the eight conditions below.
 A bit is 1 when IA - IB, plus the chip's readout offset and the read's
 noise, is positive. Every figure in this section is a model figure from the
-CI run of commit 298f1bf, one value for each of the two mismatch samples.
+CI run of commit 3f4514e, one value for each of the two mismatch samples. The
+run of commit 298f1bf gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -477,7 +477,7 @@ its decision.
 .. figure:: model_fhd.png
 
    Fractional Hamming distance over all 499,500 pairs of 1000 model chips,
-   first mismatch sample at each corner (CI run of commit 298f1bf, drawn by
+   first mismatch sample at each corner (CI run of commit 3f4514e, drawn by
    ``make model_plots``, which runs ``tools/plot_model.py``).
 
 .. figure:: model_ber.png
@@ -540,12 +540,14 @@ stores the 16 response bits and the 16 mask bits of each row. Later it reads
 with ``enrol`` low and uses only the bits whose mask bit is 1. The mask
 holds no response bit, only which cells lie near their decision threshold.
 
-The model's figures come from the CI run of commit bfc226c (1000 chips
+The model's figures come from the CI run of commit 3f4514e (1000 chips
 enrolled at 27 C and 1.8 V and read at the eight conditions of PUF
-statistics, two mismatch samples a corner). The kept bits' error rate is the
-mean, over the kept cells, of each cell's probability that the read's noise
-flips it, with its standard error from the chips' spread; the flips counted
-in the same draws are given beside it.
+statistics, two mismatch samples a corner). Each chip's margin is drawn
+about the design's with the mirror's spread (0.09 of the margin, from the
+leaf's bench). The kept bits' error rate is the mean, over the kept cells,
+of each cell's probability that the read's noise flips it, with its
+standard error from the chips' spread. The flips counted in the same draws
+are given beside it.
 
 .. list-table::
    :header-rows: 1
@@ -561,36 +563,36 @@ in the same draws are given beside it.
      - 0.619 nA
      -
    * - share of cells kept
-     - 0.9130, 0.9165 (+/- 0.0006)
-     - 0.9111, 0.9146 (+/- 0.0006)
-     - 0.9144, 0.9181 (+/- 0.0006)
+     - 0.9133, 0.9165 (+/- 0.0006)
+     - 0.9113, 0.9146 (+/- 0.0006)
+     - 0.9144, 0.9179 (+/- 0.0006)
      - at least 0.90
    * - worst error rate of the kept bits over the eight conditions
-     - 0.00014 +/- 0.00004%, 0.00008 +/- 0.00002%
-     - 0.00011 +/- 0.00003%, 0.00013 +/- 0.00004%
-     - 0.00022 +/- 0.00009%, 0.00005 +/- 0.00002%
+     - 0.00031 +/- 0.00011%, 0.00010 +/- 0.00003%
+     - 0.00027 +/- 0.00008%, 0.00018 +/- 0.00005%
+     - 0.00025 +/- 0.00009%, 0.00007 +/- 0.00002%
      - at most 0.01%
-   * - kept bits flipped in the draws, worst condition, of about 233,000
-     - 1, 0
+   * - kept bits flipped in the draws, worst condition, of about 234,000
+     - 0, 1
+     - 0, 0
      - 2, 0
-     - 1, 0
 
 The kept share and the error rate trade against each other through the
 margin, and the figure below shows it. A margin of 0.04 of the tune unit
-keeps about 0.93 of the cells with an error rate near 0.001%, and 0.06
-keeps too few.
+keeps 0.929 to 0.935 of the cells with an error rate of 0.0011 to 0.0028%,
+and 0.06 keeps 0.893 to 0.902, below the limit in five of the six runs.
 
 .. figure:: model_margin.png
 
    Share of cells kept and worst error rate of the kept bits against the
    margin, 1000 model chips at each corner's first mismatch sample (CI run
-   of commit bfc226c, drawn by ``make model_plots``, which runs
+   of commit 3f4514e, drawn by ``make model_plots``, which runs
    ``tools/plot_model.py``). The dotted line is the design's margin, the
    dashed lines the limits.
 
 The ``enrol`` bench runs the whole circuit, with the sequencer co-simulated,
 in an enrolment read of the first six columns, which takes about as long as
-a plain read (2.8 min of CPU). Each read cell's input as the amplifier sees
+a plain read (about 2.8 min of CPU at tt). Each read cell's input as the amplifier sees
 it is measured at operating points, and a bench sink places columns 2 to 5
 at chosen distances from the margin, because random cells rarely fall inside
 it. A cell must be kept with the right bit when its input exceeds the
@@ -612,28 +614,30 @@ run:
      - 0, 0
      - 0
    * - cells judged stable, unstable
-     - 4 and 2, 3 and 2
-     - 4 and 2, 3 and 2
-     - 4 and 2, 3 and 2
+     - 4 and 2, 4 and 2
+     - 4 and 2, 4 and 2
+     - 4 and 2, 4 and 2
      - at least 3 and 2
    * - margin seen by the amplifier over the tune unit
-     - 0.0526, 0.0514
-     - 0.0519, 0.0506
-     - 0.0536, 0.0525
-     - 0.045 to 0.055
+     - 0.0553, 0.0514
+     - 0.0523, 0.0484
+     - 0.0582, 0.0545
+     - 0.04 to 0.06
    * - difference of the margins on ``ina`` and ``inb``, over the margin
-     - -0.0037, -0.0015
-     - -0.0050, -0.0025
-     - -0.0025, -0.0007
+     - -0.0073, -0.0071
+     - -0.0091, -0.0084
+     - -0.0057, -0.0059
      -
 
 On the margin leaf alone (``signoff/tattlepair_readout.toml``, extracted,
-same CI run) the margin is 0.0498, 0.0489 and 0.0511 of the tune unit at tt,
-ss_cold and ff_hot, with a sigma of 0.0024 over eight mismatch samples at
-tt. The off switches draw at most 3.7 pA from an input at ff_hot, and 19 us
-after each margin edge the input difference is within 6.5% of its settled
-step at ss_cold and tune code 00. That worst case is the first margin read
-of column 0, which comes 20 us after the mirror is enabled.
+same CI run) the margin is 0.0507, 0.0477 and 0.0538 of the tune unit at tt,
+ss_cold and ff_hot, with a sigma of 0.0044 over eight mismatch samples at
+tt. The off switches draw at most 2.8 pA from an input at ff_hot, and 19 us
+after each margin edge the input difference is within 0.3% of its settled
+step at ss_cold and tune code 00, the first margin read of column 0
+included, which comes 20 us after the mirror is enabled. In a plain read
+the leaf draws 26 pA at tt (operating points of its bench with ``enrol``
+low, with the leaf and without it).
 
 .. list-table::
    :header-rows: 1
@@ -641,9 +645,9 @@ of column 0, which comes 20 us after the mirror is enabled.
    * - Energy at tt, two mismatch samples
      - Value
    * - plain read, wake pin to the last shifted bit
-     - 1.77, 1.83 nJ
+     - 1.80, 1.82 nJ
    * - enrolment read, from its first six columns
-     - 5.52, 5.33 nJ
+     - 5.43, 5.49 nJ
 
 The enrolment read's energy is that of its first column, wake-up included,
 plus fifteen times the mean of columns 1 to 5. Both figures leave out the
@@ -653,14 +657,14 @@ cycles, in which only the logic runs.
 Readout core layout
 -------------------
 
-The pseudo-resistor pair, the OTA and the latch are drawn by
-``tools/draw_readout.py`` (``make layout``) as three top cells on the kit's
+The pseudo-resistor pair, the OTA, the latch and the margin mirror are drawn
+by ``tools/draw_readout.py`` (``make layout``) as four top cells on the kit's
 layers and checked by the analog configuration ``signoff/tattlepair_readout.toml``
 with Magic's full rules, the kit's KLayout deck, LVS in netgen and a
 capacitance-only extraction. Every bench of the models configuration
 simulates the extracted cells. The reference, the array and the kit buffers
 are simulated from their schematics. The areas below come from the CI run of
-commit 15b62c5, in which all three cells passed DRC and LVS.
+commit 3f4514e, in which all four cells passed DRC and LVS.
 
 .. list-table::
    :header-rows: 1
@@ -681,9 +685,15 @@ commit 15b62c5, in which all three cells passed DRC and LVS.
      - input pair, cross-coupled pairs and precharge devices mirrored about
        one axis, ``xp`` and ``xn`` tracks shielded and equally loaded
      - 188.6 um2
-   * - readout core
+   * - ``tp_margin``
+     - diode and stack units interleaved in one row (two diodes, one stack
+       unit) between dummies, the pmos mirror's six fingers common-centroid
+       in one well with a tap at each end, the switch pair mirrored about its
+       shared drain
+     - 1023 um2
+   * - readout core with the margin mirror
      -
-     - 6820.1 um2
+     - 7843.1 um2
 
 .. figure:: layout_tp_pseudores.png
 
@@ -698,6 +708,10 @@ commit 15b62c5, in which all three cells passed DRC and LVS.
 
    ``tp_latch``.
 
+.. figure:: layout_tp_margin.png
+
+   ``tp_margin`` (``make layout_plots`` on the drawing of commit 053b270).
+
 Sequencer
 ---------
 
@@ -707,7 +721,7 @@ on sky130_fd_sc_hd by the stock OpenROAD flow (``make flow``, which runs
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5%
 derate. The flow's ``lvs`` target is not run, because its sky130hd deck
 can't read a resistor of the cells' CDL, so the routed netlist has no LVS.
-Figures from the CI run of commit 298f1bf, the same as in that of 15b62c5:
+Figures from the CI run of commit 3f4514e, with the enrolment mode:
 
 .. list-table::
    :header-rows: 1
@@ -715,17 +729,17 @@ Figures from the CI run of commit 298f1bf, the same as in that of 15b62c5:
    * - Figure
      - Value
    * - cells (taps and fill excluded)
-     - 350
+     - 510
    * - die
-     - 92.5 x 92.5 um (core 87.9 x 87.0 um)
+     - 111.3 x 111.3 um (core 106.7 x 106.1 um)
    * - worst setup slack, slow and fast, 5% derate
-     - 99.482 ns
+     - 99.483 ns
    * - worst hold slack, slow and fast, 5% derate
-     - 0.124 ns
+     - 0.100 ns
    * - detailed-router violations
      - 0
    * - power at tt, 0.1 toggles a period on every input (estimate)
-     - 6.5 uW
+     - 10.9 uW
 
 The setup slack is set by a 100 ns bound on the asynchronous ``wake`` path
 into the synchroniser. The power estimate uses OpenSTA's default activity,
@@ -741,19 +755,26 @@ above, and it checks the analog protocol (one row and one column, ``eq``
 before every latch, the row held for the whole read). It also covers short
 ``wake`` pulses, ``wake`` held high through reset and raised soon after it,
 a challenge changed after ``busy`` rises, ``wake`` edges during ``busy``
-(including the last three cycles) and reset during a read. The reset test
-(``benches/sequencer_reset.py``) checks every output for X or Z in reset and
-0, 1, 5 and 25 cycles after it. In the same CI run the testbench made
-263 checks with no failure, the reset test found no unknown output, and
-the planted fault that reverses the shift-out order failed 29 of
-them.
+(including the last three cycles) and reset during a read. For the
+enrolment mode the stand-in answers each margin read from the model chip's
+inputs and the margin, and the testbench checks enrolment reads of six
+challenges (response and mask against the model chip's own stable cells),
+``enrol`` toggled between reads and changed after the ``wake`` edge, ``wake``
+edges and reset during an enrolment read, and a plain read after an
+enrolment read that matches the one before it bit for bit and cycle for
+cycle. The reset test (``benches/sequencer_reset.py``) checks every output,
+the margin lines included, for X or Z in reset and 0, 1, 5 and 25 cycles
+after it. In the same CI run the testbench made 541 checks in 13 tests with
+no failure, the reset test found no unknown output, and the planted fault
+that reverses the shift-out order failed 76 of 556 checks.
 
 Known limits
 ------------
 
 - The array, the reference, the replica and the kit buffers have no layout.
   They are simulated from their schematics with estimated wire loads, and
-  only the readout core is simulated from its extraction.
+  only the readout core and the margin mirror are simulated from their
+  extraction.
 - The read noise is dominated by the entropy devices' flicker noise, which
   .noise integrates down to a ten-year retention time. The error rate misses
   the 0.5% stretch at every corner, and neither the entropy devices' area,
@@ -766,6 +787,14 @@ Known limits
 - The model carries no chip-to-chip spread of the cell current from the
   replica's own mismatch.
 - ``vccd`` must equal ``vdda`` (see Pins).
+- The ``enrol`` bench reads the first six columns of an enrolment read, and
+  four of its six cells are placed by a bench sink. It judges the marks
+  against three sigmas of the latch's threshold, which the bench does not
+  measure (0.08 nA, from the read bench's seeds 1 to 8).
+- The model takes the margin as 0.05 of the tune unit at every corner and
+  draws each chip's margin with a spread of 0.09, while the drawn mirror
+  gives 0.048 (ss_cold) to 0.054 (ff_hot) without mismatch. The trade figure
+  of Enrolment mode shows both enrolment rows holding over that range.
 - The sequencer's routed netlist has no LVS, and its power is an estimate
   with a default activity.
 - The first decision comes 21 to 22 us after the pin, against a limit of

@@ -384,10 +384,11 @@ Margin size
    The margin is a share of the reference's tune unit, so it tracks the
    cell current at every corner. The model prints the kept share and the
    kept bits' worst error rate at five shares with the same noise draws.
-   Over the six model runs of the CI run of commit 8d3f0e1, a share of 0.04
-   kept 0.929 to 0.935 of the cells at 0.0011 to 0.0028% error, 0.05 kept
-   0.911 to 0.918 at 0.0001 to 0.0003%, and 0.06 kept 0.893 to 0.902, below
-   the 0.9 row at most corners. The kept share depends only on the margin
+   Over the six model runs of the CI run of commit 3f4514e, with each
+   chip's margin drawn with the mirror's spread, a share of 0.04 kept 0.929
+   to 0.935 of the cells at 0.0011 to 0.0028% error, 0.05 kept 0.911 to
+   0.918 at 0.00007 to 0.00031%, and 0.06 kept 0.893 to 0.902, below the
+   0.9 row in five of the six runs. The kept share depends only on the margin
    over the cell sigma, while the error rate falls by about ten for each
    0.01 of share, so 0.05 leaves the kept-share row 0.011 and the
    error-rate row a factor of 30. The error rate is the figure that the
@@ -404,15 +405,18 @@ Mirror gates on the tune node
    leaf now puts one unit on the tune node, a copy whose 10 nA a pmos
    mirror hands to a local diode bank, and the mirror's gates hang on that.
    The same read at ss_cold then gave 0.017 and 0.018 (scratch run on the
-   schematic).
+   schematic), and the CI run of commit 3f4514e gave 0.004 to 0.045 over
+   the four tune codes.
 
 Mirror stack stronger than its count
    Twenty series units of the tune diode gave 0.0585 to 0.061 of the tune
    unit at the three corners, not 0.05 (the leaf's bench on its
    extraction). The kit's models make a series stack about 18 to 30%
    stronger than its unit count, which a long-channel model would not. The
-   mirror now sets its ratio as five series units against five in
-   parallel, a twenty-fifth by count, which gave 0.047 to 0.053.
+   mirror now sets its ratio as five series units against ten in parallel
+   that carry twice the tune unit, a fiftieth of that by count, which gave
+   0.0477 to 0.0538 of the tune unit on the extraction (CI run of commit
+   3f4514e).
 
 Long stack slow to start
    A stack of 24 units (L 96 um in all) carried only 7% of its current
@@ -420,10 +424,14 @@ Long stack slow to start
    ss_cold and tune code 00, and took 40 to 60 us to settle, because its
    channel charges through its own length at 0.5 nA. With a 30 us lead it
    had looked settled (3%), but the sequencer gives column 0 only 20 us.
-   The five-unit stack left 0.2% (four units) to 5.7% (five units, the
-   design) in the same bench, which now runs with the sequencer's timing.
-   Its gates are held at ``vss`` while ``enrol`` is low, because the inner
-   nodes of a floating stack sat up to 0.17 V high and drained slowly.
+   A stack of five W 2 units against five in parallel, fed 10 nA, left
+   5.7% on the schematic and 13% on the extraction, where the drawing added
+   21 fF to the gate node, so the gates now charge at 20 nA from a one-in
+   two-out pmos mirror and the units are W 1. That leaves 0.3% on the
+   extraction (CI run of commit 3f4514e), and the bench now runs with the
+   sequencer's timing. The gates are held at ``vss`` while ``enrol`` is
+   low, because the inner nodes of a floating stack sat up to 0.17 V high
+   and drained slowly.
 
 Mirror collapse between margin reads
    With both switches off, the stack pulled its shared drain to ``vss``,
@@ -434,9 +442,9 @@ Mirror collapse between margin reads
 
 Mirror spread
    The copy, the pmos mirror and the diode bank each add their threshold
-   spread to the margin, 0.0043 of the tune unit (0.09 of the margin) over
-   eight samples at tt on the schematic, against 0.0024 for the stack on
-   the tune node. The model draws each chip's margin with that spread, the
+   spread to the margin, 0.0044 of the tune unit (0.09 of the margin) over
+   eight samples at tt on the extraction (CI run of commit 3f4514e),
+   against 0.0024 for the 24-unit stack on the tune node. The model draws each chip's margin with that spread, the
    margin rows take the window in which the model's enrolment rows hold
    (0.04 to 0.06 of the tune unit), and the stretch row on the spread
    takes 0.005, at which a chip two sigmas off stays in that window.
@@ -849,6 +857,20 @@ The whole of ``.ci/run`` on a clean clone with an empty HOME:
      - sixteen readouts and latches, mismatch-free decks; CPU by
        ``/usr/bin/time``, user and system time of ``.ci/run`` and every
        process it waited for
+   * - bfc226c
+     - 20 min 13 s
+     - 114 min
+     - enrolment mode; failed ``bit0_settling`` (design notes, Mirror gates
+       on the tune node), so the readout configuration was not run
+   * - 053b270
+     - 23 min 29 s
+     - 121 min
+     - the margin fault's patch did not apply (the leaf had gained a port),
+       so the readout configuration was not run
+   * - 3f4514e
+     - 22 min 49 s
+     - 121 min
+     - enrolment mode, SIGNOFF PASS on both configurations
 
 The budget is 25 minutes. The run of 6a42042 did the same work as that of
 15b62c5 in 43% more CPU time, and one model run alone took 98 s just after
@@ -856,4 +878,10 @@ it against 69 s an hour and a half earlier, so the host ran slower, not the
 project. The run of 298f1bf did more work than that of 15b62c5 in less
 wall time, on the same kind of host, so host speed varies between runs by
 at least that much. Its 16 min 25 s leave the 30-minute aim a margin of
-13 minutes.
+13 minutes. In the run of 3f4514e the models configuration's rows took
+857 s, bound by the twenty reads and the six enrolment reads, and its
+planted faults 479 s, bound by the cell fault's six model runs (eight
+minutes). The readout configuration took under a minute. Its 22 min 49 s
+stay within the plan's 25-minute budget and leave the 30-minute aim a
+margin of 7 minutes. One enrolment read of six columns takes about 2.8 min of
+CPU at tt, as long as a plain read.

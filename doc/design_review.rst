@@ -542,13 +542,15 @@ them, with short decks of the reviewer's own.
 
 The same reviewer's cases on the enrolment mode held, and the built mode
 covers each of them. The off switches' leakage into the inputs is the
-``margin_leak`` row of the margin leaf alone (at most 3.7 pA at ff_hot
-against 20 pA, switches at L 0.5). Settling in the margin slots is the
-``margin_settling`` row (6.5% of the step 19 us after the first margin edge
+``margin_leak`` row of the margin leaf alone (2.8 pA at ff_hot against
+20 pA, switches at L 0.5). Settling in the margin slots is the
+``margin_settling`` row (0.3% of the step 19 us after the first margin edge
 at ss_cold and tune code 00, against 0.1), run with ``enrol`` rising with
-``en`` as the sequencer drives it. The mode changes (``enrol`` toggled
+``en`` as the sequencer drives it. Both are extracted figures of the CI run
+of commit 3f4514e. The mode changes (``enrol`` toggled
 between reads, a wake and a reset during an enrolment read, a plain read
 after one) are tests of the sequencer's testbench. Saturation was not given
 a row of its own: the margin adds at most 0.62 nA (ff_hot) to a branch that
-the read's saturation rows hold 1.71 times below the pseudo-resistors'
-saturation current at worst, which leaves about 1.65.
+the read's saturation rows hold at least 3.13 times below the
+pseudo-resistors' saturation current (ss_cold, tune code 00, CI run of
+commit 3f4514e), which leaves about 3.0.

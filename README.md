@@ -33,19 +33,19 @@ Each cell holds two small nfet_01v8 (W 0.42 um, L 0.45 um) biased in weak invers
 
 ## Results
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). All figures below come from the CI run of commit 298f1bf (`.ci/run` on a clean clone with an empty HOME, 16 min 25 s on 8 cores, 82 min of CPU by `/usr/bin/time`), which ended SIGNOFF PASS on both configurations. `signoff/pending` holds the error-rate stretch row, out of reach after four recorded attempts, and the array's LVS, which comes with the drawn array; neither gates anything. The readout core (pseudo-resistors, OTA and latch) is simulated from its extracted layout in every bench. The reference, the array and the kit buffers have no layout yet and are simulated from their schematics, which is why `signoff` labels the rows "on the schematic". Mismatch rows use the seeds that `signoff` fixes for each sample. The read is run at tune code 11 unless a row names another.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). All figures below come from the CI run of commit 3f4514e (`.ci/run` on a clean clone with an empty HOME, 22 min 49 s on 8 cores, 121 min of CPU by `/usr/bin/time`), which ended SIGNOFF PASS on both configurations. `signoff/pending` holds the error-rate stretch row, out of reach after four recorded attempts, and the array's LVS, which comes with the drawn array; neither gates anything. The readout core (pseudo-resistors, OTA and latch) and the margin mirror are simulated from their extracted layout in every bench. The reference, the array and the kit buffers have no layout yet and are simulated from their schematics, which is why `signoff` labels the rows "on the schematic". Mismatch rows use the seeds that `signoff` fixes for each sample. The read is run at tune code 11 unless a row names another.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | wake pin to the first decision | at most 25 us | 21.302 us | 21.302 us | 21.302 us | met |
 | judged cells read with the wrong sign, tt (4 samples) | 0 | 0 | | | met |
 | judged cells read with the wrong sign, every corner (2 samples) | 0 | 0 | 0 | 0 | met |
-| cells judged in a 16-cell read (beyond 3 x 0.52 nA) | at least 4 | 10 | 9 to 10 | 10 to 11 | met |
+| cells judged in a 16-cell read (beyond 3 x 0.52 nA) | at least 4 | 10 to 11 | 8 to 10 | 10 to 11 | met |
 | judged cells read with the wrong sign, tune codes 00, 01, 10 (2 samples a code) | 0 | | 0 | 0 | met |
-| cells judged, tune codes 00, 01, 10 | at least 4 | | 9 to 10 | 10 to 11 | met |
-| nominal saturation current over the largest branch, every tune code | at least 1.25 | | 1.71 to 3.43 | 1.96 to 3.86 | met |
-| bit 0's input difference at its latch clock against the settled one, every tune code | at most 0.1 | | 0.010 to 0.035 | | met |
-| supply power during a read (4 samples) | at most 25 uW | 5.27 to 6.28 uW | | | met |
+| cells judged, tune codes 00, 01, 10 | at least 4 | | 8 to 10 | 10 to 11 | met |
+| nominal saturation current over the largest branch, every tune code | at least 1.25 | | 3.13 to 6.59 | 3.26 to 6.56 | met |
+| bit 0's input difference at its latch clock against the settled one, every tune code | at most 0.1 | | 0.004 to 0.045 | | met |
+| supply power during a read (4 samples) | at most 25 uW | 5.62 to 6.44 uW | | | met |
 | powered-down supply current at 70 C | at most 100 nA | 2.00 nA | 0.67 nA | 10.63 nA | met |
 | readout offset sigma as a current (24 samples) | | 0.469 nA | | | measured |
 | readout offset drift from 27 C to 70 C, sigma of 12 samples | at most 0.055 nA | | | 0.0129 nA | met |
@@ -60,12 +60,26 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and c
 | worst bit error rate, stretch | at most 0.5% | 0.71 to 0.76% | 0.73 to 0.79% | 0.69 to 0.74% | out of reach (model, stretch) |
 | Shannon entropy per bit, stretch | at least 0.9999 | 0.99997 to 0.99998 | 0.99997 to 0.99998 | 0.99997 to 0.99998 | met (model, stretch) |
 | model amplifier input against 16 transistor cells, over the larger of 15% and 2 mV | at most 1 | 0.052 to 0.065 | 0.054 to 0.072 | 0.058 to 0.061 | met (model against transistors) |
-| sequencer testbench around the model, failed checks (of 263) | 0 | 0 | | | met |
+| sequencer testbench around the model, failed checks (of 541) | 0 | 0 | | | met |
 | sequencer outputs unknown after reset, Icarus | 0 | 0 | | | met |
-| sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 | 99.482 ns and 0.124 ns | | | met |
+| sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 | 99.483 ns and 0.100 ns | | | met |
 | sequencer router violations | 0 | 0 | | | met |
 
-The drawn readout core, from the same run (`signoff/tattlepair_readout.toml`, SIGNOFF PASS): zero DRC errors in Magic's full rules and the kit's KLayout deck, LVS matched for all three cells, and one row on each block alone, on its extraction.
+The enrolment mode's rows are the project's own, in `signoff/tattlepair.toml`, from the same run. The `enrol` bench reads the first six columns of an enrolment read on transistors, with the sequencer co-simulated, and a bench sink places four of its six cells about the margin, because random cells rarely fall inside it. A cell beyond the design's margin (0.05 of the tune unit, read from the reference's operating point) by three sigmas of the latch threshold (3 x 0.08 nA) must be kept with the sign of its input as the amplifier sees it, and a cell inside it by as much must be masked. The model's rows enrol each of 1000 chips at 27 C and 1.8 V, with each chip's margin drawn with the mirror's spread, and read the kept bits at the eight conditions.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| wrong marks in an enrolment read of six columns (2 samples) | 0 | 0 | 0 | 0 | met |
+| cells judged stable and unstable | at least 3 and 2 | 4 and 2 | 4 and 2 | 4 and 2 | met |
+| margin seen by the amplifier over the tune unit (2 samples) | 0.04 to 0.06 | 0.0514 to 0.0553 | 0.0484 to 0.0523 | 0.0545 to 0.0582 | met |
+| share of cells kept, 1000 model chips (+/- 0.0006) | at least 0.90 | 0.913 to 0.917 | 0.911 to 0.915 | 0.914 to 0.918 | met (model) |
+| worst error rate of the kept bits over the eight conditions | at most 0.01% | 0.00010 to 0.00031% | 0.00018 to 0.00027% | 0.00007 to 0.00025% | met (model) |
+| energy of a plain read, wake pin to the last shifted bit | | 1.80 to 1.82 nJ | | | measured |
+| energy of an enrolment read, from its first six columns | | 5.43 to 5.49 nJ | | | measured |
+
+Both energies leave out the sequencer's own logic, which the flow estimates at 10.9 uW at tt with a default activity, and the enrolment read's 32 shift cycles. The planted fault that wires both margin switches to one select makes the enrolment bench mark two inside cells as kept in one sample and one in the other, and the margin leaf's own fault (its first stack unit's source left open) fails its LVS.
+
+The drawn readout core and margin mirror, from the same run (`signoff/tattlepair_readout.toml`, SIGNOFF PASS): zero DRC errors in Magic's full rules and the kit's KLayout deck, LVS matched for all four cells, and one row or more on each block alone, on its extraction.
 
 | Cell or row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -74,17 +88,22 @@ The drawn readout core, from the same run (`signoff/tattlepair_readout.toml`, SI
 | `tp_ota`: differential gain at 1 kHz, alone with the latch as load | at least 30 dB | 40.8 dB | 42.0 dB | 37.6 dB |
 | `tp_ota`: common-mode loop phase margin, alone | at least 60 deg | 75.5 deg | 78.4 deg | 74.9 deg |
 | `tp_latch`: wrong decisions of a 1 mV input, five decisions | 0 | 0 | 0 | 0 |
+| `tp_margin`: margin current over the tune unit, no mismatch | 0.045 to 0.055 | 0.0507 | 0.0477 | 0.0538 |
+| `tp_margin`: sigma of that ratio, 8 samples (stretch) | at most 0.005 | 0.0044 | | |
+| `tp_margin`: current drawn from an input by an off switch | at most 20 pA | | | 2.8 pA |
+| `tp_margin`: input difference 19 us after a margin edge off its settled step, tune code 00 | at most 0.1 | | 0.003 | |
 
 | Cell | Area |
 |---|---|
 | `tp_pseudores` | 2047.6 um2 (85.4 x 24.0 um) |
 | `tp_ota` | 4584.0 um2 (59.7 x 76.8 um) |
 | `tp_latch` | 188.6 um2 (20.9 x 9.0 um) |
-| readout core | 6820.1 um2, against an aim of 10,000 um2 |
+| `tp_margin` | 1023.0 um2 (88.0 x 11.6 um) |
+| readout core with the margin mirror | 7843.1 um2, against an aim of 10,000 um2 |
 
-All four planted faults were caught by the same run: the OTA loads sized and drawn at L 0.5 dropped `ota_gain` to 18.4 to 25.3 dB, the pseudo-resistor segment joined to the wrong string failed LVS on `tp_pseudores`, the B entropy device left at L 0.5 dropped the model's FHD to 0.450 to 0.493 (four of six runs below 0.48), and the reversed shift-out failed 29 of the sequencer testbench's checks.
+All six planted faults were caught by the same run: the OTA loads sized and drawn at L 0.5 dropped `ota_gain` to 18.4 to 25.3 dB, the pseudo-resistor segment joined to the wrong string failed LVS on `tp_pseudores`, the B entropy device left at L 0.5 dropped the model's FHD to 0.450 to 0.493 (four of six runs below 0.48), the reversed shift-out failed 76 of the sequencer testbench's 556 checks, both margin switches on one select gave one and two wrong marks in the typical enrolment row, and the margin leaf's first stack unit with its source open failed LVS on `tp_margin`.
 
-The model's error rate is set by read noise, mostly the entropy devices' flicker noise integrated down to a ten-year retention time, which is an estimate from `.noise`. Read without noise the same chips flip at most 0.15% of their bits. The 0.5% stretch is out of reach for this cell: three recorded attempts (design notes, Stretch error rate) left it at 0.69% at best, because flicker noise and threshold mismatch scale alike with the entropy devices' area and bias. The sequencer, routed on sky130_fd_sc_hd, has 350 cells in a 92.5 x 92.5 um die, and the flow estimates its power at 6.5 uW at tt with a default activity. The datasheet, `doc/datasheet.rst`, gives every figure with its conditions.
+The model's error rate is set by read noise, mostly the entropy devices' flicker noise integrated down to a ten-year retention time, which is an estimate from `.noise`. Read without noise the same chips flip at most 0.15% of their bits. The 0.5% stretch is out of reach for this cell: three recorded attempts (design notes, Stretch error rate) left it at 0.69% at best, because flicker noise and threshold mismatch scale alike with the entropy devices' area and bias. The sequencer, routed on sky130_fd_sc_hd, has 510 cells in a 111.3 x 111.3 um die with the enrolment mode (350 cells and 92.5 x 92.5 um without it), and the flow estimates its power at 10.9 uW at tt with a default activity. The datasheet, `doc/datasheet.rst`, gives every figure with its conditions.
 
 ## Use
 
@@ -99,9 +118,9 @@ make read      # makes the Python environment, builds the sequencer model and th
 
 The Makefile makes the project's virtual environment, `.venv`, from `requirements.txt` on first use and puts it ahead of `PATH` in every recipe, so `make read` works first on a fresh clone.
 
-`make check` runs the project's tests (`pytest`) and then `signoff run` on each configuration in `signoff/`: `tattlepair.toml` (kind models, the whole macro with the readout core extracted, the error-and-noise model and the sequencer's own benches) and `tattlepair_readout.toml` (kind analog, the drawn readout core with its DRC, LVS, extraction and one row on each block alone). Other targets are `make model` (the error-and-noise model at the three corners, as CI runs it), `make model_plots` and `make plots` (the datasheet's plots, with matplotlib from `tools/requirements-plot.txt`), `make flow` (the sequencer through the stock OpenROAD flow on two cores, into `build/flow/`), `make layout` (draws the readout core into `build/gds/`, with the project's virtual environment on `PATH`), `make layout_plots` (the layout pictures in `doc/`), `make crossings` (each block's bench at the crossings of the supply, temperature, process and passive ranges, outside CI), `make arrays` (regenerates the array and replica netlists from their leaves), `make gmid` (regenerates the gm/ID sizing tables in `doc/gmid/`), `make draws` (prints the readout amplifier's threshold draws at eight seeds, to show that they are independent) and `make rtl`.
+`make check` runs the project's tests (`pytest`) and then `signoff run` on each configuration in `signoff/`: `tattlepair.toml` (kind models, the whole macro with the readout core extracted, the error-and-noise model and the sequencer's own benches) and `tattlepair_readout.toml` (kind analog, the drawn readout core with its DRC, LVS, extraction and one row on each block alone). Other targets are `make model` (the error-and-noise model at the three corners, as CI runs it), `make model_plots` and `make plots` (the datasheet's plots, with matplotlib from `tools/requirements-plot.txt`), `make flow` (the sequencer through the stock OpenROAD flow on two cores, into `build/flow/`), `make layout` (draws the readout core and the margin mirror into `build/gds/`, with the project's virtual environment on `PATH`), `make layout_plots` (the layout pictures in `doc/`), `make crossings` (each block's bench at the crossings of the supply, temperature, process and passive ranges, outside CI), `make arrays` (regenerates the array and replica netlists from their leaves), `make gmid` (regenerates the gm/ID sizing tables in `doc/gmid/`), `make draws` (prints the readout amplifier's threshold draws at eight seeds, to show that they are independent) and `make rtl`.
 
-The model is a Python package, `model/`, run as `python3 -m model` by `signoff` at each corner. It simulates its blocks through the corner's header and netlist, each deck with its own seed: the 256 cells, sixteen readouts in four decks, sixteen latches in two, the read path's noise and one read's 16 cells, and mismatch-free copies of the cells, one readout and one latch, which give the systematic part. It draws 1000 chips about that systematic part with the sampled spread, and prints `fhd`, `ber_pct`, `entropy` and `vin_error_ratio` with the figures behind them, each spread with its standard error. Its noise is an estimate from `.noise`. One run takes about 2 to 2.5 minutes of CPU.
+The model is a Python package, `model/`, run as `python3 -m model` by `signoff` at each corner. It simulates its blocks through the corner's header and netlist, each deck with its own seed: the 256 cells, sixteen readouts in four decks, sixteen latches in two, the read path's noise and one read's 16 cells, and mismatch-free copies of the cells, one readout and one latch, which give the systematic part. It draws 1000 chips about that systematic part with the sampled spread, and prints `fhd`, `ber_pct`, `entropy` and `vin_error_ratio` with the figures behind them, each spread with its standard error. It then enrols every chip as the enrolment read does, with the margin taken as 0.05 of the mismatch-free reference's tune unit and drawn for each chip with the mirror's spread, and prints `kept_share` and `kept_ber_pct` with their standard errors, and both at margins of 0.03 to 0.07 of the tune unit. Its noise is an estimate from `.noise`. One run takes about 2 to 2.5 minutes of CPU.
 
 ## Layout of the repository
 
@@ -110,7 +129,7 @@ The model is a Python package, `model/`, run as `python3 -m model` by `signoff` 
 | `spice/` | one subcircuit a block, hand-written (the arrays and the replica generated from their leaves), and `tattlepair_analog.spice`, the analog top's wiring |
 | `rtl/` | `tp_sequencer.sv` |
 | `benches/` | ngspice decks, the read bench's post-processing, the sequencer's co-simulation wrapper, testbench, reset test and flow script, and the configuration of the crossing runs |
-| `model/` | the error-and-noise model: its block decks, the fit of the cell and readout statistics, the model chips and the FHD, error-rate and entropy code |
+| `model/` | the error-and-noise model: its block decks, the fit of the cell and readout statistics, the model chips, the enrolment reads and the FHD, error-rate and entropy code |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tools/` | generators of the array netlists, the gm/ID tables, the plots and the sequencer's recorded test read, the readout core's drawing (`tools/draw_readout.py` with `tools/layout/`) and the sequencer's flow set-up (`tools/flow/`) |
 | `doc/` | datasheet, design review, design notes and gm/ID tables |
