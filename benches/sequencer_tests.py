@@ -152,6 +152,27 @@ class Bench:
         mode = "enrolment" if enrol else "challenge"
         self.judge_read(challenge, woken, ended, label or f"{mode} {challenge}", enrol)
 
+    async def reset_in_read(self, cycle, name, challenge, enrol=False):
+        """Wake, then assert rst_n half a period into this cycle after busy rises; every control
+        must fall in the same time step, and nothing may start once rst_n is released."""
+        dut = self.dut
+        self.begin()
+        await self.wake(challenge, enrol=enrol)
+        await RisingEdge(dut.busy)
+        await ClockCycles(dut.clk, cycle)
+        await Timer(PERIOD_NS // 2 + 30, "ns")
+
+        # rst_n must act in its own time step, with no clock edge
+        dut.rst_n.value = 0
+        await ReadOnly()
+        active = off_errors(self.outputs())
+        self.check(not active, f"reset with {name}: {', '.join(active)} still active")
+        self.macro.power_down()
+        await ClockCycles(dut.clk, 3)
+        await Timer(PERIOD_NS // 4, "ns")
+        dut.rst_n.value = 1
+        await self.expect_nothing(f"after reset with {name}", cycles=5)
+
     def begin(self):
         self._macro_errors()
         self.trace = []
@@ -368,23 +389,7 @@ async def reset_during_read(dut):
     try:
         # with latch_clk high in column 3, with eq high in column 7, and during the shift-out
         for cycle, name, challenge in ((79, "latch_clk high", 1), (141, "eq high", 10), (325, "shift-out", 15)):
-            bench.begin()
-            await bench.wake(challenge)
-            await RisingEdge(dut.busy)
-            await ClockCycles(dut.clk, cycle)
-            await Timer(PERIOD_NS // 2 + 30, "ns")
-
-            # rst_n must act in its own time step, with no clock edge
-            dut.rst_n.value = 0
-            await ReadOnly()
-            active = off_errors(bench.outputs())
-            bench.check(not active, f"reset with {name}: {', '.join(active)} still active")
-            bench.macro.power_down()
-            await ClockCycles(dut.clk, 3)
-            await Timer(PERIOD_NS // 4, "ns")
-            dut.rst_n.value = 1
-            await bench.expect_nothing(f"after reset with {name}", cycles=5)
-
+            await bench.reset_in_read(cycle, name, challenge)
             await bench.read(challenge ^ 5, label=f"read after reset with {name}")
     finally:
         bench.finish()
@@ -458,22 +463,7 @@ async def reset_during_enrolment(dut):
         points = ((159, "latch_clk and margin_a high", 4), (345, "margin_b high", 15), (540, "eq high", 5),
                   (982, "mask shift-out", 14))
         for cycle, name, challenge in points:
-            bench.begin()
-            await bench.wake(challenge, enrol=True)
-            await RisingEdge(dut.busy)
-            await ClockCycles(dut.clk, cycle)
-            await Timer(PERIOD_NS // 2 + 30, "ns")
-
-            dut.rst_n.value = 0
-            await ReadOnly()
-            active = off_errors(bench.outputs())
-            bench.check(not active, f"reset with {name}: {', '.join(active)} still active")
-            bench.macro.power_down()
-            await ClockCycles(dut.clk, 3)
-            await Timer(PERIOD_NS // 4, "ns")
-            dut.rst_n.value = 1
-            await bench.expect_nothing(f"after reset with {name}", cycles=5)
-
+            await bench.reset_in_read(cycle, name, challenge, enrol=True)
             await bench.read(challenge ^ 3, label=f"enrolment after reset with {name}", enrol=True)
             await bench.read(challenge ^ 6, label=f"read after reset with {name}")
     finally:
