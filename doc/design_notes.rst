@@ -871,6 +871,10 @@ The whole of ``.ci/run`` on a clean clone with an empty HOME:
      - 22 min 49 s
      - 121 min
      - enrolment mode, SIGNOFF PASS on both configurations
+   * - 33e6708
+     - 20 min 3 s
+     - 111 min
+     - the same work and figures, SIGNOFF PASS on both configurations
 
 The budget is 25 minutes. The run of 6a42042 did the same work as that of
 15b62c5 in 43% more CPU time, and one model run alone took 98 s just after
