@@ -173,6 +173,15 @@ class Bench:
         dut.rst_n.value = 1
         await self.expect_nothing(f"after reset with {name}", cycles=5)
 
+    async def judge_held_read(self, row, woken, label, enrol=False):
+        """Judge the read under way while wake is still held, then release wake and expect no
+        further read."""
+        ended = await self.wait_read(enrol)
+        await FallingEdge(self.dut.clk)
+        self.judge_read(row, woken, ended, label, enrol)
+        cocotb.start_soon(self.release_wake(5 * PERIOD_NS))
+        await self.expect_nothing(f"after a read with {label}")
+
     def begin(self):
         self._macro_errors()
         self.trace = []
@@ -339,12 +348,7 @@ async def wake_during_busy(dut):
             dut.challenge.value = 14
             dut.wake.value = 1
 
-            label = f"wake edges during busy, held from cycle {held}"
-            ended = await bench.wait_read()
-            await FallingEdge(dut.clk)
-            bench.judge_read(2, woken, ended, label)
-            cocotb.start_soon(bench.release_wake(5 * PERIOD_NS))
-            await bench.expect_nothing(f"after a read with {label}")
+            await bench.judge_held_read(2, woken, f"wake edges during busy, held from cycle {held}")
     finally:
         bench.finish()
 
@@ -445,12 +449,8 @@ async def wake_during_enrolment(dut):
             dut.enrol.value = int(enrol)
             dut.wake.value = 1
 
-            label = f"wake edges during an enrolment read, held from cycle {held}"
-            ended = await bench.wait_read(enrol=True)
-            await FallingEdge(dut.clk)
-            bench.judge_read(14, woken, ended, label, enrol=True)
-            cocotb.start_soon(bench.release_wake(5 * PERIOD_NS))
-            await bench.expect_nothing(f"after a read with {label}")
+            await bench.judge_held_read(14, woken, f"wake edges during an enrolment read, held from cycle {held}",
+                                        enrol=True)
     finally:
         bench.finish()
 
