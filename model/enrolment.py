@@ -55,10 +55,9 @@ def _tail(z):
 def flip_probability(chips, statistics, enrolled, condition):
     """Each cell's probability that a read at this condition disagrees with its enrolled bit,
     over the read's noise."""
-    w = weights(condition)
     ia, ib = population.currents_na(chips, condition)
-    settled = ia - ib + (chips.offset @ w)[:, None]
-    noise = statistics.noise_na(ia, ib, w)
+    noise = statistics.noise_na(ia, ib, weights(condition))
+    settled = population.settled_inputs(chips, condition)
     towards = np.where(enrolled, settled, -settled)
     return _tail(towards / np.maximum(noise, 1e-12))
 

@@ -52,18 +52,21 @@ def read(chips, statistics, condition, rng, margin_na=0.0):
     return difference + noise * rng.standard_normal(difference.shape) > 0.0
 
 
+def settled_inputs(chips, condition):
+    """Every cell's IA - IB plus its chip's readout offset, in nA, without read noise."""
+    return current_difference_na(chips, condition) + (chips.offset @ weights(condition))[:, None]
+
+
 def settled_bits(chips, condition):
     """Every chip's bits without read noise."""
-    w = weights(condition)
-    return current_difference_na(chips, condition) + (chips.offset @ w)[:, None] > 0.0
+    return settled_inputs(chips, condition) > 0.0
 
 
 def chip_inputs(seed):
     """One chip's IA - IB plus its readout offset at enrolment, in nA, at typical figures, as
     rows x columns: the chip of chip_bits, without its read noise."""
     chips = draw_chips(typical(), 1, seed)
-    inputs = current_difference_na(chips, ENROLMENT) + (chips.offset @ weights(ENROLMENT))[:, None]
-    return inputs[0].reshape(ROWS, COLUMNS)
+    return settled_inputs(chips, ENROLMENT)[0].reshape(ROWS, COLUMNS)
 
 
 def chip_bits(seed):
