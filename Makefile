@@ -33,9 +33,9 @@ arrays: venv
 gmid: venv
 	python3 tools/gmid.py doc/gmid
 
-# readout core, one GDS a cell, never committed
+# every drawn cell, one GDS a cell, never committed
 layout: venv
-	python3 tools/draw_readout.py $(BUILD)/gds
+	python3 tools/draw_layout.py $(BUILD)/gds
 
 # needs the klayout module, which $(PYTHON_EXE) has
 layout_plots: layout

@@ -658,7 +658,7 @@ Readout core layout
 -------------------
 
 The pseudo-resistor pair, the OTA, the latch and the margin mirror are drawn
-by ``tools/draw_readout.py`` (``make layout``) as four top cells on the kit's
+by ``tools/draw_layout.py`` (``make layout``) as four top cells on the kit's
 layers and checked by the analog configuration ``signoff/tattlepair_readout.toml``
 with Magic's full rules, the kit's KLayout deck, LVS in netgen and a
 capacitance-only extraction. Every bench of the models configuration

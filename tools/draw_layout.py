@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the readout core's cells, one GDS file a cell."""
+"""Draw the macro's analog leaves and the abutted array, one GDS file a cell."""
 import argparse
 import importlib
 import os
@@ -14,6 +14,12 @@ BLOCKS = {
     "tp_ota": "layout.ota",
     "tp_latch": "layout.latch",
     "tp_margin": "layout.margin",
+    "tp_cell": "layout.cell",
+    "tp_replica": "layout.replica",
+    "tp_rowbias": "layout.rowbias",
+    "tp_colmux": "layout.colmux",
+    "tp_reference": "layout.reference",
+    "tp_array": "layout.array",
 }
 
 

@@ -131,6 +131,6 @@ The model is a Python package, `model/`, run as `python3 -m model` by `signoff` 
 | `benches/` | ngspice decks, the read bench's post-processing, the sequencer's co-simulation wrapper, testbench, reset test and flow script, and the configuration of the crossing runs |
 | `model/` | the error-and-noise model: its block decks, the fit of the cell and readout statistics, the model chips, the enrolment reads and the FHD, error-rate and entropy code |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `tools/` | generators of the array netlists, the gm/ID tables, the plots and the sequencer's recorded test read, the readout core's drawing (`tools/draw_readout.py` with `tools/layout/`) and the sequencer's flow set-up (`tools/flow/`) |
+| `tools/` | generators of the array netlists, the gm/ID tables, the plots and the sequencer's recorded test read, the readout core's drawing (`tools/draw_layout.py` with `tools/layout/`) and the sequencer's flow set-up (`tools/flow/`) |
 | `doc/` | datasheet, design review, design notes and gm/ID tables |
 | `tests/` | tests of the project's own measurement code, with their inputs in `tests/cases/` |
