@@ -1,5 +1,7 @@
 bias: reference start-up and cell bias from an entropy device
 
+.include $ROOT/spice/tp_array_slice.spice
+
 * supplies, ramped from 0 with en following the supply
 vdd vdda 0 pwl(0 0 10u {vdd})
 vref vdda vdda_ref 0
@@ -45,12 +47,13 @@ xota vdda 0 en iota outb outa outp outn tp_ota
 xlatch vdda 0 clk outp outn q qb tp_latch
 
 .control
-save @m.xslice.xc0.xma.msky130_fd_pr__nfet_01v8[id] i(vref)
+save i(v.xslice.vprobes0) i(vref)
 option method=gear
 tran 5n 90u 0 10n
 
-* the reference current is that of MA in the selected cell
-let ia = @m.xslice.xc0.xma.msky130_fd_pr__nfet_01v8[id]
+* the reference current is seen as half the selected cell's source current, which the column
+* line's own transients at the eq edges leave alone
+let ia = i(v.xslice.vprobes0)/2
 
 * final values, late in each window
 meas tran ifin_ramp avg ia from=18u to=19.9u
@@ -59,9 +62,12 @@ meas tran ifin_toggle avg ia from=85u to=89.9u
 meas tran iref avg i(vref) from=55u to=59.9u
 
 * last time outside 10% of final, from each edge
-let out_ramp = (abs(ia/ifin_ramp - 1) gt 0.1) * (time gt 10u) * (time lt 20u)
-let out_cold = (abs(ia/ifin_cold - 1) gt 0.1) * (time gt 30u) * (time lt 60u)
-let out_toggle = (abs(ia/ifin_toggle - 1) gt 0.1) * (time gt 61u) * (time lt 90u)
+* each eq fall couples a few ns of displacement current into the cell's sources, which is no
+* bias settling, so 50 ns after it are left out
+let eq_fall = (time ge 15u)*(time le 15.05u) + (time ge 35u)*(time le 35.05u) + (time ge 66u)*(time le 66.05u)
+let out_ramp = (abs(ia/ifin_ramp - 1) gt 0.1) * (time gt 10u) * (time lt 20u) * (1 - eq_fall)
+let out_cold = (abs(ia/ifin_cold - 1) gt 0.1) * (time gt 30u) * (time lt 60u) * (1 - eq_fall)
+let out_toggle = (abs(ia/ifin_toggle - 1) gt 0.1) * (time gt 61u) * (time lt 90u) * (1 - eq_fall)
 let t_ramp = vecmax(time*out_ramp) - 10u
 let t_cold = vecmax(time*out_cold) - 30u
 let t_toggle = vecmax(time*out_toggle) - 61u

@@ -1,5 +1,7 @@
 cells of the full array, two rows of sixteen
 
+.include $ROOT/spice/tp_array.spice
+
 * supply and controls
 vdd vdda 0 {vdd}
 ven en_drive 0 {vdd}
@@ -84,7 +86,12 @@ xiota iota iota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 
 * array and pseudo-resistors
 xdut vdda 0 en icell row_sel0 row_sel1 row_sel2 row_sel3 row_sel4 row_sel5 row_sel6 row_sel7 row_sel8 row_sel9 row_sel10 row_sel11 row_sel12 row_sel13 row_sel14 row_sel15 col_sel_n0 col_sel_n1 col_sel_n2 col_sel_n3 col_sel_n4 col_sel_n5 col_sel_n6 col_sel_n7 col_sel_n8 col_sel_n9 col_sel_n10 col_sel_n11 col_sel_n12 col_sel_n13 col_sel_n14 col_sel_n15 outa outb tp_array
-xload vdda 0 en eq tune0 tune1 itune outa outb tp_pseudores
+xload vdda 0 en eq tune0 tune1 itune loada loadb tp_pseudores
+
+* zero-volt probes carry the selected cell's branches with the leakage of the column's other
+* cells, since an extracted tile's devices carry no schematic names
+vprobea loada outa 0
+vprobeb loadb outb 0
 
 .control
 * a transient fallback would hide an operating point that did not converge
@@ -106,8 +113,8 @@ foreach r 3 12
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alter vcol{$c} dc = 0
     op
-    let ia = @m.xdut.xr{$r}c{$c}.xma.msky130_fd_pr__nfet_01v8[id]
-    let ib = @m.xdut.xr{$r}c{$c}.xmb.msky130_fd_pr__nfet_01v8[id]
+    let ia = i(vprobea)
+    let ib = i(vprobeb)
     if ia + ib < 2n
       let lowcells = lowcells + 1
     else

@@ -1,5 +1,6 @@
 tattlepair enrolment bench: one wake with enrol high, the first six columns read plainly and at both margins
 
+.include $ROOT/spice/tp_array_slice.spice
 .include $ROOT/spice/tattlepair_analog.spice
 
 .param challenge0=1 challenge1=0 challenge2=1 challenge3=0
@@ -170,7 +171,7 @@ set numdgt = 9
 * operating points with the column forced and eq low
 * the loop's own vectors live in the const plot, because every op makes a new current plot
 op
-let unit = abs(@m.xdut.xreference.xtune2.msky130_fd_pr__pfet_01v8[id])*1e9
+let unit = abs(i(v.xdut.vtune))*1e9
 set unit = $&unit
 setplot const
 let columns = 6
@@ -231,8 +232,8 @@ while j < 12
   alter vforce_b dc = 0
   alter isearch dc = 0
   op
-  set device_a = "@m.xdut.xarray.xc{$col}.xma.msky130_fd_pr__nfet_01v8[id]"
-  set device_b = "@m.xdut.xarray.xc{$col}.xmb.msky130_fd_pr__nfet_01v8[id]"
+  set device_a = "i(v.xdut.xarray.vprobea{$col})"
+  set device_b = "i(v.xdut.xarray.vprobeb{$col})"
   let ia = $device_a
   let ib = $device_b
   let difference = (ia - ib)*1e9

@@ -1,5 +1,6 @@
 tattlepair read bench: one wake, a 16-cell read and power-down
 
+.include $ROOT/spice/tp_array_slice.spice
 .include $ROOT/spice/tattlepair_analog.spice
 
 .param challenge0=1 challenge1=0 challenge2=1 challenge3=0
@@ -159,8 +160,8 @@ while k < 16
   alter vpick{$col} dc = 0
   alter vforce_eq dc = $&supply
   op
-  set device_a = "@m.xdut.xarray.xc{$col}.xma.msky130_fd_pr__nfet_01v8[id]"
-  set device_b = "@m.xdut.xarray.xc{$col}.xmb.msky130_fd_pr__nfet_01v8[id]"
+  set device_a = "i(v.xdut.xarray.vprobea{$col})"
+  set device_b = "i(v.xdut.xarray.vprobeb{$col})"
   let ia = $device_a
   let ib = $device_b
   set ia = $&ia
@@ -176,7 +177,7 @@ end
 
 * nominal saturation current of the pseudo-resistors: the code's tune units, each a copy of the
 * reference's tune output; the drawn pair's own saturation at every code is held by its block bench
-let unit = abs(@m.xdut.xreference.xtune2.msky130_fd_pr__pfet_01v8[id])
+let unit = abs(i(v.xdut.vtune))
 let isat = unit * (4 + tune_low + 2 * tune_high)
 echo "saturation $&isat" >> read_checks.txt
 

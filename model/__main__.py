@@ -131,6 +131,7 @@ def kept_bits(chips, statistics, enrolled, reads, margins):
 def main():
     header, netlist, folder, corner = environment()
     try:
+        decks.DEVICES.update(blocks.probed_devices(netlist))
         ia, ib, offsets, amplifiers, nominal, tune_na = block_runs(header, netlist, folder, corner)
         flicker, shot, rest, (mos, poly) = blocks.noise_parts(folder)
         if mos == 0 or poly == 0:

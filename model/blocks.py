@@ -54,6 +54,62 @@ def write_header(header, folder, name, index=None):
     return path
 
 
+def _subcircuits(netlist):
+    """Device lines of each subcircuit in a netlist file, with continuation lines joined, as
+    {name: (ports, [fields of each x line])}."""
+    with open(netlist) as handle:
+        text = re.sub(r"\n\+", " ", handle.read())
+    found, current = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        word = fields[0].lower()
+        if word == ".subckt":
+            current = fields[1].lower()
+            found[current] = ([f.lower() for f in fields[2:] if "=" not in f], [])
+        elif word == ".ends":
+            current = None
+        elif current and word.startswith("x"):
+            found[current][1].append([f.lower() for f in fields if "=" not in f])
+    return found
+
+
+def probed_devices(netlist):
+    """Names of the cell's entropy devices and of the reference's tune output device in the
+    netlist that the corner gives, schematic or extracted.
+
+    An entropy device has its gate on rb and its drain on the source of a select device whose
+    drain is bla (side a) or blb (side b). The tune device is the pfet that drives itune."""
+    found = _subcircuits(netlist)
+    if "tp_cell" not in found or "tp_reference" not in found:
+        raise SimulationError(f"{netlist} holds no tp_cell or no tp_reference")
+    names = {}
+    devices = found["tp_cell"][1]
+    for device in devices:
+        name, drain, gate, source = device[:4]
+        if gate != "rb" or "vss" not in (drain, source):
+            continue
+        inner = source if drain == "vss" else drain
+        for select in devices:
+            ends = {select[1], select[3]}
+            if select[2] == "rs" and inner in ends:
+                line = (ends - {inner}).pop()
+                side = {"bla": "a", "blb": "b"}.get(line)
+                if side in names:
+                    raise SimulationError(f"tp_cell in {netlist} has two entropy devices on {line}")
+                if side:
+                    names[side] = name
+    tunes = [device[0] for device in found["tp_reference"][1]
+             if "itune" in (device[1], device[3]) and "pfet" in device[5]]
+    if len(tunes) != 1:
+        raise SimulationError(f"tp_reference in {netlist} has {len(tunes)} pfets on itune, expected one")
+    names["tune"] = tunes[0]
+    if set(names) != {"a", "b", "tune"}:
+        raise SimulationError(f"tp_cell in {netlist}: entropy devices found on {sorted(names)}")
+    return names
+
+
 def simulate(name, text, folder):
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
@@ -123,7 +179,7 @@ def _entropy_currents(folder, stem, paths):
         values = printed_values(path)
         for cell, instance in enumerate(paths):
             for side, target in (("a", ia), ("b", ib)):
-                name = decks.ENTROPY.format(path=instance, side=side)
+                name = decks.entropy(instance, side)
                 if name not in values:
                     raise SimulationError(f"{path} has no {name}")
                 target[index, cell] = values[name] * 1e9
@@ -267,8 +323,8 @@ def noise_parts(folder):
             raise SimulationError(f"noise at {condition.name}: gain {gain} V/A, cell {ia} and {ib} nA")
         totals = printed_values(os.path.join(folder, f"noise_{condition.name}.txt"))
 
-        def part(name):
-            key = f"onoise_total.m.xarray.xc0.xm{name}"
+        def part(side, kind):
+            key = f"onoise_total.m.xarray.xc0.{decks.DEVICES[side]}.msky130_fd_pr__nfet_01v8.{kind}"
             if key not in totals:
                 raise SimulationError(f"noise_{condition.name}.txt has no {key}")
             return (totals[key] / gain * 1e9) ** 2
@@ -276,8 +332,8 @@ def noise_parts(folder):
         if "onoise_total" not in totals:
             raise SimulationError(f"noise_{condition.name}.txt has no onoise_total")
         total = (totals["onoise_total"] / gain * 1e9) ** 2
-        cell_flicker = part("a.msky130_fd_pr__nfet_01v8.1overf") + part("b.msky130_fd_pr__nfet_01v8.1overf")
-        cell_shot = part("a.msky130_fd_pr__nfet_01v8.id") + part("b.msky130_fd_pr__nfet_01v8.id")
+        cell_flicker = part("a", "1overf") + part("b", "1overf")
+        cell_shot = part("a", "id") + part("b", "id")
         flicker[index] = cell_flicker / (ia ** 2 + ib ** 2)
         shot[index] = cell_shot / (ia + ib)
         rest[index] = max(total - cell_flicker - cell_shot, 0.0)

@@ -1,3 +1,5 @@
+import os
+
 from model.conditions import MEASURED
 
 ROWS = COLUMNS = 16
@@ -5,9 +7,20 @@ ROWS = COLUMNS = 16
 # count, each deck with its own seed
 READOUT_DECKS = 4
 READOUTS_PER_DECK = 4
-ENTROPY = "@m.{path}.xm{side}.msky130_fd_pr__nfet_01v8[id]"
-# the reference's tune output, which the pseudo-resistors and the margin mirror copy
-TUNE = "@m.{path}.xtune2.msky130_fd_pr__pfet_01v8[id]"
+
+# probed devices: the cell's entropy pair and the reference's tune output, which the
+# pseudo-resistors and the margin mirror copy; an extracted leaf's devices are renumbered, so the
+# schematic's names give way to those found in the netlist (blocks.probed_devices)
+DEVICES = {"a": "xma", "b": "xmb", "tune": "xtune2"}
+
+
+def entropy(path, side):
+    return f"@m.{path}.{DEVICES[side]}.msky130_fd_pr__nfet_01v8[id]"
+
+
+def tune(path):
+    return f"@m.{path}.{DEVICES['tune']}.msky130_fd_pr__pfet_01v8[id]"
+
 
 # column lines sit about 0.1 V below vdda during a read
 COLUMN_DROP = 0.1
@@ -43,8 +56,12 @@ NOISE_LOW_HZ = 1 / (2 * 3.141592653589793 * RETENTION_S)
 NOISE_BAND = f"dec 5 {NOISE_LOW_HZ:.3g} 10g"
 
 
-def _start(title, header, netlist):
-    return [title, "", f".include {header}", f".include {netlist}", ""]
+# wiring of the simulated array slice, which is no listed cell: its leaves are
+SLICE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice", "tp_array_slice.spice")
+
+
+def _start(title, header, netlist, wiring=()):
+    return [title, "", f".include {header}", f".include {netlist}"] + [f".include {path}" for path in wiring] + [""]
 
 
 def _controls(lines):
@@ -97,7 +114,7 @@ def cells(header, netlist, stem="cells", rows=ROWS):
     for condition in MEASURED:
         lines += _condition(condition) + ["op"]
         for r in range(rows):
-            names = " ".join(ENTROPY.format(path=f"xr{r}c{c}", side=side) for c in range(COLUMNS) for side in "ab")
+            names = " ".join(entropy(f"xr{r}c{c}", side) for c in range(COLUMNS) for side in "ab")
             lines.append(f"print {names} >> {stem}_{condition.name}.txt")
         lines.append("")
     return "\n".join(o + _controls(lines))
@@ -139,7 +156,7 @@ def readouts(header, netlist, stem, count=READOUTS_PER_DECK):
 
     # every readout then sits near its own crossing, where its output stays linear, so a short
     # sweep at each condition needs no gmin stepping
-    tunes = " ".join(f"abs({TUNE.format(path=f'xreference{j}')})*1e9" for j in range(count))
+    tunes = " ".join(f"abs({tune(f'xreference{j}')})*1e9" for j in range(count))
     for condition in MEASURED:
         lines += _condition(condition)
         if condition == MEASURED[0]:
@@ -238,7 +255,7 @@ def noise(header, netlist):
     """Noise of the read path with column 0 selected and its current difference nulled by the
     probe, from .noise at each measured condition, with each device's share. It is an estimate:
     ngspice has no periodic noise analysis, and its devices are silent in transient."""
-    o = _start("tattlepair model: read-path noise, an estimate from .noise", header, netlist)
+    o = _start("tattlepair model: read-path noise, an estimate from .noise", header, netlist, [SLICE])
     o += _supplies() + _read_path({0}, "1.8")
     o += ["* probe: a change of ia, and the dc that nulls the cell's difference", "iprobe ina 0 dc 0 ac 1", ""]
 
@@ -254,8 +271,8 @@ def noise(header, netlist):
                   "let trial = $null + 50p", "alter iprobe dc = $&trial", "op", "let after = v(outp) - v(outn)",
                   "let null = $null - 50p * $before / (after - $before)", "set null = $&null",
                   "alter iprobe dc = $null", "op",
-                  f"let ia = {ENTROPY.format(path='xarray.xc0', side='a')}",
-                  f"let ib = {ENTROPY.format(path='xarray.xc0', side='b')}",
+                  f"let ia = {entropy('xarray.xc0', 'a')}",
+                  f"let ib = {entropy('xarray.xc0', 'b')}",
                   f'echo "{condition.name} $&ia $&ib" >> noise_cells.txt']
 
         # per-device totals, then the transimpedance at the lowest frequency
@@ -271,7 +288,7 @@ def agreement(header, netlist, corner):
     """The 16 cells of one read: their currents at the six measured conditions, then their
     amplifier inputs at the corner's own supply and temperature, and the same readout's
     pseudo-resistors swept there with every column released."""
-    o = _start("tattlepair model: amplifier inputs of one read", header, netlist)
+    o = _start("tattlepair model: amplifier inputs of one read", header, netlist, [SLICE])
     o += [line.replace("req 0 eq 1k", "veq eq_drive 0 0\nreq eq_drive eq 1k") for line in _supplies()]
     o += _read_path(set(), "1.8")
     o += ["* pseudo-resistor sweep sources, 0 A during the read",
@@ -279,7 +296,7 @@ def agreement(header, netlist, corner):
 
     # with eq high the inputs sit at vdda, so every column can be selected at once
     lines = []
-    every_cell = " ".join(ENTROPY.format(path=f"xarray.xc{k}", side=side) for k in range(COLUMNS) for side in "ab")
+    every_cell = " ".join(entropy(f"xarray.xc{k}", side) for k in range(COLUMNS) for side in "ab")
     for condition in MEASURED:
         lines += _condition(condition) + [f"alter veq dc = {condition.vdd:g}"]
         lines += [f"alter vcol{k} dc = 0" for k in range(COLUMNS)]
@@ -289,8 +306,8 @@ def agreement(header, netlist, corner):
     lines += [f"alter vcol{k} dc = {corner.vdd:g}" for k in range(COLUMNS)]
     for k in range(COLUMNS):
         lines += [f"alter vcol{k} dc = 0", "op",
-                  f"let ia = {ENTROPY.format(path=f'xarray.xc{k}', side='a')}",
-                  f"let ib = {ENTROPY.format(path=f'xarray.xc{k}', side='b')}",
+                  f"let ia = {entropy(f'xarray.xc{k}', 'a')}",
+                  f"let ib = {entropy(f'xarray.xc{k}', 'b')}",
                   "let vin = v(inb) - v(ina)",
                   f'echo "cell {k} $&ia $&ib $&vin" >> agreement.txt',
                   f"alter vcol{k} dc = {corner.vdd:g}", ""]

@@ -29,8 +29,10 @@ xdrive_col13 col_sel_n_in13 vss vss vccd vccd col_sel_n13 sky130_fd_sc_hd__buf_2
 xdrive_col14 col_sel_n_in14 vss vss vccd vccd col_sel_n14 sky130_fd_sc_hd__buf_2
 xdrive_col15 col_sel_n_in15 vss vss vccd vccd col_sel_n15 sky130_fd_sc_hd__buf_2
 
-* bias
-xreference vdda vss en icell itune iota tp_reference
+* bias, with the tune output through a zero-volt probe, since an extracted reference's devices
+* carry no schematic names
+xreference vdda vss en icell itune_out iota tp_reference
+vtune itune_out itune 0
 
 * selected row and columns
 xarray vdda vss en icell row_sel

@@ -59,9 +59,13 @@ def slice_():
           "* column multiplexer"]
     for c in range(N):
         o.append(f"xcol{c} vdda col_sel_n{c} bla{c} blb{c} outa outb tp_colmux")
-    o += ["", "* selected row"]
+    o += ["", "* selected row, each cell's branches and their sum through zero-volt probes, since an",
+          "* extracted tile's devices carry no schematic names"]
     for c in range(N):
-        o.append(f"xc{c} bla{c} blb{c} rb rs vss tp_cell")
+        o.append(f"xc{c} tilea{c} tileb{c} rb rs tiles{c} tp_cell")
+        o.append(f"vprobea{c} bla{c} tilea{c} 0")
+        o.append(f"vprobeb{c} blb{c} tileb{c} 0")
+        o.append(f"vprobes{c} tiles{c} vss 0")
     o += ["", "* fifteen unselected cells on each column line",
           "* m=15 gives the fifteen cells of a line one mismatch draw, which is enough for their leakage"]
     for c in range(N):
