@@ -42,6 +42,7 @@ DRAIN = {"p1": "ngate", "p2": "pgate", "cell": "icell", "tail": "iota", "tune1":
          "dummy": "vdda"}
 
 # start-up, enable and clamps in one row over the nmos pair, (name, model, w, l, left net, right net, gate)
+# xstartn is drawn as two w 1 halves, which LVS merges, to keep the row as low as its w 0.42 devices allow
 SMALL_BOTTOM = 5.0
 SMALL = [
     ("xkick", "nfet_01v8", 0.42, 4, "pgate", "kick_en", "start"),
@@ -268,37 +269,37 @@ def draw(library):
         if previous is not None and previous.startswith("nfet") and model.startswith("pfet"):
             x += WELL_GAP
         device = p.mosfet(cell, model, w, l, x=x, y=small_y)
-        small.append((device, model, w, left_net, right_net, gate_net))
+        small.append((name, device, model, left_net, right_net, gate_net))
         x = device.diff[2] + p.DIFF_SPACE
         previous = model
-    nmos = [entry for entry in small if entry[1].startswith("nfet")]
-    pmos = [entry for entry in small if entry[1].startswith("pfet")]
+    nmos = [entry[1] for entry in small if entry[2].startswith("nfet")]
+    pmos = [entry[1] for entry in small if entry[2].startswith("pfet")]
     for group, implant in ((nmos, "nsdm"), (pmos, "psdm")):
-        first, last = group[0][0], group[-1][0]
-        high = max(entry[0].diff[3] for entry in group)
+        first, last = group[0], group[-1]
+        high = max(device.diff[3] for device in group)
         p.rect(cell, implant, first.diff[0] - p.IMPLANT_ENCLOSURE, small_y - p.IMPLANT_ENCLOSURE,
                last.diff[2] + p.IMPLANT_ENCLOSURE, high + p.IMPLANT_ENCLOSURE)
-    small_top = max(entry[0].gate[2] for entry in small)
+    small_top = max(entry[1].gate[2] for entry in small)
     channel_gate = Channel(cell, GATES, small_top + 0.6, TRACK_PITCH)
 
     # substrate tap left of the nmos and well tap right of the pmos
-    ptap_x = p.snap(nmos[0][0].diff[0] - WELL_TAP_SPACE - TAP_HEIGHT)
+    ptap_x = p.snap(nmos[0].diff[0] - WELL_TAP_SPACE - TAP_HEIGHT)
     ptap = p.tap(cell, "ptap", ptap_x, small_y, ptap_x + TAP_HEIGHT, small_y + 1)
     channel_gate.land("vss", ptap[0], ptap[2] - COLUMN_WIDTH / 2)
-    ntap_x = p.snap(pmos[-1][0].diff[2] + WELL_TAP_SPACE)
+    ntap_x = p.snap(pmos[-1].diff[2] + WELL_TAP_SPACE)
     ntap = p.tap(cell, "ntap", ntap_x, small_y, ntap_x + TAP_HEIGHT, small_y + 1)
     channel_gate.land("vdda", ntap[0], ntap[2] - COLUMN_WIDTH / 2)
-    first_pmos = pmos[0][0]
-    p.rect(cell, "nwell", first_pmos.diff[0] - p.NWELL_PDIFF_ENCLOSURE, small_y - 0.21,
+    p.rect(cell, "nwell", pmos[0].diff[0] - p.NWELL_PDIFF_ENCLOSURE, small_y - (p.NWELL_WIDTH - 0.42) / 2,
            ntap_x + TAP_HEIGHT + p.NWELL_NTAP_ENCLOSURE, small_y + 1 + p.NWELL_NTAP_ENCLOSURE)
 
     # small device columns and gates up to their tracks, kick_en bridged between neighbours
-    for (device, _, _, left_net, right_net, gate_net) in small:
+    for _, device, _, left_net, right_net, gate_net in small:
         for (x, low, high), net in ((device.source[0], left_net), (device.drain[-1], right_net)):
             if net not in BRIDGED:
                 channel_gate.land(net, x, high - COLUMN_WIDTH / 2)
         channel_gate.land(gate_net, gate_centre(device), device.gate[2])
-    kick, kicken = small[0][0], small[1][0]
+    devices = {entry[0]: entry[1] for entry in small}
+    kick, kicken = devices["xkick"], devices["xkicken"]
     x0, low, high = kick.drain[-1]
     x1 = kicken.source[0][0]
     middle_y = (low + high) / 2
@@ -307,9 +308,8 @@ def draw(library):
     # vss down onto the left dummy's gate, ngate down onto the pair's bus
     x = gate_centre(core[0])
     stub(cell, x, core[0].gate[2], channel_gate.y["vss"])
-    channel_gate.reach["vss"].append(x)
-    clamp = next(entry[0] for entry in small if entry[5] == "en_n")
-    x, low, _ = clamp.drain[-1]
+    channel_gate.extend("vss", x)
+    x, low, _ = devices["xclampn"].drain[-1]
     p.wire(cell, "met1", (x, low + COLUMN_WIDTH / 2), (x, core_bus), COLUMN_WIDTH)
 
     # pgate from the start-up row down to the pair's drain track
@@ -319,7 +319,7 @@ def draw(library):
     channel_gate.extend("pgate", x)
 
     # vdda from the left well tap up to the start-up row's track
-    x, _, high = taps[0]
+    x = taps[0][0]
     stub(cell, x, channel_up.y["vdda"], channel_gate.y["vdda"])
     channel_gate.extend("vdda", x)
 
