@@ -1,9 +1,7 @@
-"""res_high_po_0p35 bodies drawn from the kit's layers, in um.
+"""res_high_po_0p35 bodies drawn from the kit's layers as the kit's Magic generator draws them, in um.
 
-The kit's KLayout generators have no precision poly resistor, so the layers follow the kit's Magic
-generator: a 0.35 um poly body under POLYRES, a 0.19 by 2.0 um licon at each end, and RPM, PSDM and
-NPC over the whole. Magic reads the body as POLYRES less 0.08 um at each end and adds the 0.16 um back,
-so a body drawn l long extracts as l.
+Magic reads the body as POLYRES less 0.08 um at each end and adds the 0.16 um back, so a body drawn
+l long extracts as l.
 """
 from layout import primitives as p
 
