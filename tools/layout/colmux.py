@@ -59,6 +59,7 @@ def draw(library):
     tap_bottom = p.snap(VDDA_Y - TAP_HEIGHT / 2)
     p.rect(cell, "nwell", 0, tap_bottom - p.NWELL_NTAP_ENCLOSURE, width, HEIGHT - WELL_TOP_SPACE)
     p.tap(cell, "ntap", p.NWELL_NTAP_ENCLOSURE, tap_bottom, width - p.NWELL_NTAP_ENCLOSURE, tap_top)
+    p.rect(cell, "nsdm", 0, tap_bottom - p.IMPLANT_ENCLOSURE, width, tap_top + p.IMPLANT_ENCLOSURE)
 
     # horizontal lines
     p.rect(cell, "met1", 0, VDDA_Y - VDDA_WIDTH / 2, width, VDDA_Y + VDDA_WIDTH / 2)

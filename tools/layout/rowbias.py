@@ -46,6 +46,9 @@ ROW_SEL_Y = LEVEL_C
 # met2 pads on the gate levels are short, so three levels fit between the rows of a 4 um tile
 LEVEL_PITCH = 0.4
 
+# jogs as wide as their via pads, which leaves no notch where a jog meets its exit line
+JOG_WIDTH = p.VIA_SIZE + 2 * p.MET1_VIA_ENCLOSURE
+
 # clearance of an exit line from another exit's jog, pad and line widths included
 EXIT_CLEARANCE = 0.4
 
@@ -171,19 +174,26 @@ def draw(library):
     cut(cell, x3, LEVEL_A, False, True)
     track(LEVEL_A, x3, out_centre[3])
 
-    # rs: downs and passn columns up to the lvt pfet, out on level C
+    # rs: downs and passn columns up to the lvt pfet
     rs_x = n_out[3][0]
     stub(cell, rs_x, n_out[3][2] - COLUMN_WIDTH / 2, p_out[1][1] + COLUMN_WIDTH / 2)
-    cut(cell, rs_x, LEVEL_C, False, True)
 
     # vcas: passn column up to the pmos row, where a track joins the lvt pfet
     up(n_out[4], P_LEVEL)
     cut(cell, n_out[4][0], P_LEVEL, False, True)
     cut(cell, p_out[0][0], P_LEVEL, False, True)
 
-    # vbias and rb along the nmos row
+    # vbias along the nmos row; of rb and rs, the one whose tile line is lower leaves along the
+    # nmos row and the other on level C, so that their jogs to the tile's lines never cross
     cut(cell, n_out[0][0], N_LEVEL, False, True)
-    cut(cell, n_out[1][0], N_LEVEL, False, True)
+    rb_x = n_out[1][0]
+    if tile.RB_Y < tile.RS_Y:
+        exits = [("rb", N_LEVEL, tile.RB_Y, rb_x), ("rs", LEVEL_C, tile.RS_Y, rs_x)]
+    else:
+        up(n_out[1], LEVEL_C)
+        exits = [("rb", LEVEL_C, tile.RB_Y, rb_x), ("rs", N_LEVEL, tile.RS_Y, rs_x)]
+    for net, y, _, x in exits:
+        cut(cell, x, y, False, True)
 
     # shared lines on the left, each reached by a met1 hop under the others
     hops = {"en": (LEVEL_A, en_x), "vbias": (N_LEVEL, n_out[0][0]), "vcas": (P_LEVEL, n_out[4][0])}
@@ -206,8 +216,7 @@ def draw(library):
     cut(cell, vss_x, tile.VSS_Y, True, False)
     p.rect(cell, "met1", vss_x, tile.VSS_Y - tile.VSS_WIDTH / 2, WIDTH, tile.VSS_Y + tile.VSS_WIDTH / 2)
 
-    # rb and rs exits, in the order that keeps each exit line clear of the other's jog
-    exits = [("rb", N_LEVEL, tile.RB_Y, n_out[1][0]), ("rs", LEVEL_C, tile.RS_Y, rs_x)]
+    # exits, in the order that keeps each exit line clear of the other's jog
     for order in itertools.permutations(exits):
         first, second = order
         low, high = sorted((second[1], second[2]))
@@ -218,8 +227,9 @@ def draw(library):
     for x, (net, y, y_exit, start) in zip(EXIT_X, order):
         track(y, start, x)
         cut(cell, x, y, False, True)
-        stub(cell, x, y, y_exit)
-        p.rect(cell, "met1", x, y_exit - tile.ROW_LINE_WIDTH / 2, WIDTH, y_exit + tile.ROW_LINE_WIDTH / 2)
+        p.rect(cell, "met1", x - JOG_WIDTH / 2, min(y, y_exit), x + JOG_WIDTH / 2, max(y, y_exit))
+        p.rect(cell, "met1", x - JOG_WIDTH / 2, y_exit - tile.ROW_LINE_WIDTH / 2,
+               WIDTH, y_exit + tile.ROW_LINE_WIDTH / 2)
 
     # shared lines
     for net, x in SHARED_X.items():
