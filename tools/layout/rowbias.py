@@ -49,8 +49,8 @@ LEVEL_PITCH = 0.4
 # jogs as wide as their via pads, which leaves no notch where a jog meets its exit line
 JOG_WIDTH = p.VIA_SIZE + 2 * p.MET1_VIA_ENCLOSURE
 
-# clearance of an exit line from another exit's jog, pad and line widths included
-EXIT_CLEARANCE = 0.4
+# clearance of an exit line's centre from another exit's jog
+EXIT_CLEARANCE = tile.ROW_LINE_WIDTH / 2 + p.MET1_SPACE + (p.VIA_SIZE + 2 * p.MET1_VIA_END) / 2
 
 
 def cut(cell, x, y, met1_horizontal, met2_horizontal):
