@@ -82,6 +82,24 @@ def device(half, w, l, y):
     return {"inner": inner_li, "outer": outer, "outer_li": outer_li, "gate_y": contact_y}
 
 
+def substrate_tap(cell, x0, x1, y):
+    """ptap from x0 to x1 centred on y, kept half a diffusion space inside both ends, with li and mcons along it."""
+    tap_x0, tap_x1 = x0 + DIFF_INNER, x1 - DIFF_INNER
+    middle = (x0 + x1) / 2
+    p.rect(cell, "tap", tap_x0, y - TAP_HEIGHT / 2, tap_x1, y + TAP_HEIGHT / 2)
+    pitch = p.LICON_SIZE + p.LICON_SPACE
+    count = p._count(tap_x1 - tap_x0, p.LICON_SIZE, p.LICON_SPACE, p.LICON_TAP_END)
+    span = p.LICON_SIZE + (count - 1) * pitch
+    for k in range(count):
+        p.box(cell, "licon", middle - span / 2 + p.LICON_SIZE / 2 + k * pitch, y, p.LICON_SIZE, p.LICON_SIZE)
+    p.rect(cell, "li", middle - span / 2 - p.LI_END, y - p.LI_WIDTH / 2, middle + span / 2 + p.LI_END, y + p.LI_WIDTH / 2)
+    mcon_pitch = p.MCON_SIZE + p.MCON_SPACE
+    mcons = p._count(span, p.MCON_SIZE, p.MCON_SPACE, 0.0)
+    mcon_span = p.MCON_SIZE + (mcons - 1) * mcon_pitch
+    for k in range(mcons):
+        p.box(cell, "mcon", middle - mcon_span / 2 + p.MCON_SIZE / 2 + k * mcon_pitch, y, p.MCON_SIZE, p.MCON_SIZE)
+
+
 def body(cell, x=0.0, y=0.0):
     """Devices, dummies, substrate tap and row lines of one tile with its lower left at x, y.
 
@@ -93,24 +111,7 @@ def body(cell, x=0.0, y=0.0):
     p.rect(cell, "psdm", x, y, x + width, y + tile.IMPLANT_Y)
     p.rect(cell, "nsdm", x, y + tile.IMPLANT_Y, x + width, y + height)
 
-    # substrate tap under the vss line
-    tap_low = tile.VSS_Y - TAP_HEIGHT / 2
-    tap_x0, tap_x1 = x + DIFF_INNER, x + width - DIFF_INNER
-    p.rect(cell, "tap", tap_x0, y + tap_low, tap_x1, y + tap_low + TAP_HEIGHT)
-    pitch = p.LICON_SIZE + p.LICON_SPACE
-    count = p._count(tap_x1 - tap_x0, p.LICON_SIZE, p.LICON_SPACE, p.LICON_TAP_END)
-    span = p.LICON_SIZE + (count - 1) * pitch
-    for k in range(count):
-        p.box(cell, "licon", x + width / 2 - span / 2 + p.LICON_SIZE / 2 + k * pitch, y + tile.VSS_Y,
-              p.LICON_SIZE, p.LICON_SIZE)
-    p.rect(cell, "li", x + width / 2 - span / 2 - p.LI_END, y + tile.VSS_Y - p.LI_WIDTH / 2,
-           x + width / 2 + span / 2 + p.LI_END, y + tile.VSS_Y + p.LI_WIDTH / 2)
-    mcon_pitch = p.MCON_SIZE + p.MCON_SPACE
-    mcons = p._count(span, p.MCON_SIZE, p.MCON_SPACE, 0.0)
-    mcon_span = p.MCON_SIZE + (mcons - 1) * mcon_pitch
-    for k in range(mcons):
-        p.box(cell, "mcon", x + width / 2 - mcon_span / 2 + p.MCON_SIZE / 2 + k * mcon_pitch, y + tile.VSS_Y,
-              p.MCON_SIZE, p.MCON_SIZE)
+    substrate_tap(cell, x, x + width, y + tile.VSS_Y)
 
     halves = {}
     for side in "ab":
