@@ -38,15 +38,7 @@ def full():
     for r in range(N):
         for c in range(N):
             o.append(f"xr{r}c{c} bla{c} blb{c} rb{r} rs{r} vss tp_cell")
-    o += ["", "* wire loads, estimated until the array is drawn"]
-    for c in range(N):
-        o.append(f"cbla{c} bla{c} vss 10f")
-        o.append(f"cblb{c} blb{c} vss 10f")
-    for r in range(N):
-        o.append(f"crb{r} rb{r} vss 8f")
-        o.append(f"crs{r} rs{r} vss 8f")
-    o += ["cvbias vbias vss 10f", "cvcas ibias vss 10f", "couta outa vss 15f", "coutb outb vss 15f",
-          "", ".ends tp_array", ""]
+    o += ["", ".ends tp_array", ""]
     return o
 
 def slice_():

@@ -1,0 +1,92 @@
+"""Layout of tp_array: the tiles by abutment, row drivers at the left, multiplexers below, replica over the top left."""
+import gdstk
+
+from layout import cell as tile_cell
+from layout import colmux
+from layout import primitives as p
+from layout import replica
+from layout import rowbias
+from layout import tile
+
+NAME = "tp_array"
+ROWS = 16
+COLUMNS = 16
+
+# shared lines of the driver column, and the replica's line places above it
+DRIVER_NETS = ("vdda", "vss", "en", "vbias", "ibias")
+LINE_WIDTH = 0.26
+OUT_LEAD = 1.0
+
+
+def place_tiles(top, leaf, rows, columns):
+    for row in range(rows):
+        for column in range(columns):
+            top.add(gdstk.Reference(leaf, (column * tile.WIDTH, row * tile.HEIGHT)))
+
+
+def take_labels(cell):
+    """The cell's labels by text, removed from it, so that only the top cell names nets."""
+    labels = {label.text: label for label in cell.labels}
+    cell.remove(*cell.labels)
+    return labels
+
+
+def relabel(top, label, text, x, y):
+    """A copy of a leaf's label under a new text, moved by x, y."""
+    lx, ly = label.origin
+    top.add(gdstk.Label(text, (p.snap(lx + x), p.snap(ly + y)), layer=label.layer, texttype=label.texttype))
+
+
+def draw(library):
+    top = library.new_cell(NAME)
+    leaf = tile_cell.draw(library)
+    driver = rowbias.draw(library)
+    mux = colmux.draw(library)
+    bias = replica.draw(library)
+    take_labels(leaf)
+    driver_labels = take_labels(driver)
+    mux_labels = take_labels(mux)
+    bias_labels = take_labels(bias)
+
+    # tiles, the drivers' right edges on the array's left edge, multiplexers' top edges on its bottom
+    place_tiles(top, leaf, ROWS, COLUMNS)
+    (_, _), (driver_right, _) = driver.bounding_box()
+    driver_x = -driver_right
+    for row in range(ROWS):
+        top.add(gdstk.Reference(driver, (driver_x, row * tile.HEIGHT)))
+        relabel(top, driver_labels["row_sel"], f"row_sel{row}", driver_x, row * tile.HEIGHT)
+    (_, _), (_, mux_top) = mux.bounding_box()
+    mux_y = -mux_top
+    for column in range(COLUMNS):
+        top.add(gdstk.Reference(mux, (column * tile.WIDTH, mux_y)))
+        relabel(top, mux_labels["col_sel_n"], f"col_sel_n{column}", column * tile.WIDTH, mux_y)
+
+    # replica over the first columns, its tiles abutting the top row
+    array_top = ROWS * tile.HEIGHT
+    top.add(gdstk.Reference(bias, (0, array_top)))
+
+    # replica lines left to the driver column's shared lines, which rise to meet them
+    line_x = {net: p.snap(driver_x + rowbias.SHARED_X[net]) for net in DRIVER_NETS}
+    for net in DRIVER_NETS:
+        label = bias_labels[net]
+        lx, ly = label.origin
+        y = p.snap(array_top + ly)
+        width = tile.VSS_WIDTH if net == "vss" else LINE_WIDTH
+        p.rect(top, "met1", line_x[net] - width / 2, y - width / 2, lx, y + width / 2)
+        p.wire(top, "met2", (line_x[net], array_top), (line_x[net], y), rowbias.LINE_WIDTH)
+        p.via(top, "met1", line_x[net], y, horizontal=False)
+        p.label(top, "met2", net if net != "vbias" else "vbias_line", line_x[net], y)
+
+    # multiplexers' vdda over to the driver column's, which falls to meet it
+    vdda_y = p.snap(mux_y + colmux.LINES_Y["vdda"])
+    p.rect(top, "met1", line_x["vdda"] - colmux.VDDA_WIDTH / 2, vdda_y - colmux.VDDA_WIDTH / 2,
+           0, vdda_y + colmux.VDDA_WIDTH / 2)
+    p.wire(top, "met2", (line_x["vdda"], 0), (line_x["vdda"], vdda_y), rowbias.LINE_WIDTH)
+    p.via(top, "met1", line_x["vdda"], vdda_y, horizontal=False)
+
+    # readout inputs, led out past the multiplexers' left end
+    for net in ("outa", "outb"):
+        y = p.snap(mux_y + colmux.LINES_Y[net])
+        p.rect(top, "met1", -OUT_LEAD, y - LINE_WIDTH / 2, 0, y + LINE_WIDTH / 2)
+        p.label(top, "met1", net, -OUT_LEAD / 2, y)
+    return top
