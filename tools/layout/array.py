@@ -12,8 +12,8 @@ NAME = "tp_array"
 ROWS = 16
 COLUMNS = 16
 
-# shared lines of the driver column, and the replica's line places above it
-DRIVER_NETS = ("vdda", "vss", "en", "vbias", "ibias")
+# the replica's nets and the driver column's shared lines that carry them
+DRIVER_LINES = {"vdda": "vdda", "vss": "vss", "en": "en", "vbias": "vbias", "ibias": "vcas"}
 LINE_WIDTH = 0.26
 OUT_LEAD = 1.0
 
@@ -50,8 +50,7 @@ def draw(library):
 
     # tiles, the drivers' right edges on the array's left edge, multiplexers' top edges on its bottom
     place_tiles(top, leaf, ROWS, COLUMNS)
-    (_, _), (driver_right, _) = driver.bounding_box()
-    driver_x = -driver_right
+    driver_x = -rowbias.WIDTH
     for row in range(ROWS):
         top.add(gdstk.Reference(driver, (driver_x, row * tile.HEIGHT)))
         relabel(top, driver_labels["row_sel"], f"row_sel{row}", driver_x, row * tile.HEIGHT)
@@ -66,22 +65,23 @@ def draw(library):
     top.add(gdstk.Reference(bias, (0, array_top)))
 
     # replica lines left to the driver column's shared lines, which rise to meet them
-    line_x = {net: p.snap(driver_x + rowbias.SHARED_X[net]) for net in DRIVER_NETS}
-    for net in DRIVER_NETS:
+    line_x = {net: p.snap(driver_x + rowbias.SHARED_X[line]) for net, line in DRIVER_LINES.items()}
+    for net in DRIVER_LINES:
         label = bias_labels[net]
         lx, ly = label.origin
         y = p.snap(array_top + ly)
         width = tile.VSS_WIDTH if net == "vss" else LINE_WIDTH
         p.rect(top, "met1", line_x[net] - width / 2, y - width / 2, lx, y + width / 2)
-        p.wire(top, "met2", (line_x[net], array_top), (line_x[net], y), rowbias.LINE_WIDTH)
+        p.wire(top, "met2", (line_x[net], array_top), (line_x[net], y), rowbias.SHARED_WIDTH)
         p.via(top, "met1", line_x[net], y, horizontal=False)
-        p.label(top, "met2", net if net != "vbias" else "vbias_line", line_x[net], y)
+        if net != "vbias":
+            p.label(top, "met2", net, line_x[net], y)
 
     # multiplexers' vdda over to the driver column's, which falls to meet it
     vdda_y = p.snap(mux_y + colmux.LINES_Y["vdda"])
     p.rect(top, "met1", line_x["vdda"] - colmux.VDDA_WIDTH / 2, vdda_y - colmux.VDDA_WIDTH / 2,
            0, vdda_y + colmux.VDDA_WIDTH / 2)
-    p.wire(top, "met2", (line_x["vdda"], 0), (line_x["vdda"], vdda_y), rowbias.LINE_WIDTH)
+    p.wire(top, "met2", (line_x["vdda"], 0), (line_x["vdda"], vdda_y), rowbias.SHARED_WIDTH)
     p.via(top, "met1", line_x["vdda"], vdda_y, horizontal=False)
 
     # readout inputs, led out past the multiplexers' left end

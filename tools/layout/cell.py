@@ -149,16 +149,16 @@ def draw(library):
     cell = library.new_cell(NAME)
     halves = body(cell)
 
-    # column lines, with the select drains on them
+    # column lines, each reached from its select drain by a met1 jog outward
     for side, line_x in (("a", tile.BLA_X), ("b", tile.BLB_X)):
         half, select = halves[side]
         x, y = select_drain(half, select)
-        if abs(x - line_x) > 1e-6:
-            raise ValueError("column lines of tile.py are off the select drains")
-        p.box(cell, "met1", x, y, p.VIA_SIZE + 2 * p.MET1_VIA_ENCLOSURE,
-              p.MCON_SIZE + 2 * (p.MET1_MCON_END + 0.04))
-        p.via(cell, "met1", x, y, horizontal=False)
-        p.rect(cell, "met2", x - tile.LINE_WIDTH / 2, 0, x + tile.LINE_WIDTH / 2, tile.HEIGHT)
+        pad_height = p.MCON_SIZE + 2 * (p.MET1_MCON_END + 0.04)
+        pad_width = p.VIA_SIZE + 2 * p.MET1_VIA_ENCLOSURE
+        p.rect(cell, "met1", min(x, line_x) - pad_width / 2, y - pad_height / 2,
+               max(x, line_x) + pad_width / 2, y + pad_height / 2)
+        p.via(cell, "met1", line_x, y, horizontal=False)
+        p.rect(cell, "met2", line_x - tile.LINE_WIDTH / 2, 0, line_x + tile.LINE_WIDTH / 2, tile.HEIGHT)
 
     # ports
     p.label(cell, "met2", "bla", tile.BLA_X, tile.HEIGHT / 2)

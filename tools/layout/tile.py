@@ -6,7 +6,7 @@ HEIGHT = 4.0
 
 # column lines, met2, the tile's full height
 LINE_WIDTH = 0.26
-BLA_X = 0.74
+BLA_X = 0.5
 BLB_X = WIDTH - BLA_X
 
 # row lines, met1, the tile's full width
