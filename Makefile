@@ -27,7 +27,10 @@ $(BUILD)/rtl/tp_sequencer_cosim.so: benches/tp_sequencer_cosim.v rtl/tp_sequence
 		|| { tail -n 40 vlnggen.log; exit 1; }
 	test -f $@
 
-arrays: venv
+# the slice's lumped loads come from the extracted tile and row driver, and the benches simulate
+# its wiring over the extracted leaves
+arrays: layout
+	signoff extract signoff/tattlepair_macro.toml tp_cell tp_rowbias tp_colmux tp_replica
 	python3 tools/make_arrays.py
 
 gmid: venv

@@ -1,7 +1,5 @@
 bias: reference start-up and cell bias from an entropy device
 
-.include $ROOT/spice/tp_array_slice.spice
-
 * supplies, ramped from 0 with en following the supply
 vdd vdda 0 pwl(0 0 10u {vdd})
 vref vdda vdda_ref 0

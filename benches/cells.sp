@@ -1,7 +1,5 @@
 cells of the full array, two rows of sixteen
 
-.include $ROOT/spice/tp_array.spice
-
 * supply and controls
 vdd vdda 0 {vdd}
 ven en_drive 0 {vdd}

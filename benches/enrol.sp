@@ -1,6 +1,5 @@
 tattlepair enrolment bench: one wake with enrol high, the first six columns read plainly and at both margins
 
-.include $ROOT/spice/tp_array_slice.spice
 .include $ROOT/spice/tattlepair_analog.spice
 
 .param challenge0=1 challenge1=0 challenge2=1 challenge3=0

@@ -1,7 +1,5 @@
 powerdown: idle analog supply current with every control low
 
-.include $ROOT/spice/tp_array.spice
-
 * supply ramped from 0, high control levels follow it
 vdd vdda 0 pwl(0 0 10u {vdd})
 vhigh high_drive 0 pwl(0 0 10u {vdd})

@@ -1,6 +1,5 @@
 tattlepair read bench: one wake, a 16-cell read and power-down
 
-.include $ROOT/spice/tp_array_slice.spice
 .include $ROOT/spice/tattlepair_analog.spice
 
 .param challenge0=1 challenge1=0 challenge2=1 challenge3=0

@@ -1,5 +1,3 @@
-import os
-
 from model.conditions import MEASURED
 
 ROWS = COLUMNS = 16
@@ -56,12 +54,8 @@ NOISE_LOW_HZ = 1 / (2 * 3.141592653589793 * RETENTION_S)
 NOISE_BAND = f"dec 5 {NOISE_LOW_HZ:.3g} 10g"
 
 
-# wiring of the simulated array slice, which is no listed cell: its leaves are
-SLICE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice", "tp_array_slice.spice")
-
-
-def _start(title, header, netlist, wiring=()):
-    return [title, "", f".include {header}", f".include {netlist}"] + [f".include {path}" for path in wiring] + [""]
+def _start(title, header, netlist):
+    return [title, "", f".include {header}", f".include {netlist}", ""]
 
 
 def _controls(lines):
@@ -255,7 +249,7 @@ def noise(header, netlist):
     """Noise of the read path with column 0 selected and its current difference nulled by the
     probe, from .noise at each measured condition, with each device's share. It is an estimate:
     ngspice has no periodic noise analysis, and its devices are silent in transient."""
-    o = _start("tattlepair model: read-path noise, an estimate from .noise", header, netlist, [SLICE])
+    o = _start("tattlepair model: read-path noise, an estimate from .noise", header, netlist)
     o += _supplies() + _read_path({0}, "1.8")
     o += ["* probe: a change of ia, and the dc that nulls the cell's difference", "iprobe ina 0 dc 0 ac 1", ""]
 
@@ -288,7 +282,7 @@ def agreement(header, netlist, corner):
     """The 16 cells of one read: their currents at the six measured conditions, then their
     amplifier inputs at the corner's own supply and temperature, and the same readout's
     pseudo-resistors swept there with every column released."""
-    o = _start("tattlepair model: amplifier inputs of one read", header, netlist, [SLICE])
+    o = _start("tattlepair model: amplifier inputs of one read", header, netlist)
     o += [line.replace("req 0 eq 1k", "veq eq_drive 0 0\nreq eq_drive eq 1k") for line in _supplies()]
     o += _read_path(set(), "1.8")
     o += ["* pseudo-resistor sweep sources, 0 A during the read",

@@ -1,6 +1,11 @@
 #!/usr/bin/env python3
-"""Write the full array and the simulated slice from the same leaf cells."""
+"""Write the full array and the simulated slice from the same leaf cells.
+
+The slice's lumped loads come from the extracted tile and row driver in build/extracted
+(signoff extract signoff/tattlepair_macro.toml tp_cell tp_rowbias tp_colmux tp_replica), and
+build/netlists/tp_array_slice.spice holds the slice's wiring over those extractions."""
 import os
+import sys
 
 N = 16
 pin = lambda p: " ".join(f"{p}{i}" for i in range(N))
@@ -58,22 +63,94 @@ def slice_():
         o.append(f"vprobea{c} bla{c} tilea{c} 0")
         o.append(f"vprobeb{c} blb{c} tileb{c} 0")
         o.append(f"vprobes{c} tiles{c} vss 0")
-    o += ["", "* fifteen unselected cells on each column line",
-          "* m=15 gives the fifteen cells of a line one mismatch draw, which is enough for their leakage"]
+    tile, tile_devices = extracted("tp_cell")
+    driver, _ = extracted("tp_rowbias")
+    off = N - 1
+    o += ["", f"* the {off} unselected cells of each column line, with the extracted tile's junctions",
+          f"* m={off} gives them one mismatch draw, which is enough for their leakage"]
     for c in range(N):
         for s in "ab":
-            o.append(f"xoffs{s}{c} bl{s}{c} rsoff off{s}{c} vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 {S} m=15")
-            o.append(f"xoff{s}{c} off{s}{c} rboff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 {U} m=15")
-    o += ["", "* wire loads, estimated until the array is drawn"]
+            line, inner = f"bl{s}", f"n{s}"
+            select, entropy = tile_devices[("rs", line)], tile_devices[("rb", inner)]
+            o.append(f"xoffs{s}{c} bl{s}{c} rsoff off{s}{c} vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 "
+                     f"{junctions(select, line, inner)} nf=1 m={off}")
+            o.append(f"xoff{s}{c} off{s}{c} rboff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 "
+                     f"{junctions(entropy, inner, 'vss')} nf=1 m={off}")
+
+    # every coupling of a line is lumped to vss but the one between bla and blb
+    coupling = tile[("bla", "blb")]
+    line_a, line_b = total(tile, "bla") - coupling, total(tile, "blb") - coupling
+    o += ["", f"* wiring of the {off} unselected tiles on each column line and of the {N * off} on the",
+          f"* unselected rows' lines, and of the {N - 2} row drivers that the slice leaves out"]
     for c in range(N):
-        o.append(f"cbla{c} bla{c} vss 10f")
-        o.append(f"cblb{c} blb{c} vss 10f")
-    o += ["crb rb vss 8f", "crs rs vss 8f", "crboff rboff vss 120f", "crsoff rsoff vss 120f",
-          "cvbias vbias vss 10f", "cvcas ibias vss 10f", "couta outa vss 15f", "coutb outb vss 15f",
+        o.append(f"cbla{c} bla{c} vss {farads(off * line_a)}")
+        o.append(f"cblb{c} blb{c} vss {farads(off * line_b)}")
+        o.append(f"cbl{c} bla{c} blb{c} {farads(off * coupling)}")
+    o += [f"crboff rboff vss {farads(N * off * total(tile, 'rb'))}",
+          f"crsoff rsoff vss {farads(N * off * total(tile, 'rs'))}",
+          f"cvbias vbias vss {farads((N - 2) * total(driver, 'vbias'))}",
+          f"cvcas ibias vss {farads((N - 2) * total(driver, 'vcas'))}", "",
+          "* route from the array's edge to the readout, which is not drawn, estimated",
+          "couta outa vss 15f", "coutb outb vss 15f",
           "", ".ends tp_array_slice", ""]
     return o
 
+
+def extracted(cell):
+    """Wire capacitances {(net, net): F} and devices {(gate, terminal): (terminals, parameters)} of
+    a leaf's extraction, each device keyed by its gate and by each of its two channel ends."""
+    path = os.path.join(root, "build", "extracted", f"{cell}.spice")
+    if not os.path.exists(path):
+        sys.exit(f"{path} is missing: run signoff extract signoff/tattlepair_macro.toml {cell}")
+    wires, devices = {}, {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            if fields[0].startswith("Cw"):
+                a, b = sorted(fields[1:3])
+                wires[(a, b)] = wires.get((a, b), 0.0) + float(fields[3])
+            elif fields[0].startswith("X"):
+                drain, gate, source = fields[1:4]
+                parameters = dict(field.split("=") for field in fields[6:])
+                for end in (drain, source):
+                    devices[(gate, end)] = ((drain, source), parameters)
+    return wires, devices
+
+
+def total(wires, net):
+    return sum(value for pair, value in wires.items() if net in pair)
+
+
+def junctions(device, drain, source):
+    """Junction area and perimeter of an extracted device, with drain and source as named."""
+    (first, _), parameters = device
+    d, s = ("d", "s") if first == drain else ("s", "d")
+    return f"ad={parameters['a' + d]} as={parameters['a' + s]} pd={parameters['p' + d]} ps={parameters['p' + s]}"
+
+
+def farads(value):
+    return f"{value * 1e15:.4g}f"
+
+
+def slice_netlist(wiring):
+    """The slice as the benches simulate it: its wiring over the extracted leaves."""
+    parts = ["* generated by tools/make_arrays.py: tp_array_slice over its extracted leaves", ""]
+    for cell in LEAVES:
+        path = os.path.join(root, "build", "extracted", f"{cell}.spice")
+        if not os.path.exists(path):
+            sys.exit(f"{path} is missing: run signoff extract signoff/tattlepair_macro.toml {cell}")
+        with open(path) as handle:
+            parts.append(handle.read())
+    return "\n".join(parts + wiring)
+
+
+LEAVES = ["tp_cell", "tp_rowbias", "tp_colmux", "tp_replica"]
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 for name, lines in (("tp_replica", replica()), ("tp_array", full()), ("tp_array_slice", slice_())):
     with open(os.path.join(root, "spice", f"{name}.spice"), "w") as handle:
         handle.write("\n".join(lines))
+os.makedirs(os.path.join(root, "build", "netlists"), exist_ok=True)
+with open(os.path.join(root, "build", "netlists", "tp_array_slice.spice"), "w") as handle:
+    handle.write(slice_netlist(slice_()))

@@ -77,8 +77,17 @@ def device(half, w, l, y):
     half.box("li", centre, contact_y, p.LI_WIDTH, 2 * p.LICON_SIZE)
     half.box("mcon", centre, contact_y, p.MCON_SIZE, p.MCON_SIZE)
 
-    # field poly at the outer end
-    half.rect("poly", diff_outer + p.POLY_DIFF_SPACE, y - p.POLY_ENDCAP, DUMMY_OUTER, y + w + p.POLY_ENDCAP)
+    # field poly at the outer end, contacted onto the gate's row line
+    # a floating dummy is a node that only 1e15 ohm holds, and 256 of them stall every transient
+    dummy = diff_outer + p.POLY_DIFF_SPACE
+    dummy_centre = (dummy + DUMMY_OUTER) / 2
+    half.rect("poly", dummy, y - p.POLY_ENDCAP, DUMMY_OUTER, top)
+    half.box("licon", dummy_centre, contact_y, p.LICON_SIZE, p.LICON_SIZE)
+    # npc runs to the tile's side, where it merges with the next tile's
+    npc_half = p.LICON_SIZE / 2 + p.NPC_ENCLOSURE
+    half.rect("npc", dummy_centre - npc_half, contact_y - npc_half, tile.WIDTH / 2, contact_y + npc_half)
+    half.box("li", dummy_centre, contact_y, p.LI_WIDTH, 2 * p.LICON_SIZE)
+    half.box("mcon", dummy_centre, contact_y, p.MCON_SIZE, p.MCON_SIZE)
     return {"inner": inner_li, "outer": outer, "outer_li": outer_li, "gate_y": contact_y}
 
 
