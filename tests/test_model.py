@@ -426,3 +426,20 @@ def test_output_common_modes(tmp_path):
     assert common[:, 0] == pytest.approx([condition.vdd - 0.25 for condition in MEASURED])
     with pytest.raises(blocks.SimulationError):
         blocks.output_common_modes(str(tmp_path), "nominal_readout", 2)
+
+
+# probed devices
+
+def test_probed_devices_of_an_extraction():
+    names = blocks.probed_devices(case("netlist_extracted.spice"))
+    assert names == {"a": "x3", "b": "x1", "tune": "x8"}
+
+
+def test_probed_devices_of_the_schematic():
+    names = blocks.probed_devices(case("netlist_schematic.spice"))
+    assert names == {"a": "xma", "b": "xmb", "tune": "xtune1"}
+
+
+def test_a_reference_without_its_tune_device_fails():
+    with pytest.raises(blocks.SimulationError, match="pfets on itune"):
+        blocks.probed_devices(case("netlist_no_tune.spice"))
