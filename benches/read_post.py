@@ -4,8 +4,9 @@ import os
 import sys
 
 # readout offset sigma that the read is judged against, as a current: about 1.1 times
-# the sigma of the offset bench over 24 samples at tt on the extracted readout (0.469 nA)
-OFFSET_SIGMA_NA = 0.52
+# the sigma of the offset bench over 24 samples at tt with every leaf extracted (0.523 nA,
+# CI run of commit 142b8f6)
+OFFSET_SIGMA_NA = 0.58
 JUDGED_SIGMAS = 3.0
 COLUMNS = 16
 

@@ -523,6 +523,102 @@ Pseudo-resistor bench under mismatch
    ss_cold at the crossings). It now steps the load of one copy between two
    operating points (5.74 to 5.95 MOhm on the same samples).
 
+Drawn macro
+-----------
+
+Floating dummy poly stalled the array's transients
+   The tile's first drawing left a field-poly dummy beside each device
+   unconnected. ``signoff`` holds each floating node with 1e15 ohm, and the
+   256 tiles of the full array gave 1,024 such nodes: the powered-down
+   transient at ff_hot ran 18 minutes without finishing, and 2 us of it
+   did not finish in 5 minutes, while the same deck with those resistors at
+   1e9 ohm ran 2 us in 5 s (scratch runs of the ``powerdown`` deck that
+   ``signoff sim`` wrote). Each dummy is now contacted onto the row line
+   that its device's gate takes (``rb`` or ``rs``), so it also sits at the
+   gate's potential, and the same bench takes 20 s.
+
+Dummy contacts too close across the tile's side
+   The dummies' npc, centred on their contacts, came 0.255 um apart across
+   the side of two abutted tiles (npc.2 asks 0.27 um), which only the
+   replica's four abutted tiles showed. The npc now runs to the tile's side
+   and merges with the next tile's.
+
+Extracted devices have no schematic names
+   The benches probed the entropy devices as ``@m.xdut.xarray.xc0.xma...``
+   and the reference's tune output as ``xtune2``, names that Magic's
+   extraction renumbers. The slice now carries zero-volt probes on each
+   selected cell's ``bla``, ``blb`` and source, the analog top one on the
+   reference's tune output, and the full-array cells bench reads each cell
+   through the column lines' probes (its current then carries the leakage
+   of the column's fifteen other cells, which is picoamperes). The model
+   finds the entropy and tune devices in the corner's netlist by their
+   connections, in the schematic's form or the extraction's.
+
+Probe on the column line saw the eq edge
+   With the cell bias taken from the probe on ``bla``, the start-up came out
+   at 5.0 us at tt, the time of the ``eq`` fall that the bench places 5 us
+   after each ``en`` edge: the column line's own discharge passed through
+   the probe. Taken from half the cell's source current it was still
+   5.0 us, from a 2 ns spike of displacement current (14.5 nA against a
+   settled 9.45 nA at 15.001 us). The bench now leaves 50 ns after each
+   ``eq`` fall out of its settling window, and reads 1.14 us at tt against
+   1.15 us from the schematic's device current (scratch runs of
+   ``signoff sim ... bias --corner tt``).
+
+Rows on unlisted arrays were not measured
+   With the slice and the full array dropped from the listed cells, and the
+   decks including their wiring, ``signoff`` reported every row on them as
+   not measured ("the row is about tp_array_slice, and bench read holds
+   only ..."), which would fail the locked read rows. A listed parent
+   without a layout hides its leaves' extractions, so the slice is listed
+   with ``netlist`` set to its wiring over the leaves' extractions, which
+   ``make arrays`` writes from ``signoff extract`` into
+   ``build/netlists/tp_array_slice.spice``. The full array is listed with
+   its own drawn layout, so the cells and power-down benches simulate the
+   abutted array extracted as a whole.
+
+Slice loads from the extracted tile
+   The slice holds the selected row's sixteen extracted tiles, two row
+   drivers, the sixteen multiplexers and the replica. What it leaves out is
+   lumped from the extractions by ``tools/make_arrays.py``: on each column
+   line fifteen tiles' wiring to ``vss`` (9.5 fF) and between ``bla`` and
+   ``blb`` (1.3 fF), with the fifteen off cells as ``m=15`` devices that
+   carry the drawn tile's junction areas and perimeters; the unselected
+   rows' lines (240 tiles' wiring on ``rboff`` and ``rsoff``); and the
+   wiring of the fourteen row drivers left out on ``vbias`` and the
+   cascode line. The estimated 10 fF a column line that stood before came
+   within 10% of the extracted 10.8 fF. The route from the array's edge to
+   the readout is not drawn, and keeps its estimate of 15 fF.
+
+Cell fault on the schematic alone
+   With the tile drawn, the planted fault that leaves the B entropy device
+   at L 0.5 in the schematic would no longer reach the benches, which
+   simulate the extraction. The patch now lengthens the drawn B device too.
+
+Reference: metal 3 spacing and latch-up taps
+   The reference's ``rtop`` leg on metal 3 came 0.08 um from the ``pgate``
+   riser once the via pads were widened for met3's minimum area, and every
+   pdiff of the 65 um mirror rows lay more than 15 um from an ntap (LU.3,
+   52 places). The riser moved 1.2 um from the leg, and each mirror row has
+   an ntap column between its tail units and its middle group, placed
+   symmetrically.
+
+Row driver and multiplexer at other tile sizes
+   Abutted multiplexers left 0.11 um between their tap implants (nsdm.1),
+   so the implant now runs their full width. A via pad on a 0.23 um jog of
+   the row driver left a metal 1 notch where the jog met its exit line, and
+   with ``rs`` below ``rb`` the two exits would have crossed, so the jogs are
+   drawn as wide as their pads and their order follows the tile's lines.
+   These showed only when the leaves were drawn for other tile sizes than
+   the one built.
+
+Leakage benches under gmin
+   ngspice's default gmin carried 0.2 to 0.5 pA, more than the row driver's
+   and the multiplexer's off leakage being measured. Both benches set
+   ``gmin=1e-18``, and the multiplexer bench runs its two deselected copies
+   at the two ``outa`` levels in one operating point, because the setting
+   did not hold through an ``alterparam`` and ``reset`` loop.
+
 Crossing runs
 -------------
 

@@ -526,9 +526,19 @@ them, with short decks of the reviewer's own.
      - Leaf LVS cannot see a tile mirrored in alternate columns that swaps
        ``bla`` and ``blb``.
      - major
-     - Open. It applies to the drawn array, which is not built yet; the
-       abutted array then gets its own kind-analog configuration with LVS.
-     - None yet.
+     - The abutted array, with its row drivers, multiplexers and replica, is
+       drawn as one GDS and is the only cell of
+       ``signoff/tattlepair_array.toml``, where ``signoff`` runs its DRC and
+       its LVS against ``spice/tp_array.spice`` with the leaves'
+       schematics. The tile is mirror-symmetric and MA and MB are
+       identical, so a tile mirrored left to right is the same geometry, and
+       a ``bla``/``blb`` swap within a column is the same netlist, which no
+       LVS can see and which changes no cell's wiring. The planted fault
+       therefore places one column's tiles upside down, which gives their
+       entropy devices the select line and their select devices the bias
+       line.
+     - The array's LVS (1252 devices and 38 ports match) and the planted
+       fault ``array_flipped_column``, which it catches.
    * - R24
      - On a fresh clone with an empty HOME, ``make read`` stopped at
        ``make layout`` for want of gdstk, because only ``.ci/run`` made the
