@@ -214,14 +214,14 @@ Blocks
 Characteristics
 ---------------
 
-Figures from the CI run of commit 3f4514e (``.ci/run`` on a clean clone).
-Since the margin mirror was added, the whole-circuit benches' mismatch
-samples draw other cells than in earlier runs (their judged counts differ). The pseudo-resistors, the OTA, the latch and the
-margin mirror are simulated from their extracted layout (capacitance only), and the reference, the array and the kit
-buffers from their schematics with estimated wire loads. The read is run at
-tune code 11 unless a condition names another code. The pseudo-resistance
-comes from the pseudo-resistor bench on the drawn pair alone at code 00, in
-the same run.
+Figures from the CI run of commit cb06fd0 (``.ci/run`` on a clean clone).
+Every analog leaf is simulated from its extracted layout (capacitance only),
+the kit buffers from the kit's own layout, and the full array, in the
+power-down and cell benches, from its own drawn abutment. Since the leaves
+are extracted, the whole-circuit benches' mismatch samples draw other
+devices than in earlier runs. The read is run at tune code 11 unless a
+condition names another code. The pseudo-resistance comes from the
+pseudo-resistor bench on the drawn pair alone at code 00, in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -240,15 +240,15 @@ the same run.
      - at most 25 us
    * - supply power during a read
      - tt, 4 samples
-     - 5.62 uW
+     - 5.61 uW
      -
-     - 6.44 uW
+     - 6.70 uW
      - at most 25 uW
    * - powered-down supply current
      - 70 C, every corner
-     - 0.67 nA
-     - 2.00 nA
-     - 10.63 nA
+     - 0.66 nA
+     - 1.98 nA
+     - 10.38 nA
      - at most 100 nA
    * - entropy-device current
      - every corner, no mismatch
@@ -258,27 +258,27 @@ the same run.
      - 5 to 20 nA
    * - reference start-up
      - every corner, supply ramp and ``en`` edges
-     - 0.98 us
-     - 1.15 us
-     - 1.33 us
+     - 1.21 us
+     - 1.42 us
+     - 1.63 us
      - at most 5 us
    * - cell current difference, rms
      - tt, 8 samples of 32 cells
      -
-     - 5.53 nA
+     - 6.02 nA
      -
      -
    * - readout offset sigma, as a current
      - tt, 24 samples
      -
-     - 0.469 nA
+     - 0.523 nA
      -
      - at most 0.2 of the cell figure
    * - readout offset drift, 27 C to 70 C, amplifier
      - ff_hot, sigma of 12 samples
      -
      -
-     - 0.0129 nA
+     - 0.0132 nA
      - at most 0.055 nA
    * - OTA differential gain, 1 kHz
      - every corner
@@ -306,7 +306,7 @@ the same run.
      -
    * - bit 0 settling at its latch clock
      - ss_cold, every tune code
-     - 0.004
+     - 0.006
      -
      - 0.045
      - at most 0.1
@@ -317,10 +317,10 @@ the same run.
      -
      - 0
 
-A cell is judged when its current difference exceeds three times 0.52 nA,
+A cell is judged when its current difference exceeds three times 0.58 nA,
 the readout offset sigma that the read is held to (1.11 times the measured
-0.469 nA at code 11, the code with the lowest resistance and so the largest
-offset current). Between 8 and 11 of the 16 cells of a read were judged, and
+0.523 nA at code 11, the code with the lowest resistance and so the largest
+offset current). Between 7 and 13 of the 16 cells of a read were judged, and
 every one of them was read with the sign of its current difference.
 
 .. figure:: read_tt.png
@@ -352,8 +352,8 @@ mismatch-free copies of the cells, one readout and one latch. It then draws
 read at 27 C and 1.8 V and read again at each of the eight conditions below.
 A bit is 1 when IA - IB, plus the chip's readout offset and the read's
 noise, is positive. Every figure in this section is a model figure from the
-CI run of commit 3f4514e, one value for each of the two mismatch samples. The
-run of commit 298f1bf gave the same figures.
+CI run of commit cb06fd0, one value for each of the two mismatch samples,
+with every block simulated from its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -366,12 +366,12 @@ run of commit 298f1bf gave the same figures.
    * - mean inter-chip FHD, all pairs of 1000 chips
      - 0.49998, 0.50000
      - 0.49998, 0.50000
-     - 0.49998, 0.49999
+     - 0.49999, 0.50000
      - 0.48 to 0.52
    * - worst bit error rate over the eight conditions
-     - 0.76%, 0.71%
-     - 0.79%, 0.73%
-     - 0.74%, 0.69%
+     - 0.72%, 0.73%
+     - 0.76%, 0.77%
+     - 0.70%, 0.71%
      - at most 2% (stretch 0.5%)
    * - Shannon entropy of the pooled bits
      - 0.99997, 0.99998
@@ -379,24 +379,24 @@ run of commit 298f1bf gave the same figures.
      - 0.99997, 0.99998
      - stretch 0.9999
    * - amplifier-input error over the larger of 15% and 2 mV, 16 cells
-     - 0.065, 0.052
-     - 0.072, 0.054
-     - 0.061, 0.058
+     - 0.054, 0.050
+     - 0.065, 0.059
+     - 0.054, 0.045
      - at most 1
    * - error rate of the same chips read without noise
-     - 0.15%, 0.11%
-     - 0.12%, 0.09%
-     - 0.13%, 0.11%
+     - 0.14%, 0.10%
+     - 0.11%, 0.09%
+     - 0.14%, 0.11%
      -
    * - read noise of a typical cell, rms (estimate from .noise)
-     - 0.081, 0.080 nA
-     - 0.075, 0.074 nA
-     - 0.091, 0.089 nA
+     - 0.081, 0.082 nA
+     - 0.075, 0.076 nA
+     - 0.090, 0.092 nA
      -
    * - spread of a chip's share of ones (independent bits: 0.031)
-     - 0.047, 0.039
-     - 0.049, 0.040
-     - 0.045, 0.038
+     - 0.045, 0.039
+     - 0.047, 0.040
+     - 0.044, 0.038
      -
 
 The spread behind these figures, each with its standard error, and the
@@ -410,41 +410,41 @@ systematic part from the mismatch-free runs:
      - ss_cold
      - ff_hot
    * - cell log-ratio sigma, ln(IA/IB), 256 cells
-     - 0.546 +/- 0.024, 0.568 +/- 0.025
-     - 0.535 +/- 0.024, 0.557 +/- 0.025
-     - 0.553 +/- 0.024, 0.576 +/- 0.026
+     - 0.564 +/- 0.025, 0.562 +/- 0.025
+     - 0.553 +/- 0.024, 0.551 +/- 0.024
+     - 0.571 +/- 0.025, 0.569 +/- 0.025
    * - cell log-ratio, mismatch-free
      - 0
      - 0
      - 0
    * - cell log-ratio, sample mean
-     - -0.034 +/- 0.034, 0.024 +/- 0.036
-     - -0.034 +/- 0.033, 0.023 +/- 0.035
-     - -0.035 +/- 0.035, 0.024 +/- 0.036
+     - 0.021 +/- 0.035, 0.030 +/- 0.035
+     - 0.021 +/- 0.035, 0.029 +/- 0.034
+     - 0.021 +/- 0.036, 0.030 +/- 0.036
    * - cell current, mismatch-free
      - 9.45 nA
      - 8.53 nA
      - 10.78 nA
    * - readout offset sigma, sixteen readouts with their latches
-     - 0.435 +/- 0.079, 0.294 +/- 0.054 nA
-     - 0.412 +/- 0.075, 0.269 +/- 0.049 nA
-     - 0.458 +/- 0.084, 0.316 +/- 0.058 nA
+     - 0.417 +/- 0.076, 0.296 +/- 0.054 nA
+     - 0.389 +/- 0.071, 0.285 +/- 0.052 nA
+     - 0.450 +/- 0.082, 0.313 +/- 0.057 nA
    * - readout offset, mismatch-free
      - 0.0004 nA
      - 0.0004 nA
      - 0.0005 nA
    * - readout offset, sample mean
-     - -0.016 +/- 0.109, 0.244 +/- 0.073 nA
-     - -0.018 +/- 0.103, 0.224 +/- 0.067 nA
-     - -0.019 +/- 0.115, 0.265 +/- 0.079 nA
+     - -0.015 +/- 0.104, 0.022 +/- 0.074 nA
+     - -0.017 +/- 0.097, 0.018 +/- 0.071 nA
+     - -0.018 +/- 0.113, 0.023 +/- 0.078 nA
    * - latch's share of the offset, rms
-     - 0.045, 0.048 nA
+     - 0.046, 0.046 nA
      - 0.042, 0.044 nA
-     - 0.043, 0.047 nA
+     - 0.045, 0.047 nA
    * - readout offset drift from 27 C to 70 C at the corner's supply, sigma
-     - 0.0113 +/- 0.0021, 0.0092 +/- 0.0017 nA
-     - 0.0083 +/- 0.0015, 0.0075 +/- 0.0014 nA
-     - 0.0111 +/- 0.0020, 0.0093 +/- 0.0017 nA
+     - 0.0097 +/- 0.0018, 0.0090 +/- 0.0016 nA
+     - 0.0070 +/- 0.0013, 0.0079 +/- 0.0014 nA
+     - 0.0104 +/- 0.0019, 0.0071 +/- 0.0013 nA
 
 The cell model keeps, for every cell, the log-ratio ln(IA/IB) and the log
 common current at six operating conditions (27 C and 1.8 V, 0 C, 70 C,
@@ -455,9 +455,10 @@ linearly in temperature and supply, with a bilinear cross term scaled from
 the 70 C, 1.62 V run. The readout offset of a chip is drawn the same way from
 the sixteen readouts. A readout's offset is the input difference at which its
 amplifier's output equals its latch's threshold, so it holds the amplifier,
-the pseudo-resistors and the latch. The chip's replica is not drawn: every
-chip carries the mismatch-free cell current, where the two samples' own
-replicas put it 13% above and 22% below at tt, which moves the error rate by
+the pseudo-resistors and the latch. The model gives the chip's replica no mismatch
+draw: every chip carries the mismatch-free cell current, where two samples' own
+replicas put it 13% above and 22% below at tt (figure recorded with
+commit 00e5344), which moves the error rate by
 about 0.03 points. The amplifier-input agreement carries the 16 cells of one
 read from the six conditions to the corner's own supply and temperature and
 passes them through triode fits of the same readout's pseudo-resistors,
@@ -467,7 +468,7 @@ The noise is an estimate from .noise of the read path, because ngspice has no
 periodic noise analysis and its devices are silent in transient. Flicker
 noise is integrated from 1/(2 pi x 10 years), which is 5.0e-10 Hz, because a
 bit is read years after enrolment. The flicker of the two entropy devices is
-81 to 86% of the noise power and is scaled with IA^2 + IB^2 of each drawn
+78 to 84% of the noise power and is scaled with IA^2 + IB^2 of each drawn
 cell, their shot noise with IA + IB. The estimate leaves out three sources:
 random telegraph noise, which in entropy devices of 0.19 um2 can come from a
 few traps and is not Gaussian; the error of the BSIM flicker law carried nine
@@ -507,13 +508,13 @@ mobility and body terms that differ between the two devices, move cells that
 sit close to zero across it. The cell current itself is held near 10 nA at
 every corner by the replica, whose current comes from the reference (7.7 to
 12.3 nA over the corners). The readout adds little drift of its own: its
-input-referred offset moves by 0.0129 nA (sigma over 12 samples at ff_hot,
+input-referred offset moves by 0.0132 nA (sigma over 12 samples at ff_hot,
 amplifier alone) between 27 C and 70 C, a quarter of a percent of the cell
 sigma, and the latch adds a little (the model's figures above).
 
-Read without noise, the model's chips flip 0.09 to 0.15% of their bits at worst
+Read without noise, the model's chips flip 0.09 to 0.14% of their bits at worst
 over the eight conditions, which is what temperature and supply alone cost
-this weak-inversion cell. With noise the worst error rate is 0.79%. The
+this weak-inversion cell. With noise the worst error rate is 0.77%. The
 gate-tunneling original reports an average error rate of 0.0163% over 1.0 to
 1.3 V and 10 to 70 C, and 0.3418% at its worst (100 C, 1.2 V), on a 65 nm
 process (*QT-PUF: Quantum Tunneling Leakage Based PUF for Implantable IoMT
@@ -540,7 +541,7 @@ stores the 16 response bits and the 16 mask bits of each row. Later it reads
 with ``enrol`` low and uses only the bits whose mask bit is 1. The mask
 holds no response bit, only which cells lie near their decision threshold.
 
-The model's figures come from the CI run of commit 3f4514e (1000 chips
+The model's figures come from the CI run of commit cb06fd0 (1000 chips
 enrolled at 27 C and 1.8 V and read at the eight conditions of PUF
 statistics, two mismatch samples a corner). Each chip's margin is drawn
 about the design's with the mirror's spread (0.09 of the margin, from the
@@ -563,24 +564,24 @@ are given beside it.
      - 0.619 nA
      -
    * - share of cells kept
-     - 0.9133, 0.9165 (+/- 0.0006)
-     - 0.9113, 0.9146 (+/- 0.0006)
-     - 0.9144, 0.9179 (+/- 0.0006)
+     - 0.9157, 0.9156 (+/- 0.0006)
+     - 0.9141, 0.9139 (+/- 0.0006)
+     - 0.9172, 0.9168 (+/- 0.0006)
      - at least 0.90
    * - worst error rate of the kept bits over the eight conditions
-     - 0.00031 +/- 0.00011%, 0.00010 +/- 0.00003%
-     - 0.00027 +/- 0.00008%, 0.00018 +/- 0.00005%
-     - 0.00025 +/- 0.00009%, 0.00007 +/- 0.00002%
+     - 0.00024 +/- 0.00009%, 0.00011 +/- 0.00003%
+     - 0.00033 +/- 0.00012%, 0.00026 +/- 0.00008%
+     - 0.00032 +/- 0.00012%, 0.00008 +/- 0.00002%
      - at most 0.01%
    * - kept bits flipped in the draws, worst condition, of about 234,000
-     - 0, 1
      - 0, 0
+     - 2, 0
      - 2, 0
 
 The kept share and the error rate trade against each other through the
 margin, and the figure below shows it. A margin of 0.04 of the tune unit
-keeps 0.929 to 0.935 of the cells with an error rate of 0.0011 to 0.0028%,
-and 0.06 keeps 0.893 to 0.902, below the limit in five of the six runs.
+keeps 0.931 to 0.934 of the cells with an error rate of 0.0012 to 0.0019%,
+and 0.06 keeps 0.896 to 0.901, below the limit in four of the six runs.
 
 .. figure:: model_margin.png
 
@@ -614,19 +615,19 @@ run:
      - 0, 0
      - 0
    * - cells judged stable, unstable
-     - 4 and 2, 4 and 2
-     - 4 and 2, 4 and 2
-     - 4 and 2, 4 and 2
+     - 3 and 3, 4 and 2
+     - 3 and 2, 4 and 2
+     - 3 and 3, 4 and 2
      - at least 3 and 2
    * - margin seen by the amplifier over the tune unit
-     - 0.0553, 0.0514
-     - 0.0523, 0.0484
-     - 0.0582, 0.0545
+     - 0.0522, 0.0541
+     - 0.0492, 0.0513
+     - 0.0552, 0.0568
      - 0.04 to 0.06
    * - difference of the margins on ``ina`` and ``inb``, over the margin
-     - -0.0073, -0.0071
-     - -0.0091, -0.0084
-     - -0.0057, -0.0059
+     - 0.0042, 0.0015
+     - 0.0060, 0.0017
+     - 0.0025, 0.0011
      -
 
 On the margin leaf alone (``signoff/tattlepair_readout.toml``, extracted,
@@ -642,36 +643,73 @@ low, with the leaf and without it).
 .. list-table::
    :header-rows: 1
 
-   * - Energy at tt, two mismatch samples
+   * - Energy at tt
      - Value
-   * - plain read, wake pin to the last shifted bit
-     - 1.80, 1.82 nJ
-   * - enrolment read, from its first six columns
-     - 5.43, 5.49 nJ
+   * - plain read, wake pin to the last shifted bit, four mismatch samples
+     - 1.80, 1.86, 1.86, 2.14 nJ
+   * - enrolment read, from its first six columns, two mismatch samples
+     - 5.40, 5.61 nJ
 
 The enrolment read's energy is that of its first column, wake-up included,
 plus fifteen times the mean of columns 1 to 5. Both figures leave out the
 sequencer's own logic (see Sequencer) and the enrolment read's 32 shift
 cycles, in which only the logic runs.
 
-Readout core layout
--------------------
+Layout
+------
 
-The pseudo-resistor pair, the OTA, the latch and the margin mirror are drawn
-by ``tools/draw_layout.py`` (``make layout``) as four top cells on the kit's
-layers and checked by the analog configuration ``signoff/tattlepair_readout.toml``
-with Magic's full rules, the kit's KLayout deck, LVS in netgen and a
-capacitance-only extraction. Every bench of the models configuration
-simulates the extracted cells. The reference, the array and the kit buffers
-are simulated from their schematics. The areas below come from the CI run of
-commit 3f4514e, in which all four cells passed DRC and LVS.
+Every analog leaf is drawn by ``tools/draw_layout.py`` (``make layout``), one
+top cell a leaf on the kit's layers, and the abutted array is drawn by the
+same script as one more top cell. The leaves are checked by two analog
+configurations, ``signoff/tattlepair_readout.toml`` (the readout core and the
+margin mirror) and ``signoff/tattlepair_macro.toml`` (the tile, the replica,
+the row driver, the column multiplexer and the reference), with Magic's full
+rules, the kit's KLayout deck, LVS in netgen and a capacitance-only
+extraction, and each has one row or more on its own extraction. The array is
+the only cell of ``signoff/tattlepair_array.toml``, where its DRC and its LVS
+run on the whole abutment against ``spice/tp_array.spice``. Every bench of
+the models configuration simulates the extracted leaves, and the full-array
+benches simulate the array extracted as a whole. The kit's buffers on the
+control lines are simulated from the kit's own layout, extracted the same
+way. Areas and checks below come from the CI run of commit cb06fd0.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Matching
+     - Matching and abutment
      - Area
+   * - ``tp_cell``
+     - MA and MSA on the ``bla`` side, MB and MSB on the ``blb`` side,
+       mirrored about the tile's axis, each device with a poly dummy at its
+       outer end contacted onto its gate's row line; ``bla`` and ``blb`` on
+       metal 2 through the tile's height, ``vss``, ``rb`` and ``rs`` on
+       metal 1 through its width, so that abutment builds the array
+     - 14.4 um2 (3.6 x 4.0 um)
+   * - ``tp_replica``
+     - four tiles wired as the eight diode and eight cascode units, so the
+       units have the cells' surroundings, with the enable logic above
+     - 101.2 um2 (14.4 x 7.0 um)
+   * - ``tp_rowbias``
+     - as tall as the tile, ``rb``, ``rs`` and ``vss`` leaving at the tile's
+       lines, the shared lines on metal 2 through its height
+     - 44.9 um2 (11.2 x 4.0 um)
+   * - ``tp_colmux``
+     - as wide as the tile, ``bla`` and ``blb`` entering at the tile's lines,
+       ``outa``, ``outb`` and ``vdda`` across its width
+     - 11.5 um2 (3.6 x 3.2 um)
+   * - ``tp_array``
+     - 16 x 16 tiles by abutment, the row drivers stacked at the rows' left
+       ends, the multiplexers along the columns' lower ends, the replica over
+       the top left corner
+     - 5108.2 um2 (68.8 x 74.2 um)
+   * - ``tp_reference``
+     - ``xn1`` between four ``xn2`` units on each side with a dummy at each
+       end; the 41 pmos mirror units in two rows about a shared gate bus,
+       each row mirrored about its middle, the cell, tune and core units in
+       the middle and the tail units at both sides, dummies at the ends; the
+       eight 92 um resistor segments straight and side by side
+     - 2058.3 um2 (101.1 x 20.4 um)
    * - ``tp_pseudores``
      - the two strings and the replica interdigitated segment by segment
        (A R B, then B R A, row by row) with a dummy at both ends of each row,
@@ -691,9 +729,34 @@ commit 3f4514e, in which all four cells passed DRC and LVS.
        in one well with a tap at each end, the switch pair mirrored about its
        shared drain
      - 1023 um2
-   * - readout core with the margin mirror
-     -
-     - 7843.1 um2
+
+The simulated array slice holds the selected row's sixteen extracted tiles,
+the selected row's driver and one driver for the unselected rows, the sixteen
+multiplexers and the replica. ``tools/make_arrays.py`` lumps the rest from
+the extractions of the tile and the row driver: on each column line the
+wiring of fifteen tiles to ``vss`` (9.5 fF) and between ``bla`` and ``blb``
+(1.3 fF), and the fifteen unselected cells as devices of ``m=15`` with the
+drawn tile's junction areas and perimeters; the unselected rows' lines with
+the wiring of 240 tiles; and the shared bias lines with the wiring of the
+fourteen row drivers that the slice leaves out. The route from the array's
+edge to the readout is not drawn and keeps an estimate of 15 fF on each
+input. The benches simulate the slice's wiring over the leaves' extractions
+(``build/netlists/tp_array_slice.spice``).
+
+.. figure:: layout_tp_cell.png
+
+   ``tp_cell`` (``make layout_plots`` on the drawing of commit cb06fd0, which
+   runs ``tools/plot_layout.py``).
+
+.. figure:: layout_tp_array.png
+
+   ``tp_array``: the replica at the top left, the row drivers down the left
+   side, the multiplexers along the bottom.
+
+.. figure:: layout_tp_reference.png
+
+   ``tp_reference``: the resistor segments across the top, the mirror rows
+   and the nmos pair below them.
 
 .. figure:: layout_tp_pseudores.png
 
@@ -721,7 +784,7 @@ on sky130_fd_sc_hd by the stock OpenROAD flow (``make flow``, which runs
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5%
 derate. The flow's ``lvs`` target is not run, because its sky130hd deck
 can't read a resistor of the cells' CDL, so the routed netlist has no LVS.
-Figures from the CI run of commit 3f4514e, with the enrolment mode:
+Figures from the CI run of commit cb06fd0, with the enrolment mode:
 
 .. list-table::
    :header-rows: 1
@@ -771,19 +834,20 @@ that reverses the shift-out order failed 76 of 556 checks.
 Known limits
 ------------
 
-- The array, the reference, the replica and the kit buffers have no layout.
-  They are simulated from their schematics with estimated wire loads, and
-  only the readout core and the margin mirror are simulated from their
-  extraction.
+- Every analog leaf and the kit buffers are simulated from their extracted
+  layout. The top-level assembly (the blocks' placement, the 26 kit buffers'
+  places and the routes between blocks) is not drawn, so the route from the
+  array to the readout keeps an estimate of 15 fF on each input. The
+  extraction is capacitance only.
 - The read noise is dominated by the entropy devices' flicker noise, which
   .noise integrates down to a ten-year retention time. The error rate misses
   the 0.5% stretch at every corner, and neither the entropy devices' area,
   their current nor an enrolment averaged over several reads brings it
   there.
 - The model's readout offset takes the amplifier settled, while the offset
-  bench latches 12 us after ``eq`` is released. Over two samples of sixteen
-  readouts it gives 0.37 +/- 0.05 nA against the bench's 0.469 +/- 0.069 nA
-  at tt.
+  bench latches 12 us after ``eq`` is released. Its two samples of sixteen
+  readouts give 0.42 +/- 0.08 and 0.30 +/- 0.05 nA against the bench's
+  0.523 +/- 0.077 nA at tt (CI run of commit cb06fd0).
 - The model carries no chip-to-chip spread of the cell current from the
   replica's own mismatch.
 - ``vccd`` must equal ``vdda`` (see Pins).

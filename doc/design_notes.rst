@@ -537,6 +537,18 @@ Floating dummy poly stalled the array's transients
    that its device's gate takes (``rb`` or ``rs``), so it also sits at the
    gate's potential, and the same bench takes 20 s.
 
+Column lines over the select drains
+   With ``bla`` and ``blb`` straight over the select drains, 0.74 um from
+   the tile's sides, the multiplexer's pass pair found no room between them
+   (metal 2 spacing). The lines now run 0.5 um from the sides and the drains
+   reach them by metal 1 jogs. The window is narrow: at 0.45 um the
+   multiplexers' psdm failed its spacing across the column boundary, and at
+   0.6 um between the pair.
+
+Replica's logic strip tied through the substrate
+   The replica's logic strip reached the tiles' ``vss`` only through the
+   substrate, which LVS refused. A metal 2 strap joins the two rails.
+
 Dummy contacts too close across the tile's side
    The dummies' npc, centred on their contacts, came 0.255 um apart across
    the side of two abutted tiles (npc.2 asks 0.27 um), which only the
@@ -590,10 +602,22 @@ Slice loads from the extracted tile
    within 10% of the extracted 10.8 fF. The route from the array's edge to
    the readout is not drawn, and keeps its estimate of 15 fF.
 
+Assumed offset below the measured one
+   With the leaves extracted, the ``offset`` bench's 24 samples draw other
+   devices, and its sigma came out at 0.523 nA against 0.469 nA before,
+   within the 14% standard error of a 24-sample sigma. The read bench still
+   judged cells against 0.52 nA, so the goal that the assumption covers the
+   measurement failed by 0.003 nA (CI run of commit 142b8f6). The read is
+   now judged against 0.58 nA, 1.1 times the new figure, as before.
+
 Cell fault on the schematic alone
    With the tile drawn, the planted fault that leaves the B entropy device
    at L 0.5 in the schematic would no longer reach the benches, which
    simulate the extraction. The patch now lengthens the drawn B device too.
+   Its first form lengthened the replica's units with it, because the
+   replica is built from tile bodies, so the replica no longer matched its
+   schematic and the fault's build failed (CI run of commit 142b8f6). The
+   patch now lengthens only the tile's own B device.
 
 Reference: metal 3 spacing and latch-up taps
    The reference's ``rtop`` leg on metal 3 came 0.08 um from the ``pgate``
@@ -971,6 +995,16 @@ The whole of ``.ci/run`` on a clean clone with an empty HOME:
      - 20 min 3 s
      - 111 min
      - the same work and figures, SIGNOFF PASS on both configurations
+   * - 142b8f6
+     - about 20 min to the first failure
+     - not recorded
+     - every leaf extracted; the cell fault's build failed and the goal on
+       the assumed offset failed (Drawn macro), so the other three
+       configurations were not run
+   * - cb06fd0
+     - 22 min 33 s
+     - 123 min
+     - every leaf extracted, SIGNOFF PASS on all four configurations
 
 The budget is 25 minutes. The run of 6a42042 did the same work as that of
 15b62c5 in 43% more CPU time, and one model run alone took 98 s just after
@@ -984,4 +1018,9 @@ planted faults 479 s, bound by the cell fault's six model runs (eight
 minutes). The readout configuration took under a minute. Its 22 min 49 s
 stay within the plan's 25-minute budget and leave the 30-minute aim a
 margin of 7 minutes. One enrolment read of six columns takes about 2.8 min of
-CPU at tt, as long as a plain read.
+CPU at tt, as long as a plain read. With every leaf extracted (run of cb06fd0) the models
+configuration's rows took 853 s and its faults 450 s, about as before, and one read
+at tt took 2 min 45 s alone on one core (a scratch ``signoff sim`` run). The
+array, macro and readout configurations took under a minute together, the
+array's LVS of 1252 devices 3 s. The run's 22 min 33 s leave the 30-minute
+aim a margin of 7 minutes.

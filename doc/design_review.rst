@@ -534,9 +534,10 @@ them, with short decks of the reviewer's own.
        identical, so a tile mirrored left to right is the same geometry, and
        a ``bla``/``blb`` swap within a column is the same netlist, which no
        LVS can see and which changes no cell's wiring. The planted fault
-       therefore places one column's tiles upside down, which gives their
-       entropy devices the select line and their select devices the bias
-       line.
+       therefore places one column's tiles upside down. The tile's row
+       lines are not placed symmetrically about its middle, so the flipped
+       tiles miss their rows' lines and cut ``rb``, ``rs`` and ``vss`` at
+       that column.
      - The array's LVS (1252 devices and 38 ports match) and the planted
        fault ``array_flipped_column``, which it catches.
    * - R24

@@ -33,49 +33,51 @@ Each cell holds two small nfet_01v8 (W 0.42 um, L 0.45 um) biased in weak invers
 
 ## Results
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). All figures below come from the CI run of commit 3f4514e (`.ci/run` on a clean clone with an empty HOME, 22 min 49 s on 8 cores, 121 min of CPU by `/usr/bin/time`), which ended SIGNOFF PASS on both configurations. `signoff/pending` holds the error-rate stretch row, out of reach after four recorded attempts, and the array's LVS, which comes with the drawn array; neither gates anything. The readout core (pseudo-resistors, OTA and latch) and the margin mirror are simulated from their extracted layout in every bench. The reference, the array and the kit buffers have no layout yet and are simulated from their schematics, which is why `signoff` labels the rows "on the schematic". Mismatch rows use the seeds that `signoff` fixes for each sample. The read is run at tune code 11 unless a row names another.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). All figures below come from the CI run of commit cb06fd0 (`.ci/run` on a clean clone with an empty HOME, 22 min 33 s on 8 cores, 123 min of CPU by `/usr/bin/time`), which ended SIGNOFF PASS on all four configurations. `signoff/pending` holds the error-rate stretch row, out of reach after four recorded attempts, which gates nothing. Every analog leaf is simulated from its extracted layout in every bench, and so are the kit's buffers, from the kit's own layout; the benches on the full array simulate the drawn array extracted as a whole. What is not drawn is the top-level assembly, so the route from the array to the readout keeps an estimated 15 fF on each input. Mismatch rows use the seeds that `signoff` fixes for each sample. Since the leaves are extracted, the whole-circuit benches' samples draw other devices than in earlier runs. The read is run at tune code 11 unless a row names another.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | wake pin to the first decision | at most 25 us | 21.302 us | 21.302 us | 21.302 us | met |
 | judged cells read with the wrong sign, tt (4 samples) | 0 | 0 | | | met |
 | judged cells read with the wrong sign, every corner (2 samples) | 0 | 0 | 0 | 0 | met |
-| cells judged in a 16-cell read (beyond 3 x 0.52 nA) | at least 4 | 10 to 11 | 8 to 10 | 10 to 11 | met |
+| cells judged in a 16-cell read (beyond 3 x 0.58 nA) | at least 4 | 11 | 7 to 11 | 12 to 13 | met |
 | judged cells read with the wrong sign, tune codes 00, 01, 10 (2 samples a code) | 0 | | 0 | 0 | met |
-| cells judged, tune codes 00, 01, 10 | at least 4 | | 8 to 10 | 10 to 11 | met |
-| nominal saturation current over the largest branch, every tune code | at least 1.25 | | 3.13 to 6.59 | 3.26 to 6.56 | met |
-| bit 0's input difference at its latch clock against the settled one, every tune code | at most 0.1 | | 0.004 to 0.045 | | met |
-| supply power during a read (4 samples) | at most 25 uW | 5.62 to 6.44 uW | | | met |
-| powered-down supply current at 70 C | at most 100 nA | 2.00 nA | 0.67 nA | 10.63 nA | met |
-| readout offset sigma as a current (24 samples) | | 0.469 nA | | | measured |
-| readout offset drift from 27 C to 70 C, sigma of 12 samples | at most 0.055 nA | | | 0.0129 nA | met |
-| cell current difference, rms of 32 cells (8 samples) | | 5.53 nA | | | measured |
-| readout offset over cell sigma | at most 0.2 | 0.085 | | | met |
+| cells judged, tune codes 00, 01, 10 | at least 4 | | 7 to 11 | 12 to 13 | met |
+| nominal saturation current over the largest branch, every tune code | at least 1.25 | | 2.38 to 4.46 | 2.62 to 4.76 | met |
+| bit 0's input difference at its latch clock against the settled one, every tune code | at most 0.1 | | 0.006 to 0.045 | | met |
+| supply power during a read (4 samples) | at most 25 uW | 5.61 to 6.70 uW | | | met |
+| powered-down supply current at 70 C | at most 100 nA | 1.98 nA | 0.66 nA | 10.38 nA | met |
+| readout offset sigma as a current (24 samples) | | 0.523 nA | | | measured |
+| readout offset drift from 27 C to 70 C, sigma of 12 samples | at most 0.055 nA | | | 0.0132 nA | met |
+| cell current difference, rms of 32 cells (8 samples) | | 6.02 nA | | | measured |
+| readout offset over cell sigma | at most 0.2 | 0.087 | | | met |
 | entropy-device current, no mismatch | 5 to 20 nA | 9.45 nA | 7.69 nA | 12.26 nA | met |
-| reference start-up (supply ramp and both `en` edges) | at most 5 us | 1.15 us | 1.33 us | 0.98 us | met |
+| reference start-up (supply ramp and both `en` edges) | at most 5 us | 1.42 us | 1.63 us | 1.21 us | met |
 | OTA differential gain at 1 kHz, latch load | at least 30 dB | 40.2 dB | 39.9 dB | 40.6 dB | met |
 | common-mode loop phase margin | at least 60 deg | 76.0 deg | 80.1 deg | 71.5 deg | met |
-| mean inter-chip FHD, 1000 model chips (2 samples) | 0.48 to 0.52 | 0.49998 to 0.50000 | 0.49998 to 0.50000 | 0.49998 to 0.49999 | met (model) |
-| worst bit error rate over 0 C, 70 C, 1.62 V, 1.98 V and their combinations | at most 2% | 0.71 to 0.76% | 0.73 to 0.79% | 0.69 to 0.74% | met (model) |
-| worst bit error rate, stretch | at most 0.5% | 0.71 to 0.76% | 0.73 to 0.79% | 0.69 to 0.74% | out of reach (model, stretch) |
+| mean inter-chip FHD, 1000 model chips (2 samples) | 0.48 to 0.52 | 0.49998 to 0.50000 | 0.49998 to 0.50000 | 0.49999 to 0.50000 | met (model) |
+| worst bit error rate over 0 C, 70 C, 1.62 V, 1.98 V and their combinations | at most 2% | 0.72 to 0.73% | 0.76 to 0.77% | 0.70 to 0.71% | met (model) |
+| worst bit error rate, stretch | at most 0.5% | 0.72 to 0.73% | 0.76 to 0.77% | 0.70 to 0.71% | out of reach (model, stretch) |
 | Shannon entropy per bit, stretch | at least 0.9999 | 0.99997 to 0.99998 | 0.99997 to 0.99998 | 0.99997 to 0.99998 | met (model, stretch) |
-| model amplifier input against 16 transistor cells, over the larger of 15% and 2 mV | at most 1 | 0.052 to 0.065 | 0.054 to 0.072 | 0.058 to 0.061 | met (model against transistors) |
+| model amplifier input against 16 transistor cells, over the larger of 15% and 2 mV | at most 1 | 0.050 to 0.054 | 0.059 to 0.065 | 0.045 to 0.054 | met (model against transistors) |
 | sequencer testbench around the model, failed checks (of 541) | 0 | 0 | | | met |
 | sequencer outputs unknown after reset, Icarus | 0 | 0 | | | met |
 | sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 | 99.483 ns and 0.100 ns | | | met |
 | sequencer router violations | 0 | 0 | | | met |
+
+The read bench judges a cell against three times an assumed readout-offset sigma of 0.58 nA, 1.1 times the offset bench's 0.523 nA (24 samples at tt). With the leaves extracted the offset bench draws other devices than before, and its sigma moved from 0.469 nA to 0.523 nA, within the 14% standard error of a 24-sample sigma, so the assumption was raised from 0.52 nA to keep covering it.
 
 The enrolment mode's rows are the project's own, in `signoff/tattlepair.toml`, from the same run. The `enrol` bench reads the first six columns of an enrolment read on transistors, with the sequencer co-simulated, and a bench sink places four of its six cells about the margin, because random cells rarely fall inside it. A cell beyond the design's margin (0.05 of the tune unit, read from the reference's operating point) by three sigmas of the latch threshold (3 x 0.08 nA) must be kept with the sign of its input as the amplifier sees it, and a cell inside it by as much must be masked. The model's rows enrol each of 1000 chips at 27 C and 1.8 V, with each chip's margin drawn with the mirror's spread, and read the kept bits at the eight conditions.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | wrong marks in an enrolment read of six columns (2 samples) | 0 | 0 | 0 | 0 | met |
-| cells judged stable and unstable | at least 3 and 2 | 4 and 2 | 4 and 2 | 4 and 2 | met |
-| margin seen by the amplifier over the tune unit (2 samples) | 0.04 to 0.06 | 0.0514 to 0.0553 | 0.0484 to 0.0523 | 0.0545 to 0.0582 | met |
-| share of cells kept, 1000 model chips (+/- 0.0006) | at least 0.90 | 0.913 to 0.917 | 0.911 to 0.915 | 0.914 to 0.918 | met (model) |
-| worst error rate of the kept bits over the eight conditions | at most 0.01% | 0.00010 to 0.00031% | 0.00018 to 0.00027% | 0.00007 to 0.00025% | met (model) |
-| energy of a plain read, wake pin to the last shifted bit | | 1.80 to 1.82 nJ | | | measured |
-| energy of an enrolment read, from its first six columns | | 5.43 to 5.49 nJ | | | measured |
+| cells judged stable and unstable | at least 3 and 2 | 3 to 4 and 2 to 3 | 3 to 4 and 2 | 3 to 4 and 2 to 3 | met |
+| margin seen by the amplifier over the tune unit (2 samples) | 0.04 to 0.06 | 0.0522 to 0.0541 | 0.0492 to 0.0513 | 0.0552 to 0.0568 | met |
+| share of cells kept, 1000 model chips (+/- 0.0006) | at least 0.90 | 0.916 | 0.914 | 0.917 | met (model) |
+| worst error rate of the kept bits over the eight conditions | at most 0.01% | 0.00011 to 0.00024% | 0.00026 to 0.00033% | 0.00008 to 0.00032% | met (model) |
+| energy of a plain read, wake pin to the last shifted bit (4 samples) | | 1.80 to 2.14 nJ | | | measured |
+| energy of an enrolment read, from its first six columns | | 5.40 to 5.61 nJ | | | measured |
 
 Both energies leave out the sequencer's own logic, which the flow estimates at 10.9 uW at tt with a default activity, and the enrolment read's 32 shift cycles. The planted fault that wires both margin switches to one select makes the enrolment bench mark two inside cells as kept in one sample and one in the other, and the margin leaf's own fault (its first stack unit's source left open) fails its LVS.
 
@@ -93,17 +95,41 @@ The drawn readout core and margin mirror, from the same run (`signoff/tattlepair
 | `tp_margin`: current drawn from an input by an off switch | at most 20 pA | | | 2.8 pA |
 | `tp_margin`: input difference 19 us after a margin edge off its settled step, tune code 00 | at most 0.1 | | 0.003 | |
 
-| Cell | Area |
+The array's leaves and the reference, from the same run (`signoff/tattlepair_macro.toml`, SIGNOFF PASS), each drawn, DRC-clean in both decks, LVS-matched and simulated alone from its extraction:
+
+| Cell or row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `tp_cell`: sigma of IA - IB of one cell at the replica's bias, 8 samples | 3 to 9 nA | 3.81 nA | | |
+| `tp_cell`: load that one unselected tile adds to `bla` at 1 MHz | at most 2 fF | 1.36 fF | 1.42 fF | 1.30 fF |
+| `tp_replica`: bias line level at 80 nA | 0.2 to 0.7 V | 0.472 V | 0.541 V | 0.388 V |
+| `tp_replica`: bias and cascode lines with `en` low and 80 nA flowing | at most 5 mV | 0.44 mV | 0.51 mV | 0.41 mV |
+| `tp_rowbias`: on resistance from the bias lines to `rb` and `rs` | at most 100 kohm | 35.6 kohm | 40.2 kohm | 12.0 kohm |
+| `tp_rowbias`: leakage into the held lines, deselected | at most 10 pA | | | 1.99 pA |
+| `tp_colmux`: on resistance from `bla` to `outa` | at most 100 kohm | 27.3 kohm | 43.3 kohm | 20.2 kohm |
+| `tp_colmux`: leakage of an off switch holding the supply | at most 10 pA | | | 0.065 pA |
+| `tp_reference`: `en` to `icell` within 2% | at most 4 us | 1.74 us | 2.02 us | 1.47 us |
+| `tp_reference`: supply ramp with `en` high to `icell` within 2% | at most 4 us | 0.90 us | 1.10 us | 0.70 us |
+| `tp_reference`: settled current into the array replica | 56 to 112 nA | 75.5 nA | 61.5 nA | 97.9 nA |
+
+The abutted array, from the same run (`signoff/tattlepair_array.toml`, SIGNOFF PASS): the 16 x 16 tiles with the row drivers, the multiplexers and the replica as one drawn cell, DRC-clean, and LVS-matched against `spice/tp_array.spice` (1252 devices and 38 ports). Powered down at ff_hot with every row and column deselected it draws 0.26 nA, against a limit of 5 nA that keeps it to a twentieth of the macro's power-down limit. One column line, multiplexer included, loads 23 to 25 fF at 1 MHz (printed, not a row).
+
+| Block | Area |
 |---|---|
+| `tp_array` (256 tiles of 3.6 x 4.0 um, 16 row drivers, 16 multiplexers, replica) | 5108.2 um2 (68.8 x 74.2 um) |
+| `tp_reference` | 2058.3 um2 (101.1 x 20.4 um) |
 | `tp_pseudores` | 2047.6 um2 (85.4 x 24.0 um) |
 | `tp_ota` | 4584.0 um2 (59.7 x 76.8 um) |
 | `tp_latch` | 188.6 um2 (20.9 x 9.0 um) |
 | `tp_margin` | 1023.0 um2 (88.0 x 11.6 um) |
-| readout core with the margin mirror | 7843.1 um2, against an aim of 10,000 um2 |
+| analog macro, the sum of the blocks above | 15,009.6 um2, against an aim of 30,000 um2 |
+| `tp_sequencer`, routed die | 12,387.7 um2 (111.3 x 111.3 um) |
+| whole macro, analog blocks and sequencer die | 27,397.3 um2 |
 
-All six planted faults were caught by the same run: the OTA loads sized and drawn at L 0.5 dropped `ota_gain` to 18.4 to 25.3 dB, the pseudo-resistor segment joined to the wrong string failed LVS on `tp_pseudores`, the B entropy device left at L 0.5 dropped the model's FHD to 0.450 to 0.493 (four of six runs below 0.48), the reversed shift-out failed 76 of the sequencer testbench's 556 checks, both margin switches on one select gave one and two wrong marks in the typical enrolment row, and the margin leaf's first stack unit with its source open failed LVS on `tp_margin`.
+The sum leaves out the top-level assembly, which is not drawn: the blocks' placement, the routes between them and the 26 kit buffers on the control lines (about 260 um2 of sky130_fd_sc_hd__buf_2). The buffers are simulated from the kit's own layout under `$PDK_ROOT`, which the project does not copy.
 
-The model's error rate is set by read noise, mostly the entropy devices' flicker noise integrated down to a ten-year retention time, which is an estimate from `.noise`. Read without noise the same chips flip at most 0.15% of their bits. The 0.5% stretch is out of reach for this cell: three recorded attempts (design notes, Stretch error rate) left it at 0.69% at best, because flicker noise and threshold mismatch scale alike with the entropy devices' area and bias. The sequencer, routed on sky130_fd_sc_hd, has 510 cells in a 111.3 x 111.3 um die with the enrolment mode (350 cells and 92.5 x 92.5 um without it), and the flow estimates its power at 10.9 uW at tt with a default activity. The datasheet, `doc/datasheet.rst`, gives every figure with its conditions.
+All eight planted faults were caught by the same run: the OTA loads sized and drawn at L 0.5 dropped `ota_gain` to 18.4 to 25.3 dB, the pseudo-resistor segment joined to the wrong string failed LVS on `tp_pseudores`, the B entropy device left at L 0.5 in the schematic and in the drawn tile dropped the model's FHD to 0.452 to 0.493 (four of six runs below 0.48), the reversed shift-out failed 76 of the sequencer testbench's 556 checks, both margin switches on one select gave one wrong mark in each typical enrolment sample, the margin leaf's first stack unit with its source open failed LVS on `tp_margin`, the row driver's lvt pfet drawn without its lvtn layer failed LVS on `tp_rowbias`, and one column of the array's tiles placed upside down, which cuts `rb`, `rs` and `vss` at that column, failed the array's LVS.
+
+The model's error rate is set by read noise, mostly the entropy devices' flicker noise integrated down to a ten-year retention time, which is an estimate from `.noise`. Read without noise the same chips flip at most 0.14% of their bits. The 0.5% stretch is out of reach for this cell: four recorded attempts (design notes, Stretch error rate) left it at 0.69% at best, because flicker noise and threshold mismatch scale alike with the entropy devices' area and bias. The sequencer, routed on sky130_fd_sc_hd, has 510 cells in a 111.3 x 111.3 um die with the enrolment mode (350 cells and 92.5 x 92.5 um without it), and the flow estimates its power at 10.9 uW at tt with a default activity. The datasheet, `doc/datasheet.rst`, gives every figure with its conditions.
 
 ## Use
 
@@ -118,7 +144,7 @@ make read      # makes the Python environment, builds the sequencer model and th
 
 The Makefile makes the project's virtual environment, `.venv`, from `requirements.txt` on first use and puts it ahead of `PATH` in every recipe, so `make read` works first on a fresh clone.
 
-`make check` runs the project's tests (`pytest`) and then `signoff run` on each configuration in `signoff/`: `tattlepair.toml` (kind models, the whole macro with the readout core extracted, the error-and-noise model and the sequencer's own benches) and `tattlepair_readout.toml` (kind analog, the drawn readout core with its DRC, LVS, extraction and one row on each block alone). Other targets are `make model` (the error-and-noise model at the three corners, as CI runs it), `make model_plots` and `make plots` (the datasheet's plots, with matplotlib from `tools/requirements-plot.txt`), `make flow` (the sequencer through the stock OpenROAD flow on two cores, into `build/flow/`), `make layout` (draws the readout core and the margin mirror into `build/gds/`, with the project's virtual environment on `PATH`), `make layout_plots` (the layout pictures in `doc/`), `make crossings` (each block's bench at the crossings of the supply, temperature, process and passive ranges, outside CI), `make arrays` (regenerates the array and replica netlists from their leaves), `make gmid` (regenerates the gm/ID sizing tables in `doc/gmid/`), `make draws` (prints the readout amplifier's threshold draws at eight seeds, to show that they are independent) and `make rtl`.
+`make check` runs the project's tests (`pytest`) and then `signoff run` on each configuration in `signoff/`: `tattlepair.toml` (kind models, the whole macro with every analog leaf extracted, the error-and-noise model and the sequencer's own benches), `tattlepair_array.toml` (kind analog, the abutted 16 x 16 array as one drawn cell, with its DRC, its LVS against `spice/tp_array.spice` and its powered-down current), `tattlepair_macro.toml` (kind analog, the tile, the replica, the row driver, the column multiplexer and the reference, each drawn, checked and with rows on its own extraction) and `tattlepair_readout.toml` (kind analog, the drawn readout core likewise). Other targets are `make model` (the error-and-noise model at the three corners, as CI runs it), `make model_plots` and `make plots` (the datasheet's plots, with matplotlib from `tools/requirements-plot.txt`), `make flow` (the sequencer through the stock OpenROAD flow on two cores, into `build/flow/`), `make layout` (draws every analog leaf and the abutted array into `build/gds/`, with the project's virtual environment on `PATH`), `make layout_plots` (the layout pictures in `doc/`), `make crossings` (each block's bench at the crossings of the supply, temperature, process and passive ranges, outside CI), `make arrays` (regenerates the array and replica netlists from their leaves, derives the slice's lumped loads from the extracted tile and row driver, and writes the slice over the leaves' extractions into `build/netlists/`), `make gmid` (regenerates the gm/ID sizing tables in `doc/gmid/`), `make draws` (prints the readout amplifier's threshold draws at eight seeds, to show that they are independent) and `make rtl`.
 
 The model is a Python package, `model/`, run as `python3 -m model` by `signoff` at each corner. It simulates its blocks through the corner's header and netlist, each deck with its own seed: the 256 cells, sixteen readouts in four decks, sixteen latches in two, the read path's noise and one read's 16 cells, and mismatch-free copies of the cells, one readout and one latch, which give the systematic part. It draws 1000 chips about that systematic part with the sampled spread, and prints `fhd`, `ber_pct`, `entropy` and `vin_error_ratio` with the figures behind them, each spread with its standard error. It then enrols every chip as the enrolment read does, with the margin taken as 0.05 of the mismatch-free reference's tune unit and drawn for each chip with the mirror's spread, and prints `kept_share` and `kept_ber_pct` with their standard errors, and both at margins of 0.03 to 0.07 of the tune unit. Its noise is an estimate from `.noise`. One run takes about 2 to 2.5 minutes of CPU.
 
@@ -130,7 +156,7 @@ The model is a Python package, `model/`, run as `python3 -m model` by `signoff` 
 | `rtl/` | `tp_sequencer.sv` |
 | `benches/` | ngspice decks, the read bench's post-processing, the sequencer's co-simulation wrapper, testbench, reset test and flow script, and the configuration of the crossing runs |
 | `model/` | the error-and-noise model: its block decks, the fit of the cell and readout statistics, the model chips, the enrolment reads and the FHD, error-rate and entropy code |
-| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `tools/` | generators of the array netlists, the gm/ID tables, the plots and the sequencer's recorded test read, the readout core's drawing (`tools/draw_layout.py` with `tools/layout/`) and the sequencer's flow set-up (`tools/flow/`) |
+| `signoff/` | the four sign-off configurations, the locked limits and the pending list |
+| `tools/` | generators of the array netlists, the gm/ID tables, the plots and the sequencer's recorded test read, the drawing of every analog leaf and of the array (`tools/draw_layout.py` with `tools/layout/`) and the sequencer's flow set-up (`tools/flow/`) |
 | `doc/` | datasheet, design review, design notes and gm/ID tables |
 | `tests/` | tests of the project's own measurement code, with their inputs in `tests/cases/` |
