@@ -38,16 +38,6 @@ MIRROR_COLUMNS = ["pcopy", "vdda", "mgate", "vdda", "mgate", "vdda", "pcopy"]
 WELL_TAP_SPACE = 0.4
 
 
-def gate_centre(device):
-    return p.snap((device.gate[0] + device.gate[1]) / 2)
-
-
-def stub(cell, x, start, end):
-    """met1 from start to end at x, with a via onto met2 at end."""
-    p.wire(cell, "met1", (x, start), (x, end), COLUMN_WIDTH)
-    p.via(cell, "met1", x, end, horizontal=False)
-
-
 def track(cell, xs, y):
     if len(xs) > 1:
         p.wire(cell, "met2", (min(xs), y), (max(xs), y), TRACK_WIDTH)
@@ -73,12 +63,12 @@ def draw(library):
 
     def rise(column, net):
         x, _, high = column
-        stub(cell, x, high - COLUMN_WIDTH / 2, channel[net])
+        p.stub(cell, x, high - COLUMN_WIDTH / 2, channel[net])
         reach[net].append(x)
 
     def drop(column, net):
         x, low, _ = column
-        stub(cell, x, low + COLUMN_WIDTH / 2, channel[net])
+        p.stub(cell, x, low + COLUMN_WIDTH / 2, channel[net])
         reach[net].append(x)
 
     # mirror row, with the tune copy beside its right dummy
@@ -102,14 +92,14 @@ def draw(library):
     for device in dummies:
         for x, _, high in (device.source[0], device.drain[0]):
             p.wire(cell, "met1", (x, high - COLUMN_WIDTH / 2), (x, rail), COLUMN_WIDTH)
-        p.wire(cell, "met1", (gate_centre(device), bus_y), (gate_centre(device), rail), COLUMN_WIDTH)
+        p.wire(cell, "met1", (p.gate_centre(device), bus_y), (p.gate_centre(device), rail), COLUMN_WIDTH)
     rise(dummies[0].source[0], "vss")
 
     # mgate bus under the row, the diode drains dropping onto it
     units = [row[name] for name in ROW_ORDER if name != "dummy"]
     for device in units:
-        p.via(cell, "met1", gate_centre(device), bus_y)
-    p.wire(cell, "met2", (gate_centre(units[0]), bus_y), (gate_centre(units[-1]), bus_y), TRACK_WIDTH)
+        p.via(cell, "met1", p.gate_centre(device), bus_y)
+    p.wire(cell, "met2", (p.gate_centre(units[0]), bus_y), (p.gate_centre(units[-1]), bus_y), TRACK_WIDTH)
     for k in range(1, DIODES + 1):
         diode = row[f"d{k}"]
         x, low, _ = diode.drain[0]
@@ -124,7 +114,7 @@ def draw(library):
     for lower, upper in zip(stack, stack[1:]):
         start, end = lower.drain[0], upper.source[0]
         for column in (start, end):
-            stub(cell, column[0], column[2] - COLUMN_WIDTH / 2, channel["chain"])
+            p.stub(cell, column[0], column[2] - COLUMN_WIDTH / 2, channel["chain"])
         p.wire(cell, "met2", (start[0], channel["chain"]), (end[0], channel["chain"]), TRACK_WIDTH)
     rise(stack[-1].drain[0], "sink")
     rise(copy.source[0], "s0")
@@ -147,7 +137,7 @@ def draw(library):
     gate_reach = {net: [] for net in GATE_TRACKS}
 
     def to_gate_track(x, start, net):
-        stub(cell, x, start, gate_y[net])
+        p.stub(cell, x, start, gate_y[net])
         gate_reach[net].append(x)
 
     # foot, inverter and clamp
@@ -157,11 +147,11 @@ def draw(library):
     drop(invn.source[0], "vss")
     drop(clamp.source[0], "vss")
     drop(clamp.drain[0], "mgate")
-    to_gate_track(gate_centre(foot), foot.gate[2], "enrol")
-    to_gate_track(gate_centre(invn), invn.gate[2], "enrol")
+    to_gate_track(p.gate_centre(foot), foot.gate[2], "enrol")
+    to_gate_track(p.gate_centre(invn), invn.gate[2], "enrol")
     x, _, high = invn.drain[0]
     to_gate_track(x, high - COLUMN_WIDTH / 2, "enrol_n")
-    to_gate_track(gate_centre(clamp), clamp.gate[2], "enrol_n")
+    to_gate_track(p.gate_centre(clamp), clamp.gate[2], "enrol_n")
 
     # keepers, keep between the two diodes
     keep1, keep2 = small["xkeep1"], small["xkeep2"]
@@ -170,7 +160,7 @@ def draw(library):
     x0, low, high = keep1.drain[0]
     middle = (low + high) / 2
     p.rect(cell, "met1", x0, middle - COLUMN_WIDTH / 2, keep2.source[0][0], middle + COLUMN_WIDTH / 2)
-    to_gate_track(gate_centre(keep1), keep1.gate[2], "enrol")
+    to_gate_track(p.gate_centre(keep1), keep1.gate[2], "enrol")
     drop(keep2.drain[0], "sink")
 
     # switch pair about its shared sink
@@ -201,9 +191,9 @@ def draw(library):
     drop(invp.source[0], "vdda")
     x, _, high = invp.drain[0]
     to_gate_track(x, high - COLUMN_WIDTH / 2, "enrol_n")
-    to_gate_track(gate_centre(invp), invp.gate[2], "enrol")
+    to_gate_track(p.gate_centre(invp), invp.gate[2], "enrol")
     for x, low, _ in (well_tap, left_tap):
-        stub(cell, x, low + COLUMN_WIDTH / 2, channel["vdda"])
+        p.stub(cell, x, low + COLUMN_WIDTH / 2, channel["vdda"])
         reach["vdda"].append(x)
 
     # pair columns, pcopy at both ends tied to the shared gate
@@ -230,9 +220,9 @@ def draw(library):
     p.label(cell, "met1", "vss", EDGE + 1.0, rail)
     p.label(cell, "met1", "vdda", well_tap[0], (well_tap[1] + well_tap[2]) / 2)
     p.label(cell, "met2", "enrol", min(gate_reach["enrol"]), gate_y["enrol"])
-    p.label(cell, "met1", "itune", gate_centre(copy), copy.gate[2])
-    p.label(cell, "met1", "margin_a", gate_centre(switch_a), switch_a.gate[2])
-    p.label(cell, "met1", "margin_b", gate_centre(switch_b), switch_b.gate[2])
+    p.label(cell, "met1", "itune", p.gate_centre(copy), copy.gate[2])
+    p.label(cell, "met1", "margin_a", p.gate_centre(switch_a), switch_a.gate[2])
+    p.label(cell, "met1", "margin_b", p.gate_centre(switch_b), switch_b.gate[2])
     p.label(cell, "met1", "ina", switch_a.source[0][0], (switch_a.source[0][1] + switch_a.source[0][2]) / 2)
     p.label(cell, "met1", "inb", switch_b.drain[0][0], (switch_b.drain[0][1] + switch_b.drain[0][2]) / 2)
     return cell

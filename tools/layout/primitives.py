@@ -433,3 +433,17 @@ class Spines:
             if ys:
                 x = self.spine_x[net]
                 wire(self.cell, "met1", (x, min(ys)), (x, max(ys)), SPINE_WIDTH)
+
+
+# contact columns and gate pads
+COLUMN_WIDTH = MCON_SIZE + 2 * MET1_MCON_ENCLOSURE
+
+
+def gate_centre(device):
+    return snap((device.gate[0] + device.gate[1]) / 2)
+
+
+def stub(cell, x, start, end):
+    """met1 from start to end at x, with a via onto met2 at end."""
+    wire(cell, "met1", (x, start), (x, end), COLUMN_WIDTH)
+    via(cell, "met1", x, end, horizontal=False)

@@ -91,10 +91,6 @@ def column_top(strip):
     return x, high - COLUMN_WIDTH / 2
 
 
-def gate_centre(device):
-    return p.snap((device.gate[0] + device.gate[1]) / 2)
-
-
 def draw(library):
     cell = library.new_cell(NAME)
     plan = Plan(cell)
@@ -122,15 +118,15 @@ def draw(library):
         p.wire(cell, "met1", (source[0], source[2] - COLUMN_WIDTH / 2), (source[0], vss[2]), COLUMN_WIDTH)
         if name == "dummy":
             p.wire(cell, "met1", (drain[0], drain[2] - COLUMN_WIDTH / 2), (drain[0], vss[2]), COLUMN_WIDTH)
-            p.wire(cell, "met1", (gate_centre(device), bus_y), (gate_centre(device), vss[2]), COLUMN_WIDTH)
+            p.wire(cell, "met1", (p.gate_centre(device), bus_y), (p.gate_centre(device), vss[2]), COLUMN_WIDTH)
             continue
-        p.via(cell, "met1", gate_centre(device), bus_y)
+        p.via(cell, "met1", p.gate_centre(device), bus_y)
         if name == "xdiode":
             p.wire(cell, "met1", (drain[0], drain[2] - COLUMN_WIDTH / 2), (drain[0], bus_y), COLUMN_WIDTH)
             p.via(cell, "met1", drain[0], bus_y, horizontal=False)
     units = [device for name, device in mirror if name != "dummy"]
-    p.wire(cell, "met2", (gate_centre(units[0]), bus_y), (gate_centre(units[-1]), bus_y), TRACK_WIDTH)
-    plan.to_spine("itune", gate_centre(units[0]), bus_y)
+    p.wire(cell, "met2", (p.gate_centre(units[0]), bus_y), (p.gate_centre(units[-1]), bus_y), TRACK_WIDTH)
+    plan.to_spine("itune", p.gate_centre(units[0]), bus_y)
     p.rect(cell, "nsdm", left - p.IMPLANT_ENCLOSURE, MIRROR_BOTTOM - p.IMPLANT_ENCLOSURE,
            mirror_right + p.IMPLANT_ENCLOSURE, mirror_top + p.IMPLANT_ENCLOSURE)
 
@@ -148,7 +144,7 @@ def draw(library):
                 continue
             x_column, start = column_top(strip)
             plan.stub(x_column, start, channel[net], net, channel_reach)
-        plan.stub(gate_centre(device), device.gate[2], channel[gate], gate, channel_reach)
+        plan.stub(p.gate_centre(device), device.gate[2], channel[gate], gate, channel_reach)
         return device, strips
 
     x = left
@@ -231,7 +227,7 @@ def draw(library):
     plan.to_spine("vdda", left + LINK_OFFSET, vdda[2])
     for slot in (0, 4):
         device = segments[("dummy", 0, slot)]
-        for x_line in (device.source[0][0], gate_centre(device), device.drain[0][0]):
+        for x_line in (device.source[0][0], p.gate_centre(device), device.drain[0][0]):
             p.wire(cell, "met1", (x_line, device.source[0][1] + COLUMN_WIDTH / 2), (x_line, vdda[2]), COLUMN_WIDTH)
 
     p.rect(cell, "lvtn", slots[0] - p.LVTN_GATE_ENCLOSURE, rows[0] - p.LVTN_GATE_ENCLOSURE,

@@ -65,16 +65,6 @@ MIM_SIZE = 4
 MIM_CLEARANCE = 1.4
 
 
-def gate_centre(device):
-    return p.snap((device.gate[0] + device.gate[1]) / 2)
-
-
-def stub(cell, x, start, end):
-    """met1 from start to end at x, with a via onto met2 at end."""
-    p.wire(cell, "met1", (x, start), (x, end), COLUMN_WIDTH)
-    p.via(cell, "met1", x, end, horizontal=False)
-
-
 def tie_gate(cell, device, column):
     """Gate pad to one of the device's own columns."""
     x, low, high = column
@@ -101,7 +91,7 @@ class Channel:
         self.reach = {net: [] for net in levels}
 
     def land(self, net, x, start):
-        stub(self.cell, x, start, self.y[net])
+        p.stub(self.cell, x, start, self.y[net])
         self.reach[net].append(x)
 
     def extend(self, net, x):
@@ -220,7 +210,7 @@ def draw(library):
     p.rect(cell, "met1", bus_left, core_bus - COLUMN_WIDTH / 2, bus_right, core_bus + COLUMN_WIDTH / 2)
 
     # ngate over the pair's gate bus to the upper mirror row
-    ngate_x = gate_centre(core[-2])
+    ngate_x = p.gate_centre(core[-2])
     p.via(cell, "met1", ngate_x, core_bus)
     channel_up.extend("ngate", ngate_x)
 
@@ -255,7 +245,7 @@ def draw(library):
 
     # icell and iota from the lower row's tracks up to the upper row's
     for net, slot in (("icell", MIDDLE - 2), ("iota", MIDDLE + 2)):
-        x = gate_centre(lower_mirror[slot])
+        x = p.gate_centre(lower_mirror[slot])
         riser(cell, x, channel_low.y[net], channel_up.y[net])
         channel_low.extend(net, x)
         channel_up.extend(net, x)
@@ -297,7 +287,7 @@ def draw(library):
         for (x, low, high), net in ((device.source[0], left_net), (device.drain[-1], right_net)):
             if net not in BRIDGED:
                 channel_gate.land(net, x, high - COLUMN_WIDTH / 2)
-        channel_gate.land(gate_net, gate_centre(device), device.gate[2])
+        channel_gate.land(gate_net, p.gate_centre(device), device.gate[2])
     devices = {entry[0]: entry[1] for entry in small}
     kick, kicken = devices["xkick"], devices["xkicken"]
     x0, low, high = kick.drain[-1]
@@ -306,8 +296,8 @@ def draw(library):
     p.rect(cell, "met1", x0, middle_y - COLUMN_WIDTH / 2, x1, middle_y + COLUMN_WIDTH / 2)
 
     # vss down onto the left dummy's gate, ngate down onto the pair's bus
-    x = gate_centre(core[0])
-    stub(cell, x, core[0].gate[2], channel_gate.y["vss"])
+    x = p.gate_centre(core[0])
+    p.stub(cell, x, core[0].gate[2], channel_gate.y["vss"])
     channel_gate.extend("vss", x)
     x, low, _ = devices["xclampn"].drain[-1]
     p.wire(cell, "met1", (x, low + COLUMN_WIDTH / 2), (x, core_bus), COLUMN_WIDTH)
@@ -320,7 +310,7 @@ def draw(library):
 
     # vdda from the left well tap up to the start-up row's track
     x = taps[0][0]
-    stub(cell, x, channel_up.y["vdda"], channel_gate.y["vdda"])
+    p.stub(cell, x, channel_up.y["vdda"], channel_gate.y["vdda"])
     channel_gate.extend("vdda", x)
 
     # start-up capacitor, bottom plate on vdda, top plate tab to start
