@@ -62,6 +62,9 @@ iprobe 0 xdut.bla0 dc 0 ac 1
 .control
 save i(vdd) xdut.bla0
 
+* klu solves the extracted array's operating points in seconds, where the default solver takes minutes
+option klu
+
 * nothing in the array holds a state, so the idle current is taken from an operating point
 op
 let ivdda_na = -i(vdd)*1e9
