@@ -16,6 +16,7 @@ COLUMNS = 16
 DRIVER_LINES = {"vdda": "vdda", "vss": "vss", "en": "en", "vbias": "vbias", "ibias": "vcas"}
 LINE_WIDTH = 0.26
 OUT_LEAD = 1.0
+DRAWING = {p.layer(name)[0]: p.layer(name)[1] for name in ("met1", "met2", "met3")}
 
 
 def place_tiles(top, leaf, rows, columns):
@@ -31,9 +32,14 @@ def take_labels(cell):
     return labels
 
 
-def relabel(top, label, text, x, y):
-    """A copy of a leaf's label under a new text, moved by x, y."""
+def relabel(top, leaf, label, text, x, y):
+    """A leaf's label under a new text, moved by x, y, with a copy of the leaf's metal under it in the top cell."""
     lx, ly = label.origin
+    datatype = DRAWING[label.layer]
+    for polygon in leaf.polygons:
+        if polygon.layer == label.layer and polygon.datatype == datatype and polygon.contain(label.origin):
+            top.add(polygon.copy().translate(x, y))
+            break
     top.add(gdstk.Label(text, (p.snap(lx + x), p.snap(ly + y)), layer=label.layer, texttype=label.texttype))
 
 
@@ -53,12 +59,12 @@ def draw(library):
     driver_x = -rowbias.WIDTH
     for row in range(ROWS):
         top.add(gdstk.Reference(driver, (driver_x, row * tile.HEIGHT)))
-        relabel(top, driver_labels["row_sel"], f"row_sel{row}", driver_x, row * tile.HEIGHT)
+        relabel(top, driver, driver_labels["row_sel"], f"row_sel{row}", driver_x, row * tile.HEIGHT)
     (_, _), (_, mux_top) = mux.bounding_box()
     mux_y = -mux_top
     for column in range(COLUMNS):
         top.add(gdstk.Reference(mux, (column * tile.WIDTH, mux_y)))
-        relabel(top, mux_labels["col_sel_n"], f"col_sel_n{column}", column * tile.WIDTH, mux_y)
+        relabel(top, mux, mux_labels["col_sel_n"], f"col_sel_n{column}", column * tile.WIDTH, mux_y)
 
     # replica over the first columns, its tiles abutting the top row
     array_top = ROWS * tile.HEIGHT

@@ -58,7 +58,7 @@ def licon_column(half, d, y, w):
 def device(half, w, l, y):
     """A transistor of one row with its gate contact above and field poly dummy outside.
 
-    Returns the li ends of the inner and outer columns and the gate contact's y.
+    Returns the inner column's li ends, the outer column's place and li ends, and the gate contact's y.
     """
     gate_outer = GATE_INNER + l
     outer = gate_outer + p.LICON_GATE_SPACE + p.LICON_SIZE / 2
@@ -103,7 +103,7 @@ def substrate_tap(cell, x0, x1, y):
 def body(cell, x=0.0, y=0.0):
     """Devices, dummies, substrate tap and row lines of one tile with its lower left at x, y.
 
-    Returns the two halves and, for each, the places of the select device's outer column.
+    Returns, by side, the half and the places of its select device.
     """
     width, height = tile.WIDTH, tile.HEIGHT
 
@@ -138,7 +138,7 @@ def body(cell, x=0.0, y=0.0):
 
 
 def select_drain(half, select):
-    """mcon and met1 pad on the select device's outer column, at the middle of its diffusion; returns its x, y."""
+    """mcon on the select device's outer column, at the middle of its diffusion; returns its x, y."""
     d = select["outer"]
     y = p.snap(SELECT_Y + SELECT_W / 2)
     half.box("mcon", d, y, p.MCON_SIZE, p.MCON_SIZE)

@@ -14,13 +14,14 @@ LOGIC_TAP_Y = tile.HEIGHT + tile.VSS_Y
 NFET_Y = tile.HEIGHT + tile_cell.ENTROPY_Y
 LOGIC_X = 0.5
 PULL_DOWN_SPACE = 0.5
+WELL_TAP_HEIGHT = 0.41
 
 
 def draw(library):
     cell = library.new_cell(NAME)
     width = TILES * tile.WIDTH
 
-    # diode units on rb (vbias), cascode units on rs (ibias)
+    # entropy drains onto rb (vbias), select drains up to rs (ibias)
     for k in range(TILES):
         halves = tile_cell.body(cell, k * tile.WIDTH, 0)
         for half, select in halves.values():
@@ -35,6 +36,8 @@ def draw(library):
     p.rect(cell, "psdm", 0, top, width, top + tile.IMPLANT_Y)
     tile_cell.substrate_tap(cell, 0, width, LOGIC_TAP_Y)
     p.rect(cell, "met1", 0, LOGIC_TAP_Y - tile.VSS_WIDTH / 2, width, LOGIC_TAP_Y + tile.VSS_WIDTH / 2)
+
+    # vss strap down to the tiles' line
     strap_x = width - tile.WIDTH / 2
     p.via(cell, "met1", strap_x, tile.VSS_Y)
     p.via(cell, "met1", strap_x, LOGIC_TAP_Y)
@@ -54,12 +57,12 @@ def draw(library):
 
     # well tap over the pfet, vdda line along it
     well_tap_y = invp.diff[3] + p.DIFF_SPACE
-    well_tap = p.tap(cell, "ntap", invp.diff[0], well_tap_y, invp.diff[2], well_tap_y + tile_cell.TAP_HEIGHT + 0.12)
+    well_tap = p.tap(cell, "ntap", invp.diff[0], well_tap_y, invp.diff[2], well_tap_y + WELL_TAP_HEIGHT)
     vdda_y = well_tap[2]
     p.rect(cell, "met1", invp.diff[0] - p.NWELL_NTAP_ENCLOSURE, vdda_y - tile.ROW_LINE_WIDTH / 2,
            invp.diff[2] + p.NWELL_NTAP_ENCLOSURE, vdda_y + tile.ROW_LINE_WIDTH / 2)
     p.rect(cell, "nwell", invp.diff[0] - p.NWELL_NTAP_ENCLOSURE, invp.diff[1] - p.NWELL_PDIFF_ENCLOSURE,
-           invp.diff[2] + p.NWELL_NTAP_ENCLOSURE, well_tap_y + tile_cell.TAP_HEIGHT + 0.12 + p.NWELL_NTAP_ENCLOSURE)
+           invp.diff[2] + p.NWELL_NTAP_ENCLOSURE, well_tap_y + WELL_TAP_HEIGHT + p.NWELL_NTAP_ENCLOSURE)
 
     # sources onto vss and vdda
     column_width = p.MCON_SIZE + 2 * p.MET1_MCON_ENCLOSURE
