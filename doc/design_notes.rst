@@ -1005,6 +1005,12 @@ The whole of ``.ci/run`` on a clean clone with an empty HOME:
      - 22 min 33 s
      - 123 min
      - every leaf extracted, SIGNOFF PASS on all four configurations
+   * - a470091
+     - 21 min 51 s
+     - 116 min
+     - the same figures after a refactor of the drawing primitives, whose
+       geometry is unchanged, and the array's port labels over top-cell
+       metal; SIGNOFF PASS on all four configurations
 
 The budget is 25 minutes. The run of 6a42042 did the same work as that of
 15b62c5 in 43% more CPU time, and one model run alone took 98 s just after

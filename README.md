@@ -33,7 +33,7 @@ Each cell holds two small nfet_01v8 (W 0.42 um, L 0.45 um) biased in weak invers
 
 ## Results
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). All figures below come from the CI run of commit cb06fd0 (`.ci/run` on a clean clone with an empty HOME, 22 min 33 s on 8 cores, 123 min of CPU by `/usr/bin/time`), which ended SIGNOFF PASS on all four configurations. `signoff/pending` holds the error-rate stretch row, out of reach after four recorded attempts, which gates nothing. Every analog leaf is simulated from its extracted layout in every bench, and so are the kit's buffers, from the kit's own layout; the benches on the full array simulate the drawn array extracted as a whole. What is not drawn is the top-level assembly, so the route from the array to the readout keeps an estimated 15 fF on each input. Mismatch rows use the seeds that `signoff` fixes for each sample. Since the leaves are extracted, the whole-circuit benches' samples draw other devices than in earlier runs. The read is run at tune code 11 unless a row names another.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). All figures below come from the CI run of commit cb06fd0 (`.ci/run` on a clean clone with an empty HOME, 22 min 33 s on 8 cores, 123 min of CPU by `/usr/bin/time`), which ended SIGNOFF PASS on all four configurations; the run of commit a470091 gave the same figures in 21 min 51 s. `signoff/pending` holds the error-rate stretch row, out of reach after four recorded attempts, which gates nothing. Every analog leaf is simulated from its extracted layout in every bench, and so are the kit's buffers, from the kit's own layout; the benches on the full array simulate the drawn array extracted as a whole. What is not drawn is the top-level assembly, so the route from the array to the readout keeps an estimated 15 fF on each input. Mismatch rows use the seeds that `signoff` fixes for each sample. Since the leaves are extracted, the whole-circuit benches' samples draw other devices than in earlier runs. The read is run at tune code 11 unless a row names another.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
