@@ -8,7 +8,7 @@ SPINE_NETS = ["vss", "vdda", "itune", "en", "enb", "eq", "eqb", "tune0", "tune1"
 PORTS = ["vdda", "vss", "en", "eq", "tune0", "tune1", "itune", "ina", "inb"]
 TRACK_PITCH = 0.5
 TRACK_WIDTH = p.TRACK_WIDTH
-COLUMN_WIDTH = p.MCON_SIZE + 2 * p.MET1_MCON_ENCLOSURE
+COLUMN_WIDTH = p.COLUMN_WIDTH
 TAP_HEIGHT = 0.41
 
 # pseudo-resistor segments, interdigitated with a dummy at each end of every row
