@@ -291,13 +291,17 @@ pseudo-resistor bench on the drawn pair alone at code 00, in the same run.
      - 21.30 us
      - 21.30 us
      - at most 25 us
-   * - supply power during a read
+   * - supply power during a read, analog section and control buffers
+       (``vdda`` and ``vccd``); the sequencer's logic is not included (see
+       Sequencer)
      - tt, 4 samples
      - 6.10 uW
      -
      - 6.62 uW
      - at most 25 uW
-   * - powered-down supply current
+   * - powered-down ``vdda`` current of the reference, array,
+       pseudo-resistors, OTA and latch (the swap, offset store, margin
+       mirror, control buffers on ``vccd`` and sequencer not included)
      - 70 C, every corner
      - 0.66 nA
      - 1.98 nA
@@ -787,13 +791,13 @@ mobility and body terms that differ between the two devices, move cells that
 sit close to zero across it. The cell current itself is held near 10 nA at
 every corner by the replica, whose current comes from the reference (7.7 to
 12.3 nA over the corners). The readout adds little drift of its own: its
-input-referred offset moves by 0.0132 nA (sigma over 12 samples at ff_hot,
-amplifier alone) between 27 C and 70 C, a quarter of a percent of the cell
-sigma, and the latch adds a little (the model's figures above).
+input-referred offset moves by 0.0131 nA (sigma over 12 samples at ff_hot,
+amplifier alone) between 27 C and 70 C, 0.22% of the cell sigma, and the
+latch adds a little (the model's figures above).
 
-Read without noise, the model's chips flip 0.09 to 0.14% of their bits at worst
+Read without noise, the model's chips flip 0.05 to 0.08% of their bits at worst
 over the eight conditions, which is what temperature and supply alone cost
-this weak-inversion cell. With noise the worst error rate is 0.77%. The
+this weak-inversion cell. With noise the worst error rate is 0.78%. The
 gate-tunneling original reports an average error rate of 0.0163% over 1.0 to
 1.3 V and 10 to 70 C, and 0.3418% at its worst (100 C, 1.2 V), on a 65 nm
 process (*QT-PUF: Quantum Tunneling Leakage Based PUF for Implantable IoMT

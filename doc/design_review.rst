@@ -712,10 +712,16 @@ figures below are from those decks. The findings and what the project did:
        with the cell.
      - The sequencer testbench's schedule checks of both modes, and the
        ``enrol`` rows at every corner.
+   * - R36
+     - The power rows named the macro's supply; their decks measure five
+       blocks' ``vdda`` and, in a read, no sequencer logic.
+     - minor
+     - Both rows name what their decks include.
+     - ``powerdown`` and ``read`` benches.
 
-The reviewer found no fault in the OTA's input range, in an overlap of
-``swap`` and ``swap_n`` (about 0.001 of the cell sigma) or in the memory of
-the previous bit in its own 16-slot run. It could not work the OTA's phase
-margin with the storage capacitors or the new controls' states in power-down,
-which the plan did not give. The project's sequencer holds ``swap`` and
+The reviewer of R30 to R35 found no fault in the OTA's input range, in an
+overlap of ``swap`` and ``swap_n`` (about 0.001 of the cell sigma) or in the
+memory of the previous bit in its own 16-slot run. It could not work the
+OTA's phase margin with the storage capacitors or the new controls' states in
+power-down, which the plan did not give. The project's sequencer holds ``swap`` and
 ``oos`` low outside a read and in reset.

@@ -50,8 +50,8 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and c
 | cells judged, tune codes 00, 01, 10 | at least 4 | | 8 to 13 | 10 to 13 | met |
 | nominal saturation current over the largest branch, every tune code | at least 1.25 | | 1.99 to 3.62 | 2.24 to 4.05 | met |
 | bit 0's latched difference against twice the settled one, every tune code | at most 0.1 | | 0.075 to 0.367 | | unmet, out of reach |
-| supply power during a read (4 samples) | at most 25 uW | 6.10 to 6.62 uW | | | met |
-| powered-down supply current at 70 C | at most 100 nA | 1.98 nA | 0.66 nA | 10.38 nA | met |
+| supply power during a read, analog section and control buffers (`vdda` and `vccd`; the sequencer's logic is not included, see the datasheet's Sequencer section) (4 samples) | at most 25 uW | 6.10 to 6.62 uW | | | met |
+| powered-down `vdda` current at 70 C of the reference, array, pseudo-resistors, OTA and latch (the swap, offset store, margin mirror, control buffers on `vccd` and sequencer not included) | at most 100 nA | 1.98 nA | 0.66 nA | 10.38 nA | met |
 | readout offset sigma as a current, before cancellation (24 samples) | | 0.523 nA | | | measured |
 | residual offset sigma of the two-half read (24 samples at tt, 8 at each extreme) | | 0.0152 nA | 0.0143 nA | 0.0187 nA | measured |
 | residual offset sigma over the cell sigma | at most 0.015 | 0.0025 | 0.0024 | 0.0031 | met |
@@ -148,7 +148,7 @@ The sum leaves out the top-level assembly, which is not drawn: the blocks' place
 
 All nine planted faults were caught by the same run: the OTA loads sized and drawn at L 0.5 dropped `ota_gain` to 18.4 to 25.3 dB, the pseudo-resistor segment joined to the wrong string failed LVS on `tp_pseudores`, the B entropy device left at L 0.5 in the schematic and in the drawn tile dropped the model's FHD at tt to 0.4753 and 0.4757 (row `fhd_typical`, which the fault reruns alone to keep its runs short), the reversed shift-out failed 76 of the sequencer testbench's checks, both margin switches on one select gave one wrong mark in each typical enrolment sample, the margin leaf's first stack unit with its source open failed LVS on `tp_margin`, the row driver's lvt pfet drawn without its lvtn layer failed LVS on `tp_rowbias`, one column of the array's tiles placed upside down, which cuts `rb`, `rs` and `vss` at that column, failed the array's LVS, and the offset store's reset switches with their controls crossed, so that nothing is stored, left no cell difference to reach the latch, and the residual bound row gave no value in four of four samples at tt.
 
-The model's error rate is set by read noise, mostly the entropy devices' flicker noise integrated down to a ten-year retention time, which is an estimate from `.noise`. Read without noise the same chips flip at most 0.14% of their bits. The 0.5% stretch is out of reach for this cell: four recorded attempts (design notes, Stretch error rate) left it at 0.69% at best, because flicker noise and threshold mismatch scale alike with the entropy devices' area and bias. The sequencer, routed on sky130_fd_sc_hd, has 538 cells in a 112.85 x 112.85 um die with the enrolment mode and the two-half read's controls, and the flow estimates its power at 11.8 uW at tt with a default activity. The datasheet, `doc/datasheet.rst`, gives every figure with its conditions.
+The model's error rate is set by read noise, mostly the entropy devices' flicker noise integrated down to a ten-year retention time, which is an estimate from `.noise`. Read without noise the same chips flip 0.05 to 0.08% of their bits at worst. The 0.5% stretch is out of reach for this cell: four recorded attempts (design notes, Stretch error rate) left it at 0.69% at best, because flicker noise and threshold mismatch scale alike with the entropy devices' area and bias. The sequencer, routed on sky130_fd_sc_hd, has 538 cells in a 112.85 x 112.85 um die with the enrolment mode and the two-half read's controls, and the flow estimates its power at 11.8 uW at tt with a default activity. The datasheet, `doc/datasheet.rst`, gives every figure with its conditions.
 
 ## Use
 
