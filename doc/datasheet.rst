@@ -793,7 +793,8 @@ every corner by the replica, whose current comes from the reference (7.7 to
 12.3 nA over the corners). The readout adds little drift of its own: its
 input-referred offset moves by 0.0131 nA (sigma over 12 samples at ff_hot,
 amplifier alone) between 27 C and 70 C, 0.22% of the cell sigma, and the
-latch adds a little (the model's figures above).
+latch adds a little (the model's figures above). These figures and the error
+rates below are from the CI run of commit 742bd0e.
 
 Read without noise, the model's chips flip 0.05 to 0.08% of their bits at worst
 over the eight conditions, which is what temperature and supply alone cost

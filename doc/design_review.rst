@@ -723,5 +723,5 @@ The reviewer of R30 to R35 found no fault in the OTA's input range, in an
 overlap of ``swap`` and ``swap_n`` (about 0.001 of the cell sigma) or in the
 memory of the previous bit in its own 16-slot run. It could not work the
 OTA's phase margin with the storage capacitors or the new controls' states in
-power-down, which the plan did not give. The project's sequencer holds ``swap`` and
-``oos`` low outside a read and in reset.
+power-down, which the plan did not give. The project's sequencer holds
+``swap`` and ``oos`` low outside a read and in reset.

@@ -50,7 +50,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and c
 | cells judged, tune codes 00, 01, 10 | at least 4 | | 8 to 13 | 10 to 13 | met |
 | nominal saturation current over the largest branch, every tune code | at least 1.25 | | 1.99 to 3.62 | 2.24 to 4.05 | met |
 | bit 0's latched difference against twice the settled one, every tune code | at most 0.1 | | 0.075 to 0.367 | | unmet, out of reach |
-| supply power during a read, analog section and control buffers (`vdda` and `vccd`; the sequencer's logic is not included, see the datasheet's Sequencer section) (4 samples) | at most 25 uW | 6.10 to 6.62 uW | | | met |
+| supply power during a read (4 samples), analog section and control buffers on `vdda` and `vccd`, without the sequencer's logic (datasheet, Sequencer) | at most 25 uW | 6.10 to 6.62 uW | | | met |
 | powered-down `vdda` current at 70 C of the reference, array, pseudo-resistors, OTA and latch (the swap, offset store, margin mirror, control buffers on `vccd` and sequencer not included) | at most 100 nA | 1.98 nA | 0.66 nA | 10.38 nA | met |
 | readout offset sigma as a current, before cancellation (24 samples) | | 0.523 nA | | | measured |
 | residual offset sigma of the two-half read (24 samples at tt, 8 at each extreme) | | 0.0152 nA | 0.0143 nA | 0.0187 nA | measured |
