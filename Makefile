@@ -97,7 +97,7 @@ draws: layout
 flow: venv
 	NUM_CORES=2 python3 benches/sequencer_flow.py $(BUILD)/flow
 
-test: venv rtl
+test: venv rtl layout
 	python3 -m pytest -q tests
 
 signoff: rtl layout

@@ -39,6 +39,10 @@ class Half:
     def rect(self, name, d0, y0, d1, y1):
         p.rect(self.cell, name, self.x(d0), self.y0 + y0, self.x(d1), self.y0 + y1)
 
+    def span(self, name, x0, y0, x1, y1):
+        """A rectangle from x0 to x1 given in the cell's own x, with y up the half as in rect."""
+        p.rect(self.cell, name, x0, self.y0 + y0, x1, self.y0 + y1)
+
     def box(self, name, d, y, width, height):
         p.box(self.cell, name, self.x(d), self.y0 + y, width, height)
 
@@ -83,9 +87,11 @@ def device(half, w, l, y):
     dummy_centre = (dummy + DUMMY_OUTER) / 2
     half.rect("poly", dummy, y - p.POLY_ENDCAP, DUMMY_OUTER, top)
     half.box("licon", dummy_centre, contact_y, p.LICON_SIZE, p.LICON_SIZE)
-    # npc runs to the tile's side, where it merges with the next tile's
+    # npc runs to the tile's side, where it merges with the next tile's; its inner edge is set from
+    # the contact's centre as drawn (on the grid), since rounding the edge on its own can leave 0.095 um
     npc_half = p.LICON_SIZE / 2 + p.NPC_ENCLOSURE
-    half.rect("npc", dummy_centre - npc_half, contact_y - npc_half, tile.WIDTH / 2, contact_y + npc_half)
+    half.span("npc", half.x(dummy_centre) - half.sign * npc_half, contact_y - npc_half,
+              half.x(tile.WIDTH / 2), contact_y + npc_half)
     half.box("li", dummy_centre, contact_y, p.LI_WIDTH, 2 * p.LICON_SIZE)
     half.box("mcon", dummy_centre, contact_y, p.MCON_SIZE, p.MCON_SIZE)
     return {"inner": inner_li, "outer": outer, "outer_li": outer_li, "gate_y": contact_y}
