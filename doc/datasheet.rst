@@ -953,8 +953,12 @@ configurations, ``signoff/tattlepair_readout.toml`` (the readout core with
 its input swap and output offset store, and the margin mirror) and
 ``signoff/tattlepair_macro.toml`` (the tile, the replica, the row driver, the
 column multiplexer and the reference), with Magic's full
-rules, the kit's KLayout deck, LVS in netgen and a capacitance-only
-extraction, and each has one row or more on its own extraction. The array is
+rules, the kit's KLayout manufacturing deck, LVS in netgen and a
+capacitance-only extraction, and each has one row or more on its own
+extraction. Neither deck runs the kit's licon.15 (0.1 um of npc round every
+poly contact), so ``make test`` runs it with KLayout, as the kit's full deck
+words it, on all twelve drawn cells; none gives a marker (``make test`` at
+commit df1708c). The array is
 the only cell of ``signoff/tattlepair_array.toml``, where its DRC and its LVS
 run on the whole abutment against ``spice/tp_array.spice``. Every bench of
 the models configuration simulates the extracted leaves, and the full-array

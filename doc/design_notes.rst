@@ -599,6 +599,16 @@ Notches at the level generator's ``vdda`` via
    axis is drawn as wide as the via's pad. Both were scratch runs of
    ``signoff run --only drc,lvs``.
 
+npc round the tile's dummy contact
+   licon.15 asks 0.1 um of npc round every poly contact. The tile's dummy
+   contact is placed at a centre half a 5 nm grid step off the grid, so an
+   npc edge rounded on its own lands 0.095 um from the contact in one of the
+   two mirrored halves. The strip's inner edge is therefore set from the
+   contact's centre as drawn. Magic and the kit's KLayout manufacturing deck,
+   the sign-off's two DRC decks, do not run licon.15; ``make test`` runs it
+   from the kit's full deck on every drawn cell (no marker, ``make test`` at
+   commit df1708c).
+
 Drawn macro
 -----------
 

@@ -93,7 +93,7 @@ The enrolment mode's rows are the project's own, in `signoff/tattlepair.toml`, f
 
 Both energies leave out the sequencer's own logic, which the flow estimates at 11.8 uW at tt with a default activity, and the enrolment read's 32 shift cycles. The planted fault that wires both margin switches to one select makes the enrolment bench mark two inside cells as kept in one sample and one in the other, and the margin leaf's own fault (its first stack unit's source left open) fails its LVS.
 
-The drawn readout core, swap, offset store and margin mirror, from the same run (`signoff/tattlepair_readout.toml`, SIGNOFF PASS): zero DRC errors in Magic's full rules and the kit's KLayout deck, LVS matched for all six cells, and one row or more on each block alone, on its extraction.
+The drawn readout core, swap, offset store and margin mirror, from the same run (`signoff/tattlepair_readout.toml`, SIGNOFF PASS): zero DRC errors in Magic's full rules and the kit's KLayout manufacturing deck, LVS matched for all six cells, and one row or more on each block alone, on its extraction.
 
 | Cell or row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -130,6 +130,8 @@ The array's leaves and the reference, from the same run (`signoff/tattlepair_mac
 
 The abutted array, from the same run (`signoff/tattlepair_array.toml`, SIGNOFF PASS): the 16 x 16 tiles with the row drivers, the multiplexers and the replica as one drawn cell, DRC-clean, and LVS-matched against `spice/tp_array.spice` (1252 devices and 38 ports). Powered down at ff_hot with every row and column deselected it draws 0.26 nA, against a limit of 5 nA that keeps it to a twentieth of the macro's power-down limit. One column line, multiplexer included, loads 23 to 25 fF at 1 MHz (printed, not a row).
 
+Neither of the sign-off's DRC decks runs the kit's licon.15, 0.1 um of npc round every poly contact. `make test` runs it with KLayout, in the words of the kit's full deck, on each of the twelve drawn cells, and none gives a marker (`make test` at commit df1708c).
+
 | Block | Area |
 |---|---|
 | `tp_array` (256 tiles of 3.6 x 4.0 um, 16 row drivers, 16 multiplexers, replica) | 5108.2 um2 (68.8 x 74.2 um) |
@@ -163,7 +165,7 @@ make read      # makes the Python environment, builds the sequencer model and th
 
 The Makefile makes the project's virtual environment, `.venv`, from `requirements.txt` on first use and puts it ahead of `PATH` in every recipe, so `make read` works first on a fresh clone.
 
-`make check` runs the project's tests (`pytest`) and then `signoff run` on each configuration in `signoff/`: `tattlepair.toml` (kind models, the whole macro with every analog leaf extracted, the error-and-noise model and the sequencer's own benches), `tattlepair_array.toml` (kind analog, the abutted 16 x 16 array as one drawn cell, with its DRC, its LVS against `spice/tp_array.spice` and its powered-down current), `tattlepair_macro.toml` (kind analog, the tile, the replica, the row driver, the column multiplexer and the reference, each drawn, checked and with rows on its own extraction) and `tattlepair_readout.toml` (kind analog, the drawn readout core, swap and offset store included, likewise). Other targets are `make model` (the error-and-noise model at the three corners, as CI runs it), `make model_plots` and `make plots` (the datasheet's plots, with matplotlib from `tools/requirements-plot.txt`), `make flow` (the sequencer through the stock OpenROAD flow on two cores, into `build/flow/`), `make layout` (draws every analog leaf and the abutted array into `build/gds/`, with the project's virtual environment on `PATH`), `make layout_plots` (the layout pictures in `doc/`), `make crossings` (each block's bench at the crossings of the supply, temperature, process and passive ranges, outside CI), `make arrays` (regenerates the array and replica netlists from their leaves, derives the slice's lumped loads from the extracted tile and row driver, and writes the slice over the leaves' extractions into `build/netlists/`), `make gmid` (regenerates the gm/ID sizing tables in `doc/gmid/`), `make draws` (prints the readout amplifier's threshold draws at eight seeds, to show that they are independent) and `make rtl`.
+`make check` runs the project's tests (`pytest`, which draws the layout first and checks every drawn cell against licon.15) and then `signoff run` on each configuration in `signoff/`: `tattlepair.toml` (kind models, the whole macro with every analog leaf extracted, the error-and-noise model and the sequencer's own benches), `tattlepair_array.toml` (kind analog, the abutted 16 x 16 array as one drawn cell, with its DRC, its LVS against `spice/tp_array.spice` and its powered-down current), `tattlepair_macro.toml` (kind analog, the tile, the replica, the row driver, the column multiplexer and the reference, each drawn, checked and with rows on its own extraction) and `tattlepair_readout.toml` (kind analog, the drawn readout core, swap and offset store included, likewise). Other targets are `make model` (the error-and-noise model at the three corners, as CI runs it), `make model_plots` and `make plots` (the datasheet's plots, with matplotlib from `tools/requirements-plot.txt`), `make flow` (the sequencer through the stock OpenROAD flow on two cores, into `build/flow/`), `make layout` (draws every analog leaf and the abutted array into `build/gds/`, with the project's virtual environment on `PATH`), `make layout_plots` (the layout pictures in `doc/`), `make crossings` (each block's bench at the crossings of the supply, temperature, process and passive ranges, outside CI), `make arrays` (regenerates the array and replica netlists from their leaves, derives the slice's lumped loads from the extracted tile and row driver, and writes the slice over the leaves' extractions into `build/netlists/`), `make gmid` (regenerates the gm/ID sizing tables in `doc/gmid/`), `make draws` (prints the readout amplifier's threshold draws at eight seeds, to show that they are independent) and `make rtl`.
 
 The model is a Python package, `model/`, run as `python3 -m model` by `signoff` at each corner. It simulates its blocks through the corner's header and netlist, each deck with its own seed: the 256 cells, sixteen cancelled readouts in four decks (each run through one bit slot, swap and offset store included), sixteen latches in two, eight readouts before cancellation in two decks for comparison, the read path's noise and one read's 16 cells, and mismatch-free copies of the cells, one cancelled readout, one readout and one latch, which give the systematic part. It draws 11,200 chips from a seed derived from the sample's and the corner's, about that systematic part with the sampled spread, each read with its readout's residual offset, and prints `fhd` (first 1000 chips), `ber_pct`, the per-chip `entropy` beside `entropy_pooled`, `vin_error_ratio` at the corner and at 0 C and 1.98 V, the spread of the chips' share of ones over that of independent bits, bit-aliasing, and the pass proportions of the eight randomness tests of NIST SP 800-22 rev 1a on 700 sequences of 4096 bits beside fair bits, each with its standard error where it is a mean over chips. It then enrols the chips as the enrolment read does, with the margin taken as 0.05 of the mismatch-free reference's tune unit and drawn for each chip with the mirror's spread, and prints `kept_share` and `kept_ber_pct` with their standard errors, and both at margins of 0.03 to 0.07 of the tune unit. Its noise is an estimate from `.noise`.
 
@@ -178,4 +180,4 @@ The model is a Python package, `model/`, run as `python3 -m model` by `signoff` 
 | `signoff/` | the four sign-off configurations, the locked limits and the pending list |
 | `tools/` | generators of the array netlists, the gm/ID tables, the plots and the sequencer's recorded test read, the drawing of every analog leaf and of the array (`tools/draw_layout.py` with `tools/layout/`) and the sequencer's flow set-up (`tools/flow/`) |
 | `doc/` | datasheet, design review, design notes and gm/ID tables |
-| `tests/` | tests of the project's own measurement code, with their inputs in `tests/cases/` |
+| `tests/` | tests of the project's own measurement code and of the kit rule that the sign-off's DRC decks leave out (licon.15), with their inputs in `tests/cases/` |
