@@ -7,6 +7,7 @@ KLayout deck (sky130A.lydrc) has it, in its front-end section, which that deck s
 test takes the rule's line and the three layers that it reads from the full deck, as the kit writes
 them, and runs them with KLayout on one thread on each GDS that make layout draws.
 """
+import functools
 import os
 import re
 import shutil
@@ -31,20 +32,18 @@ def full_deck():
     return os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "drc", "sky130A.lydrc")
 
 
+@functools.lru_cache(maxsize=None)
 def rule_script(rules=RULES):
-    """KLayout DRC script of the full deck's lines for the layers and the rules, in the deck's words."""
+    """KLayout DRC script of the full deck's lines for the layers and the rules, in the deck's words; read once."""
+    layer_lines, rule_lines = {}, {}
     with open(full_deck()) as handle:
-        lines = handle.read().splitlines()
-    layer_lines = {}
-    for line in lines:
-        match = re.match(r"\s*(\w+)\s*=\s*polygons\(\s*\d+\s*,\s*\d+\s*\)\s*$", line)
-        if match and match[1] in LAYERS:
-            layer_lines.setdefault(match[1], line.strip())
-    rule_lines = {}
-    for line in lines:
-        match = re.search(r'\.output\(\s*"([^"]+)"', line)
-        if match and match[1] in rules:
-            rule_lines.setdefault(match[1], line.strip())
+        for line in handle:
+            layer = re.match(r"\s*(\w+)\s*=\s*polygons\(\s*\d+\s*,\s*\d+\s*\)\s*$", line)
+            if layer and layer[1] in LAYERS:
+                layer_lines.setdefault(layer[1], line.strip())
+            rule = re.search(r'\.output\(\s*"([^"]+)"', line)
+            if rule and rule[1] in rules:
+                rule_lines.setdefault(rule[1], line.strip())
     missing = [name for name in LAYERS if name not in layer_lines] + [name for name in rules if name not in rule_lines]
     assert not missing, f"the kit's full deck has no line for {missing}"
     return "\n".join(["source($input)", 'report("kit rules", $report)', "threads(1)", "deep",
